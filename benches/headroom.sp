@@ -1,0 +1,49 @@
+* Parvane headroom, reference compliance and switch resistance
+.param lp = 0
+.include benches/harness.spice
+
+vlp lp_src 0 {lp*vdd}
+rlp lp_src lp_pin 1k
+vin src 0 0.2125
+rin src inp 1k
+xload out vdd 0 bench_load
+
+* ADC switch alone, 1 mV across it
+vsw sw 0 0.85
+esw swm 0 sw 0 1
+vswi swb swm -1m
+xsw sw swb vdd 0 vdd 0 bench_switch
+
+* thermal voltage
+but ut 0 v=8.617e-5*(273.15 + temper)
+
+.control
+op
+let iref_v = v(iref)
+let i5_mid = @m.xdut.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
+let sa_ron = 1/@m.xdut.xota.xsa.msky130_fd_pr__nfet_01v8_lvt[gds]
+let sb_ron = 1/@m.xdut.xota.xsb.msky130_fd_pr__nfet_01v8_lvt[gds]
+print iref_v sa_ron sb_ron
+
+* top of the input range
+alter vin dc = 0.3375
+op
+let m5_vsd_mv = 1000*(v(vdd) - v(xdut.xota.tail))
+let m5_margin_mv = m5_vsd_mv - 1000*@m.xdut.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m5_loss_pct = 100*(1 - @m.xdut.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[id]/op1.i5_mid)
+let m7_vsd_mv = 1000*(v(vdd) - v(out))
+let m7_margin_mv = m7_vsd_mv - 1000*@m.xdut.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+print m5_vsd_mv m5_margin_mv m5_loss_pct m7_vsd_mv m7_margin_mv
+
+* bottom of the input range
+alter vin dc = 0.0875
+op
+let inn_vsd_mv = 1000*(v(xdut.xota.tail) - v(xdut.xota.d1))
+let inn_margin_mv = inn_vsd_mv - 5000*v(ut)
+print inn_vsd_mv inn_margin_mv
+
+* ADC switch over the output range
+dc vsw 0.35 1.35 0.02
+let ron = 1m/i(vswi)
+meas dc adc_ron_max max ron
+.endc

@@ -1,0 +1,83 @@
+# Figures of one Parvane testbench from the tables its deck wrote
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+proc column {file name} {
+    global tables env
+    if {![info exists tables($file)]} {
+        set folder "."
+        if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+            set folder $env(SIGNOFF_DIR)
+        }
+        set tables($file) [measure::read_table [file join $folder $file]]
+    }
+    if {![dict exists $tables($file) $name]} {
+        error "$file: no column $name"
+    }
+    return [dict get $tables($file) $name]
+}
+
+proc figures {bench} {
+    switch -- $bench {
+        loop {
+            set figures [measure::loop_figures [column loop.dat frequency] \
+                [column loop.dat tre] [column loop.dat tim]]
+            set re [lindex [column gain.dat are] 0]
+            set im [lindex [column gain.dat aim] 0]
+            if {hypot($re, $im) == 0} {
+                error "gain.dat: zero open-loop gain at the lowest frequency"
+            }
+            return [list \
+                gain_db [expr {20.0 * log10(hypot($re, $im))}] \
+                pm_deg [dict get $figures pm_deg] \
+                crossover_mhz [expr {[dict get $figures crossover_hz] / 1e6}]]
+        }
+        closed_loop {
+            set re [column closed.dat hre]
+            set im [column closed.dat him]
+            set bandwidth [measure::bandwidth_3db [column closed.dat frequency] $re $im]
+            return [list \
+                bw_mhz [expr {$bandwidth / 1e6}] \
+                dc_gain [expr {hypot([lindex $re 0], [lindex $im 0])}]]
+        }
+        settle {
+            set time [measure::settle_time [column settle.dat time] \
+                [column settle.dat v(src)] [column settle.dat v(out)] 1e-3]
+            return [list settle_ns [expr {$time * 1e9}]]
+        }
+        mode_change {
+            set time [measure::settle_time [column mode.dat time] \
+                [column mode.dat v(lp_src)] [column mode.dat v(out)] 1e-3]
+            return [list recover_ns [expr {$time * 1e9}]]
+        }
+        function {
+            set result [measure::worst_sample_error [column function.dat time] \
+                [column function.dat v(track)] [column function.dat held] \
+                [column function.dat v(src)] 4.0 20e-9]
+            return [list \
+                error_mv [expr {[dict get $result worst] * 1e3}] \
+                samples [dict get $result count] \
+                worst_at_us [expr {[dict get $result at] * 1e6}]]
+        }
+        startup {
+            set time [measure::startup_time [column startup.dat time] \
+                [column startup.dat v(vdd)] [column startup.dat v(out)] 1e-3]
+            return [list start_us [expr {$time * 1e6}]]
+        }
+        default {
+            error "unknown bench \"$bench\", expected loop, closed_loop, settle, mode_change, function or startup"
+        }
+    }
+}
+
+if {$argc != 1} {
+    puts stderr "usage: tclsh benches/post.tcl BENCH"
+    exit 1
+}
+if {[catch {figures [lindex $argv 0]} result]} {
+    puts stderr "post.tcl: $result"
+    exit 1
+}
+foreach {name value} $result {
+    puts [format "%s = %.6g" $name $value]
+}

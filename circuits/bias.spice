@@ -1,0 +1,54 @@
+* Parvane bias distribution
+.subckt parvane_bias VDD VSS IREF LP LPB VBP VPARK
+
+* root units, gate at the pin
+* Unit: lvt W/L 20 at 10 uA keeps VSG near 0.75 V at ss_cold, so IREF stays
+* above 0.8 V. Units 1 to 3 join the root only in LP mode.
+xr0 r0 IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xr1 r1 IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xr2 r2 IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xr3 r3 IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* root cascodes
+* They hold each root drain near its Vdsat, close to the tail's VSD, so the
+* mirror ratio holds at the top of the input range.
+xc0 IREF VBPC r0 r0 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc1 IREF g1 r1 r1 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc2 IREF g2 r2 r2 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc3 IREF g3 r3 r3 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* unit selection
+* A switched unit's cascode gate goes to VBPC in LP mode and to VDD otherwise,
+* which turns the whole unit off.
+xs1n g1 LP VBPC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1p g1 LPB VBPC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1o g1 LP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2n g2 LP VBPC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2p g2 LPB VBPC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2o g2 LP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3n g3 LP VBPC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3p g3 LPB VBPC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3o g3 LP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VBP filter
+* The large M5 and M7 gates hang on VBP, not on the pin. The cap to VDD keeps
+* VBP riding on the supply and soaks up M7's Cgd kick from OUT.
+xrf IREF VBP VSS sky130_fd_pr__res_high_po w=1 l=30
+xcf1 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcf2 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* replica branch, one unit of current
+* Left without a cascode so the bias has no zero-current state.
+xb1 VPARK VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* VPARK, n1's replica
+* W/L 1.3 at one unit is M6's current density in full mode.
+xnp VPARK VPARK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+
+* cascode gate
+* A quarter-width lvt diode at one unit sits about one Vov below the root's
+* gate, which leaves the root drains that much VSD.
+xnm1 VBPC VPARK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xbc VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+.ends parvane_bias

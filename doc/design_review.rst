@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in it and had only the specification and the plan. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, budgets, CPU time) and reported the faults they could show. A second reading of the plan added two more cases (S1 and S2). The table keeps each finding with its failing case, what we did about it, and the bench or row that covers it now. The rows named here are in ``signoff/parvane.toml``, and the figures they report are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At ss_cold and 1.62 V, a pfet_01v8 root with a resistor-biased cascode in the pin's path leaves IREF at 0.05 to 0.20 V, below the sink's 0.3 V. An ideal sink would hide it.
+     - serious
+     - The pin sees a plain pfet_01v8_lvt root, the cascode gate comes from its own branch, and every bench sinks IREF with a kit NMOS mirror.
+     - Row ``reference_compliance`` (headroom bench, V(IREF) of 0.3 V or more at every corner) and ``bench_iref`` in every deck.
+   * - R2
+     - At ss_cold, 1.62 V and 337.5 mV in, a 2 um pair leaves the tail 0.04 V.
+     - serious
+     - Pair at L = 1 um and W/L 300 a side, M5 in lvt without a cascode. M5 still keeps only 26 mV over its model Vdsat there (7% of its current is lost), so the row stays open after three recorded attempts.
+     - Row ``tail_headroom`` (open, in signoff/pending) and the function rows, whose sequence starts at both ends of the input range.
+   * - R3
+     - At tt, full mode, 100 kHz, an L = 2 um mirror alone gives 24 nV/rtHz, because the kit's NMOS flicker current depends on I and L and not on W.
+     - serious
+     - L = 8 um mirror, and nfet_01v8_lvt, whose flicker coefficients are lower. The larger mirror capacitance is counted in the phase margin of both modes.
+     - The device bench (doc/devices.rst), row ``noise_full`` at every corner and ``phase_margin`` in both modes.
+   * - R4
+     - n1 sits at 0.7 to 0.85 V, where a minimum regular transmission gate is off at ss_cold, and a switch of tens of kilohms makes Cb a slow doublet.
+     - serious
+     - NMOS-only nfet_01v8_lvt switches, sized for a tenth of the resistance they add to at ss_cold. The lvt mirror and M6 keep n1 low enough for them.
+     - Rows ``rz_switch`` and ``cb_switch`` (headroom bench), ``settle_full`` and ``phase_margin`` at ss_cold.
+   * - R5
+     - M6 at the wrong current density leaves n1 0.18 to 0.23 V away from VGS3, which with the gain error gives 7 mV at the ADC against 6.
+     - serious
+     - M6 is sized so that VGS6 equals VGS3 at 0.85 V out in full mode (2.4 mV apart at tt), and the function error is budgeted.
+     - Rows ``function_typical`` and ``function`` in both modes, the offset bench's samples (their mean is the systematic part), and the device bench's ``vgs_match_mv``.
+   * - R6
+     - At 85 C with fast PMOS and slow NMOS, VGS3 near 0.9 V against VSG1 near 0.87 V takes the INN-side device out of saturation at 87.5 mV in.
+     - serious
+     - The lvt mirror lowers VGS3 by about 0.1 V.
+     - Row ``pair_headroom`` (VSD less 5 UT at 87.5 mV in) at every corner. The crossing runs are still open (``crossings`` in signoff/pending).
+   * - R7
+     - A minimum regular transmission gate as the ADC's switch conducts nothing between 0.7 and 1.0 V at ss_cold.
+     - serious
+     - The ADC's switch is modelled as an lvt transmission gate, sized to stay under 2 kOhm over 0.35 to 1.35 V.
+     - Row ``adc_switch`` (headroom bench) at every corner.
+   * - R8
+     - The pfet cards cap gm/Id near 17 at 27 C and 15 at 85 C, so gm1 is 0.60 mS at ss_hot and the crossover falls below 5 MHz.
+     - serious
+     - Budgets re-based on those gm/Id values with a 100 uA tail.
+     - The device bench's gm/Id, rows ``settle_full`` and ``bandwidth_low`` at ss_hot.
+   * - R9
+     - M6 carries I7 less the divider current, so LP gm6 is 0.8 to 1.2 mS and the second stage gives only 21 to 28 dB.
+     - minor
+     - Rz in LP mode raised to 1.9 kOhm, and the first stage gives the rest.
+     - Rows ``gain`` and ``phase_margin`` at lp = 1, with ff_hot setting the gain.
+   * - R10
+     - The divider draws 81 uA at ff_cold and 1.35 V, which leaves LP mode 39 uA for slewing.
+     - minor
+     - None needed. The LP tracking time is 2.5 us.
+     - Row ``function`` at ff_cold, lp = 1.
+   * - R11
+     - In LP mode gm3/gm1 rises, so LP noise is above the first estimate.
+     - minor
+     - None needed, the figure stays under the stretch limit.
+     - Stretch row ``noise_low``.
+   * - R12
+     - Parked at a rail, Cb pulls n1 to 0.1 to 0.2 V when LP returns to full mode.
+     - minor
+     - Cb's inner node is parked at VPARK, an lvt NMOS diode at M6's current density, and Cb is counted in CL in LP mode.
+     - Row ``mode_recovery`` (mode-change bench, both directions).
+   * - R13
+     - With one cascode for one or four root units, the LP root sits at its Vdsat.
+     - minor
+     - Each switched root unit has its own cascode, switched with it.
+     - Stretch row ``power_low``.
+   * - R14
+     - The file parameters_fet_fs.spice raises the NMOS threshold and lowers the PMOS one, against its name.
+     - minor
+     - Crossings are chosen by their parameters, not by the file name.
+     - The crossing runs, still open (``crossings`` in signoff/pending).
+   * - S1
+     - Gain, settling, LP bandwidth and phase margin must hold on extracted transistors, but the only configuration that holds them is of kind models and simulates the schematic. Wiring on the mirror gate, n1 and INN could take 57 degrees on the schematic to 53 after extraction and still pass.
+     - serious
+     - The core's layout must come with a kind analog configuration for parvane_ota that runs those four rows on the extracted core in the closed loop at all five corners. Until it passes they stay open.
+     - ``extracted_rows`` and ``layout`` in signoff/pending.
+   * - S2
+     - Sixteen uniform random levels miss the top 50 mV of the output range with a 44% chance, and the bottom one likewise, so the function row need not reach either end.
+     - serious
+     - The function sequence starts with 87.5, 337.5 and 87.5 mV in both modes at every corner, then goes on with the seeded levels. That also gives a full-scale step each way.
+     - Rows ``function_typical``, ``function`` and ``function_samples``.

@@ -1,0 +1,40 @@
+Design failures
+===============
+
+Each failure met while designing Parvane, with its cause and the fix. Figures come from ``signoff sim`` on the schematic at the corner named.
+
+Bias units too short for the load
+---------------------------------
+
+The first bias unit was a pfet_01v8_lvt of W/L 20/1. At tt, M7 (48 units) carried 568 uA instead of 480 uA, because its VSD of 0.95 V is far from the root's 0.27 V, and its gds of 86 uS held the second stage to 25.5 dB. We moved every unit (root, replica, M5 and M7) to W/L 40/2 at the same density. M7 then gives 38 uS, and the open-loop gain at tt rose from 71 to 77 dB in full mode.
+
+A device wider than the model's bins
+------------------------------------
+
+M7 as one 1920 um finger stopped ngspice with "could not find a valid modelname", because no bin of the kit's lvt PMOS covers that width. M5 and M7 now use ``nf`` (10 and 48 fingers of 40 um).
+
+Systematic offset from M6
+-------------------------
+
+With M6 at W/L 40/1, n1 sat 73 mV above d1 at tt in full mode, so the first stage was unbalanced. M6 is now 64/1, which brings the two within 2.4 mV.
+
+Compensation switches off at ss_cold
+------------------------------------
+
+With a regular-VT mirror and M6, n1 sat near 0.9 V at ss_cold, and the Rz_a short and the Cb switch (nfet_01v8_lvt, 40 and 15 um) measured 566 and 1535 Ohm against 55 and 147. We changed the mirror and M6 to nfet_01v8_lvt, which lowers n1 by about 0.1 V and also lowers the mirror's flicker noise, and widened the switches to 100 and 40 um. They now measure 41 and 104 Ohm at ss_cold and 42 and 104 Ohm at ss_hot.
+
+Charge injection of the ADC's switch
+------------------------------------
+
+With top-plate sampling, the function bench read 3.4 mV at tt in full mode, nearly all of it charge from the sampling switch as it opened (-1.8 mV at 0.35 V out and +3.6 mV at 1.35 V, against 0.3 mV just before the edge). The switch also needed to grow by half to meet 2 kOhm at ss_cold, which would have raised that error in proportion. The ADC's input is now modelled with bottom-plate sampling, as a SAR does it: a small bottom switch opens 3 ns before the transmission gate, so the gate's charge leaves the held voltage alone. The worst function error is now under 1 mV at every corner in both modes.
+
+Tail headroom at the top of the input range
+-------------------------------------------
+
+The plan asks M5 to keep its Vdsat plus 50 mV at ss_cold, 1.62 V and 337.5 mV in. The row ``tail_headroom`` still misses, and stays in signoff/pending. Three attempts were made:
+
+1. Bias units of W/L 40/2 (M5 400/2): 25.6 mV, with 7.1% of the tail current lost against mid-range input.
+2. Units of W/L 64/2, which lower every unit's density: 44.4 mV and 6.0% lost, for 60% more bias area and 50 pF on VBP. Reverted.
+3. Pair fingers at L = 0.5 um (W/L 150 each): 85.7 mV, but the open-loop gain fell to 62.5 dB at ff_hot in LP mode, below the 65 dB limit. L = 0.75 um gave 47.1 mV and 66.7 dB. Reverted.
+
+The pair's VSG of 1.13 V at ss_cold sets the limit, and the first stage's gain gives nothing to trade. The function row at ss_cold, whose sequence starts at 337.5 mV, reads 0.6 mV, so the lost current shows in no locked figure so far.

@@ -1,0 +1,470 @@
+# Tests of benches/measure.tcl and benches/post.tcl on small ngspice decks
+
+package require tcltest 2.5
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+set post [file join $here .. benches post.tcl]
+source [file join $here .. benches measure.tcl]
+
+# Scratch folder
+
+set channel [file tempfile scratch measure]
+close $channel
+file delete $scratch
+file mkdir $scratch
+
+# Each deck runs once, in its own folder, because several write files of
+# the same name.
+proc simulate {case} {
+    set folder [file join $::scratch $case]
+    if {[file isdirectory $folder]} {
+        return $folder
+    }
+    file mkdir $folder
+    set saved [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b [file join $::cases $case.sp] >& ngspice.log} message]
+    cd $saved
+    if {$status} {
+        file delete -force $folder
+        error "ngspice failed on $case: $message"
+    }
+    return $folder
+}
+
+proc table {case name} {
+    measure::read_table [file join [simulate $case] $name]
+}
+
+proc columns {case name args} {
+    set table [table $case $name]
+    set result {}
+    foreach column $args {
+        lappend result [dict get $table $column]
+    }
+    return $result
+}
+
+# Garbled copies of a real table
+proc garble {name script} {
+    set channel [open [file join [simulate rc_rise] settle.dat]]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set lines [apply [list lines $script] $lines]
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+proc post {bench folder} {
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec [info nameofexecutable] $::post $bench} output]
+    unset ::env(SIGNOFF_DIR)
+    if {$status} {
+        error "post.tcl $bench failed: $output"
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            error "post.tcl $bench printed \"$line\""
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Returns the exit code and the message of a run that must fail.
+proc post_failure {bench folder} {
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec [info nameofexecutable] $::post {*}$bench} output options]
+    unset ::env(SIGNOFF_DIR)
+    if {!$status} {
+        return [list 0 $output]
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
+        return [list -1 $output]
+    }
+    return [list [lindex $code 2] $output]
+}
+
+# Matchers
+
+# A list of numbers against a list of {value tolerance} pairs
+proc near {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach pair $expected figure $actual {
+        lassign $pair value tolerance
+        if {![string is double -strict $figure] || abs($figure - $value) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near
+
+# A dict of figures against a dict of {value tolerance} pairs
+proc figures {expected actual} {
+    if {[lsort [dict keys $expected]] ne [lsort [dict keys $actual]]} {
+        return 0
+    }
+    dict for {name pair} $expected {
+        if {![near [list $pair] [list [dict get $actual $name]]]} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch figures figures
+
+# Analytic answers
+
+set pi [expr {acos(-1.0)}]
+set rise [expr {1e-6 * log(500)}]
+set fall [expr {0.5e-6 * log(500)}]
+
+# RC lag of 90 mV after the ramp decaying to 1 mV, timed from 99.9% of the ramp
+set start [expr {1e-6 * log(90.0 * (1 - exp(-10))) + 10e-9}]
+
+# |T| = 1 of 1000 / ((1 + jf/1k) (1 + jf/1M)) solved as a quadratic in f^2
+set a [expr {1.0 / (1e3 * 1e3 * 1e6 * 1e6)}]
+set b [expr {1.0 / (1e3 * 1e3) + 1.0 / (1e6 * 1e6)}]
+set c [expr {1.0 - 1e6}]
+set crossover [expr {sqrt((-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a))}]
+set margin [expr {180.0 - (atan($crossover / 1e3) + atan($crossover / 1e6)) * 180 / $pi}]
+
+# The same loop seen through Tian's injection, loaded by the divider and
+# the amplifier's input: T0 = 1000 x (1k/4.1k) x (10k/(10k + 1k||3.1k))
+set tian0 [expr {1000.0 * 1e3 / 4.1e3 * 1e4 / (1e4 + 1.0 / (1.0 / 1e3 + 1.0 / 3.1e3))}]
+set c [expr {1.0 - $tian0 * $tian0}]
+set tianCrossover [expr {sqrt((-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a))}]
+set tianMargin [expr {180.0 - (atan($tianCrossover / 1e3) + atan($tianCrossover / 1e6)) * 180 / $pi}]
+
+# Three poles at 1 MHz
+set crossover3 [expr {1e6 * sqrt(99.0)}]
+set margin3 [expr {180.0 - 3 * atan(sqrt(99.0)) * 180 / $pi}]
+
+# read_table
+
+test read_table-1 {transient columns by vector name} -body {
+    set table [table rc_rise settle.dat]
+    set channel [open [file join [simulate rc_rise] settle.dat]]
+    set rows [expr {[llength [split [string trim [read $channel]] \n]] - 1}]
+    close $channel
+    list [dict keys $table] [expr {[llength [dict get $table time]] == $rows}] \
+        [lindex [dict get $table time] 0] [lindex [dict get $table v(out)] end]
+} -result {{time v(src) v(out)} 1 0.0 0.6}
+
+test read_table-2 {AC columns with a real frequency scale} -body {
+    set table [table pole closed.dat]
+    list [dict keys $table] [lindex [dict get $table frequency] 0] \
+        [lindex [dict get $table frequency] end] [lindex [dict get $table hre] 0]
+} -result {{frequency hre him} 1000.0 1000000000.0 3.999996}
+
+test read_table-3 {a listed frequency adds real and imaginary columns, which are dropped} -body {
+    expr {[table pole listed.dat] eq [table pole closed.dat]}
+} -result 1
+
+test read_table-4 {a scale repeated without wr_singlescale is dropped} -body {
+    expr {[table pole repeated.dat] eq [table pole closed.dat]}
+} -result 1
+
+test read_table-5 {a complex vector is refused} -body {
+    table pole complex.dat
+} -returnCodes error -match glob -result {*v(out) is complex*}
+
+test read_table-6 {missing file} -body {
+    measure::read_table [file join $scratch nothing.dat]
+} -returnCodes error -match glob -result {*no such file}
+
+test read_table-7 {empty file} -body {
+    measure::read_table [garble empty.dat {list}]
+} -returnCodes error -match glob -result {*empty file}
+
+test read_table-8 {blank lines only} -body {
+    measure::read_table [garble blank.dat {list "" "   " ""}]
+} -returnCodes error -match glob -result {*empty file}
+
+test read_table-9 {one row of data} -body {
+    measure::read_table [garble one.dat {lrange $lines 0 1}]
+} -returnCodes error -match glob -result {*fewer than 2 rows*}
+
+test read_table-10 {header only} -body {
+    measure::read_table [garble header.dat {lrange $lines 0 0}]
+} -returnCodes error -match glob -result {*fewer than 2 rows*}
+
+test read_table-11 {no vector names} -body {
+    measure::read_table [garble names.dat {lrange $lines 1 end}]
+} -returnCodes error -match glob -result {*no vector names*}
+
+test read_table-12 {text field} -body {
+    measure::read_table [garble text.dat {lset lines 10 [lreplace [lindex $lines 10] 2 2 volts]}]
+} -returnCodes error -match glob -result {*line 11 holds "volts"*}
+
+test read_table-13 {nan field} -body {
+    measure::read_table [garble nan.dat {lset lines 20 [lreplace [lindex $lines 20] 1 1 nan]}]
+} -returnCodes error -match glob -result {*"nan", not a finite number}
+
+test read_table-14 {negative nan field as ngspice prints it} -body {
+    measure::read_table [garble minus_nan.dat {lset lines 20 [lreplace [lindex $lines 20] 2 2 -nan]}]
+} -returnCodes error -match glob -result {*"-nan", not a finite number}
+
+test read_table-15 {inf field} -body {
+    measure::read_table [garble inf.dat {lset lines end [lreplace [lindex $lines end] 2 2 inf]}]
+} -returnCodes error -match glob -result {*"inf", not a finite number}
+
+test read_table-16 {short row} -body {
+    measure::read_table [garble short.dat {lset lines 30 [lrange [lindex $lines 30] 0 1]}]
+} -returnCodes error -match glob -result {*line 31 has 2 fields, expected 3}
+
+test read_table-17 {long row} -body {
+    measure::read_table [garble long.dat {lset lines 30 [concat [lindex $lines 30] 1.0]}]
+} -returnCodes error -match glob -result {*line 31 has 4 fields, expected 3}
+
+test read_table-18 {scale going backwards} -body {
+    measure::read_table [garble backwards.dat {lset lines 40 [lreplace [lindex $lines 40] 0 0 0.0]}]
+} -returnCodes error -match glob -result {*goes backwards*}
+
+# settle_time
+
+test settle_time-1 {rising RC step settles to 1 mV in tau ln 500} -body {
+    measure::settle_time {*}[columns rc_rise settle.dat time v(src) v(out)] 1e-3
+} -match near -result [list [list $rise 2e-9]]
+
+test settle_time-2 {falling RC step, timed from its own step start} -body {
+    measure::settle_time {*}[columns rc_fall mode.dat time v(lp_src) v(out)] 1e-3
+} -match near -result [list [list $fall 2e-9]]
+
+test settle_time-3 {a wider band settles sooner, by tau ln 10} -body {
+    measure::settle_time {*}[columns rc_rise settle.dat time v(src) v(out)] 10e-3
+} -match near -result [list [list [expr {$rise - 1e-6 * log(10)}] 2e-9]]
+
+test settle_time-4 {large excursion first, small one last} -body {
+    measure::settle_time {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} \
+        {0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1} \
+        {0 0 1 1 1.5 1 1 1 1.002 1 1 1 1 1 1 1 1 1 1 1 1} 1e-3
+} -match near -result {{7.4 1e-12}}
+
+test settle_time-5 {small excursion first, large one last and below} -body {
+    measure::settle_time {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} \
+        {0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1} \
+        {0 0 1 1 1.002 1 1 1 0.5 1 1 1 1 1 1 1 1 1 1 1 1} 1e-3
+} -match near -result {{7.898 1e-12}}
+
+test settle_time-6 {output already at its final value} -body {
+    lassign [columns rc_rise settle.dat time v(src)] time input
+    measure::settle_time $time $input [lrepeat [llength $time] 0.6] 1e-3
+} -result 0.0
+
+test settle_time-7 {no step in the input} -body {
+    lassign [columns rc_rise settle.dat time v(out)] time output
+    measure::settle_time $time [lrepeat [llength $time] 0.1] $output 1e-3
+} -returnCodes error -result {no step in the input}
+
+test settle_time-8 {record cut before the output settles} -body {
+    lassign [columns rc_rise settle.dat time v(src) v(out)] time input output
+    set last [lsearch -bisect -real $time 3e-6]
+    measure::settle_time [lrange $time 0 $last] [lrange $input 0 $last] [lrange $output 0 $last] 1e-3
+} -returnCodes error -result {record too short to show settling}
+
+test settle_time-9 {columns of unequal length} -body {
+    measure::settle_time {0 1 2} {0 1} {0 1 1} 1e-3
+} -returnCodes error -result {columns differ in length}
+
+# bandwidth_3db
+
+test bandwidth_3db-1 {single pole at 1 MHz behind a gain of 4} -body {
+    measure::bandwidth_3db {*}[columns pole closed.dat frequency hre him]
+} -match near -result {{1e6 2e3}}
+
+test bandwidth_3db-2 {sweep ending before the pole} -body {
+    lassign [columns pole closed.dat frequency hre him] freqs re im
+    set last [lsearch -bisect -real $freqs 5e5]
+    measure::bandwidth_3db [lrange $freqs 0 $last] [lrange $re 0 $last] [lrange $im 0 $last]
+} -returnCodes error -result {the response never falls by 3 dB}
+
+# loop_figures
+
+test loop_figures-1 {two-pole loop against its analytic margin} -body {
+    measure::loop_figures {*}[columns two_pole loop.dat frequency tre tim]
+} -match figures -result [dict create \
+    dc_db {60.0 0.01} crossover_hz [list $crossover [expr {1e-3 * $crossover}]] pm_deg [list $margin 0.1]]
+
+test loop_figures-2 {three poles, phase unwrapped past -180 degrees} -body {
+    measure::loop_figures {*}[columns three_pole loop.dat frequency tre tim]
+} -match figures -result [dict create \
+    dc_db {60.0 0.01} crossover_hz [list $crossover3 [expr {1e-3 * $crossover3}]] pm_deg [list $margin3 0.1]]
+
+test loop_figures-3 {loop gain below 1 at the lowest frequency} -body {
+    lassign [columns two_pole loop.dat frequency tre tim] freqs re im
+    measure::loop_figures $freqs [lmap x $re {expr {$x * 1e-4}}] [lmap x $im {expr {$x * 1e-4}}]
+} -returnCodes error -result {the loop gain at the lowest frequency is not above 1}
+
+test loop_figures-4 {sweep ending before the crossover} -body {
+    lassign [columns two_pole loop.dat frequency tre tim] freqs re im
+    set last [lsearch -bisect -real $freqs 5e5]
+    measure::loop_figures [lrange $freqs 0 $last] [lrange $re 0 $last] [lrange $im 0 $last]
+} -returnCodes error -result {the loop gain never falls through 1}
+
+test loop_figures-5 {return ratio of the wrong sign} -body {
+    lassign [columns two_pole loop.dat frequency tre tim] freqs re im
+    measure::loop_figures $freqs [lmap x $re {expr {-$x}}] [lmap x $im {expr {-$x}}]
+} -returnCodes error -match glob -result {*check the sign of the return ratio}
+
+# Tian's injection (benches/tian.spice)
+
+test tian-1 {ideal loaded loop against its analytic return ratio} -body {
+    measure::loop_figures {*}[columns tian_loop loop.dat frequency tre tim]
+} -match figures -result [dict create \
+    dc_db [list [expr {20 * log10($tian0)}] 0.01] \
+    crossover_hz [list $tianCrossover [expr {1e-3 * $tianCrossover}]] \
+    pm_deg [list $tianMargin 0.1]]
+
+test tian-2 {a probe turned round misses the analytic loop gain} -body {
+    set figures [measure::loop_figures {*}[columns tian_reversed loop.dat frequency tre tim]]
+    expr {abs([dict get $figures dc_db] - 20 * log10($tian0)) > 0.5}
+} -result 1
+
+# falling_edges
+
+test falling_edges-1 {triangle through a quarter of its swing} -body {
+    measure::falling_edges {*}[columns triangle edges.dat time v(x)] 0.25
+} -match near -result {{1.75e-6 1e-12} {3.75e-6 1e-12} {5.75e-6 1e-12}}
+
+test falling_edges-2 {triangle through three quarters of its swing} -body {
+    measure::falling_edges {*}[columns triangle edges.dat time v(x)] 0.75
+} -match near -result {{1.25e-6 1e-12} {3.25e-6 1e-12} {5.25e-6 1e-12}}
+
+test falling_edges-3 {threshold above the signal} -body {
+    measure::falling_edges {*}[columns triangle edges.dat time v(x)] 1.5
+} -returnCodes error -result {no falling edge through 1.5}
+
+# value_at
+
+test value_at-1 {on a falling and a rising segment and at both ends} -body {
+    lassign [columns triangle edges.dat time v(x)] time values
+    lmap t {1.5e-6 2.2e-6 0 6.5e-6} {measure::value_at $time $values $t}
+} -match near -result {{0.5 1e-9} {0.2 1e-9} {0.0 1e-12} {0.5 1e-9}}
+
+test value_at-2 {before the record} -body {
+    measure::value_at {*}[columns triangle edges.dat time v(x)] -1e-9
+} -returnCodes error -match glob -result {*outside the record}
+
+test value_at-3 {after the record} -body {
+    measure::value_at {*}[columns triangle edges.dat time v(x)] 6.6e-6
+} -returnCodes error -match glob -result {*outside the record}
+
+# worst_sample_error
+
+test worst_sample_error-1 {worst error on the first sample, below the target} -body {
+    measure::worst_sample_error {*}[columns sample_first function.dat time v(track) held v(src)] 4.0 20e-9
+} -match figures -result {worst {3e-3 1e-6} at {0.505e-6 1e-12} count {4 0}}
+
+test worst_sample_error-2 {worst error on the last sample, above the target} -body {
+    measure::worst_sample_error {*}[columns sample_last function.dat time v(track) held v(src)] 4.0 20e-9
+} -match figures -result {worst {3e-3 1e-6} at {3.505e-6 1e-12} count {4 0}}
+
+test worst_sample_error-3 {sample taken past the record} -body {
+    measure::worst_sample_error {*}[columns sample_first function.dat time v(track) held v(src)] 4.0 1e-6
+} -returnCodes error -match glob -result {*lies past the record}
+
+test worst_sample_error-4 {clock with no falling edge} -body {
+    lassign [columns sample_first function.dat time held v(src)] time sample input
+    measure::worst_sample_error $time $input $sample $input 4.0 20e-9
+} -returnCodes error -match glob -result {no falling edge*}
+
+# startup_time
+
+test startup_time-1 {RC output after a 10 us supply ramp} -body {
+    measure::startup_time {*}[columns supply_ramp startup.dat time v(vdd) v(out)] 1e-3
+} -match near -result [list [list $start 2e-9]]
+
+test startup_time-2 {output in the band from the end of the ramp} -body {
+    measure::startup_time {*}[columns supply_ramp startup.dat time v(vdd) v(fast)] 1e-3
+} -result 0.0
+
+test startup_time-3 {record cut before the output settles} -body {
+    lassign [columns supply_ramp startup.dat time v(vdd) v(out)] time supply output
+    set last [lsearch -bisect -real $time 14e-6]
+    measure::startup_time [lrange $time 0 $last] [lrange $supply 0 $last] [lrange $output 0 $last] 1e-3
+} -returnCodes error -result {record too short to show settling}
+
+test startup_time-4 {supply that never rises} -body {
+    lassign [columns supply_ramp startup.dat time v(out)] time output
+    measure::startup_time $time [lrepeat [llength $time] 0.0] $output 1e-3
+} -returnCodes error -result {the supply never rises}
+
+# mean
+
+test mean-1 {whole record and a window inside it} -body {
+    lassign [columns pwl_mean mean.dat time v(x)] time values
+    list [measure::mean $time $values 0 4e-6] [measure::mean $time $values 0.5e-6 3.5e-6]
+} -match near -result {{0.625 1e-9} {0.875 1e-9}}
+
+test mean-2 {window reaching past the record} -body {
+    measure::mean {*}[columns pwl_mean mean.dat time v(x)] 1e-6 5e-6
+} -returnCodes error -match glob -result {*outside the record}
+
+test mean-3 {empty window} -body {
+    measure::mean {*}[columns pwl_mean mean.dat time v(x)] 2e-6 2e-6
+} -returnCodes error -match glob -result {empty window*}
+
+# post.tcl
+
+test post-1 {settle bench on the rising RC step} -body {
+    post settle [simulate rc_rise]
+} -match figures -result [list settle_ns [list [expr {$rise * 1e9}] 2]]
+
+test post-2 {mode_change bench on the falling RC step} -body {
+    post mode_change [simulate rc_fall]
+} -match figures -result [list recover_ns [list [expr {$fall * 1e9}] 2]]
+
+test post-3 {closed_loop bench on the single pole} -body {
+    post closed_loop [simulate pole]
+} -match figures -result {bw_mhz {1.0 0.002} dc_gain {4.0 1e-4}}
+
+test post-4 {loop bench on the two-pole loop} -body {
+    post loop [simulate two_pole]
+} -match figures -result [list gain_db {60.0 0.01} pm_deg [list $margin 0.1] \
+    crossover_mhz [list [expr {$crossover / 1e6}] [expr {1e-9 * $crossover}]]]
+
+test post-5 {function bench on the sampled ramp} -body {
+    post function [simulate sample_last]
+} -match figures -result {error_mv {3.0 1e-3} samples {4 0} worst_at_us {3.505 1e-5}}
+
+test post-6 {startup bench on the supply ramp} -body {
+    post startup [simulate supply_ramp]
+} -match figures -result [list start_us [list [expr {$start * 1e6}] 2e-3]]
+
+test post-7 {missing data file} -body {
+    post_failure settle [simulate pole]
+} -match glob -result {1 {*settle.dat: no such file*}}
+
+test post-8 {missing column} -body {
+    set folder [file join $scratch renamed]
+    file mkdir $folder
+    set channel [open [file join [simulate supply_ramp] startup.dat]]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $folder startup.dat] w]
+    puts -nonewline $channel [string map {v(vdd) v(avdd)} $text]
+    close $channel
+    post_failure startup $folder
+} -match glob -result {1 {*startup.dat: no column v(vdd)*}}
+
+test post-9 {unknown bench} -body {
+    post_failure noise [simulate pole]
+} -match glob -result {1 {*unknown bench "noise"*}}
+
+test post-10 {no bench named} -body {
+    post_failure {} [simulate pole]
+} -match glob -result {1 {usage:*}}
+
+file delete -force $scratch
+cleanupTests

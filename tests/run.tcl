@@ -1,0 +1,63 @@
+# The project's tests: the measurement suite, the generated files, and the
+# whole sign-off run. Ends with a line of counts.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set passed 0
+set failed 0
+
+proc result {name ok {why ""}} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "PASS $name"
+    } else {
+        incr failed
+        puts "FAIL $name $why"
+    }
+}
+
+# measurement suite
+set status [catch {exec tclsh tests/all.tcl 2>@1} output]
+puts $output
+if {[regexp -line {^(\d+) passed, (\d+) failed$} $output -> suitePassed suiteFailed]} {
+    incr passed $suitePassed
+    incr failed $suiteFailed
+    if {$status && $suiteFailed == 0} {
+        result measure-suite 0 "exited with an error"
+    }
+} else {
+    result measure-suite 0 "printed no count line"
+}
+
+# generated input levels match their generator
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] parvane-levels-[pid]]
+file mkdir $scratch
+file copy -force benches/function_levels.tcl $scratch
+set status [catch {exec tclsh [file join $scratch function_levels.tcl] 2>@1} output]
+set same 0
+if {!$status} {
+    set fresh [open [file join $scratch function_levels.spice]]
+    set committed [open benches/function_levels.spice]
+    set same [expr {[read $fresh] eq [read $committed]}]
+    close $fresh
+    close $committed
+}
+file delete -force $scratch
+result function-levels-current $same "benches/function_levels.spice differs from what its generator writes"
+
+# open items
+puts "Open items (signoff/pending):"
+set pending [open signoff/pending]
+puts [string trimright [read $pending]]
+close $pending
+
+# whole sign-off run
+set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
+set status [catch {exec $signoff run signoff/parvane.toml 2>@1} output]
+puts $output
+set verdict [lindex [split [string trimright $output] \n] end]
+result signoff-run [expr {!$status && [regexp {^SIGNOFF (PASS|OPEN)$} $verdict]}] "ended with: $verdict"
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,143 @@
+# Parvane
+
+Parvane is a low-noise, two-speed ADC driver IP for SKY130. It is a non-inverting amplifier with a gain of exactly 4 that drives the 2 pF sampling capacitor of a 10-bit, 1 MS/s SAR ADC, so an input of 87.5 to 337.5 mV becomes 0.35 to 1.35 V at the ADC. Inside is a two-stage Miller amplifier with a pfet_01v8 input pair, closed by a res_high_po divider. A static pin (LP) quarters every bias current for slow, duty-cycled readings and, in the same step, reselects the compensation capacitor Cc and the nulling resistor Rz, so each mode is compensated for its own gm1, gm6 and mirror pole.
+
+The circuit is a first cut on the schematic. Every locked row of the specification has its testbench and is met on the schematic at all five corners, except the model's row, whose model is not written yet. The core is not drawn yet, so no figure comes from an extracted layout. The sign-off verdict is SIGNOFF OPEN.
+
+## Block diagram
+
+```
+                 VDD
+                  |
+ IREF --[ parvane_bias ]--VBP----------+--------------------+
+          |    |    |                  |                    |
+      LP, LPB  |  VPARK             tail M5              load M7
+               |                       |                    |
+ INP ------------------------[ pfet_01v8 pair M1/M2 ]--n1--[ M6 ]--+------ OUT --> ADC switch + 2 pF
+                   INN ------[ lvt mirror M3/M4     ]   |           |
+                    ^                                    +-[Rz]-[Cc]+  (reselected by LP)
+                    |                                               |
+                    +---------- FB ----[ parvane_divider 3R : R ]---+
+ LP pin --[ parvane_mode ]-- LP, LPB to the bias root and the Cc/Rz switches
+```
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit. The top level `parvane` only wires the leaves.
+
+| block | file | ports | content |
+|---|---|---|---|
+| parvane_bias | circuits/bias.spice | VDD VSS IREF LP LPB VBP VPARK | lvt PMOS root at the pin, one unit in full mode and four in LP mode, each with its own switched cascode; VBP filter; VPARK replica of n1 |
+| parvane_ota | circuits/ota.spice | VDD VSS INP INN OUT VBP VPARK LP LPB | tail M5, pair M1/M2 (four fingers a side), lvt mirror M3/M4, M6, M7, and the two Cc/Rz branches with their switches |
+| parvane_divider | circuits/divider.spice | OUT FB VSS | four equal 5 kOhm res_high_po units, three above the tap |
+| parvane_mode | circuits/mode.spice | VDD VSS LP_IN LP LPB | two inverters |
+| parvane | circuits/parvane.spice | VDD VSS INP OUT IREF LP | top level |
+
+| port | range | note |
+|---|---|---|
+| VDD, VSS | 1.62 to 1.98 V | one supply |
+| INP | 87.5 to 337.5 mV | driven through 1 kOhm in every testbench |
+| OUT | 0.35 to 1.35 V | loads: the ADC's lvt sampling switch and 2 pF of cap_mim_m3_1 |
+| IREF | 10 uA sunk from the pin, which stays at 0.86 V or more | testbenches sink it with a kit NMOS mirror fed by an ideal 10 uA |
+| LP | 0 or VDD, static | 1 selects the low-power mode |
+
+## The two modes
+
+| | full mode (LP = 0) | low-power mode (LP = 1) |
+|---|---|---|
+| bias unit | 10 uA | 2.5 uA |
+| tail M5 | 100 uA | 25 uA |
+| load M7 | 480 uA | 120 uA |
+| Cc | Ca + Cb = 4 + 1.5 pF | Ca = 4 pF, Cb parked at VPARK |
+| Rz | 550 Ohm with Ca, 1.5 kOhm with Cb (about 400 Ohm for the pair) | 1.9 kOhm |
+| loop crossover at tt | 5.5 MHz | 2.1 MHz |
+| supply current at tt | 667 uA | 181 uA |
+
+Ca and its Rz are always in. In full mode an NMOS switch shorts part of Rz_a and a second one connects Cb through its own Rz_b. In LP mode Cb's inner node waits at VPARK, a diode at M6's current density, so that the change of mode moves little charge into n1. The switches are nfet_01v8_lvt because n1 sits near 0.8 V, where a regular transmission gate is off at ss_cold.
+
+## Results
+
+Every figure below comes from `signoff run signoff/parvane.toml`, the run that CI makes, on the schematic with junction areas and estimated wire loads. Nothing is extracted yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ss_hot (1.62 V, 85 C) with high resistance and capacitance, and ff_cold and ff_hot (1.98 V, -20 and 85 C) with low resistance and capacitance. Offset is the sigma of 30 fixed-seed mismatch samples at tt. Noise comes from `.noise`.
+
+| row | limit | tt, full | tt, LP | worst over the corners | status |
+|---|---|---|---|---|---|
+| gain (open loop at 0.85 V out) | at least 65 dB | 76.9 | 70.3 | 68.3 at ff_hot, LP | met on the schematic |
+| settle_full (0.6 to 1.1 V, 1 mV) | at most 500 ns | 98.7 | | 146.1 at ss_hot | met on the schematic |
+| bandwidth_low (closed-loop -3 dB) | at least 0.8 MHz | | 2.56 | 1.94 at ss_hot | met on the schematic |
+| phase_margin (Tian's injection) | at least 55 deg | 71.9 | 79.9 | 68.8 at ff_cold, full | met on the schematic |
+| noise_full (100 kHz, source excluded) | at most 18 nV/rtHz | 11.5 | | 13.5 at ss_hot | met on the schematic |
+| offset (sigma, 30 samples) | at most 3 mV | 0.36 | 0.42 | (tt only) | met on the schematic |
+| power_full | at most 2.4 mW | 1.20 | | (tt only) | met on the schematic |
+| function_typical (worst ADC sample against 4 x input) | at most 6 mV | 0.50 | 0.87 | (tt only) | met on the schematic |
+| function | at most 6 mV | 0.50 | 0.87 | 0.98 at ss_hot, LP | met on the schematic |
+| startup (from the end of a 10 us ramp) | at most 20 us | 0 | 0 | 0 | met on the schematic |
+| model_bandwidth | at most 15 % | | | | not built, open |
+| power_low (stretch) | at most 0.65 mW | | 0.33 | (tt only) | met on the schematic |
+| noise_low (stretch) | at most 30 nV/rtHz | | 18.2 | 21.4 at ss_hot | met on the schematic |
+
+The mean of the 30 offset samples, which is the systematic part, is 0.01 mV in full mode and -0.03 mV in LP mode. The output reaches its final value within 1 mV before the supply ramp ends, which is why start-up reads 0.
+
+Rows of our own, taken from the design review, hold the plan's design rules:
+
+| row | limit | tt | worst | status |
+|---|---|---|---|---|
+| reference_compliance, V(IREF) | at least 0.3 V | 1.20 | 0.86 at ss_cold | met |
+| tail_headroom, M5's VSD less Vdsat at 337.5 mV in | at least 50 mV | 268 | 25.6 at ss_cold | missed, open |
+| pair_headroom, INN-side VSD less 5 UT at 87.5 mV in | at least 0 mV | 285 | 159 at ss_hot | met |
+| load_headroom, M7's VSD less Vdsat at 1.35 V out | at least 0 mV | 300 | 108 at ss_hot | met |
+| rz_switch, Rz_a short | at most 55 Ohm | 14 | 42 at ss_hot | met |
+| cb_switch, Cb switch | at most 147 Ohm | 35 | 104 at ss_hot | met |
+| adc_switch, ADC switch over 0.35 to 1.35 V | at most 2000 Ohm | 633 | 1724 at ss_cold | met |
+| mode_recovery, OUT within 1 mV after LP toggles | at most 1000 ns | 160 and 410 | 689 at ss_hot | met |
+| resistor_noise, res_high_po against 4kTR | 0.95 to 1.05 | 1.000 | 1.000 | met |
+| function_samples | exactly 19 | 19 | 19 | met |
+
+## Getting started
+
+The project needs ngspice 45, Tcl 8.6 with tcltest, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which comes installed on the machine. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off.
+
+Two commands set up and run the main job, which is the whole circuit sampling into the ADC at tt in both modes, printing its figures:
+
+```
+make setup
+make run
+```
+
+The test command runs the measurement tests, checks the generated files, prints the open items and makes the whole sign-off run. CI (`.ci/run`) calls it after `make setup` and `make all`.
+
+```
+make test
+```
+
+While designing, `make sim BENCH=loop CORNER=ss_hot` runs one testbench at one corner.
+
+## Testbenches
+
+Each testbench is a plain ngspice deck in `benches/`. Decks that write tables leave their figures to `benches/post.tcl`, which uses the measurement procedures in `benches/measure.tcl`. Tian's loop-gain injection is shared in `benches/tian.spice`. The measurements have known-answer tests in `tests/measure.test`, on small ideal decks in `tests/cases/`.
+
+| bench | figures | method |
+|---|---|---|
+| loop | gain_db, pm_deg, crossover_mhz | the leaves wired as the top, with Tian's voltage and current injection between FB and INN; gain is vout/(vinp - vinn) at 1 Hz |
+| closed_loop | bw_mhz, dc_gain | AC from the input source to OUT |
+| settle | settle_ns | 0.15 to 0.275 V step with a 1 ns edge |
+| noise | en_nv | `.noise` at 100 kHz, referred to the input, with the 1 kOhm source noiseless |
+| offset | vos_mv | closed-loop DC, vinp - vinn |
+| power | power_mw | VDD times the mean supply current of a 4 us transient |
+| function | error_mv, samples | 87.5, 337.5 and 87.5 mV, then 16 seeded levels (`benches/function_levels.tcl`), one per ADC period (1 us full, 5 us LP), sampled with bottom-plate sampling 20 ns after the switch opens |
+| startup | start_us | supply and reference ramp together in 10 us |
+| headroom | iref_v, margins, switch resistances | operating points at 212.5, 337.5 and 87.5 mV in, and a sweep of the ADC switch |
+| mode_change | recover_ns | the LP pin toggles away from mode lp at 2 us |
+| resistor | res_noise_ratio | one res_high_po unit against 4kTR |
+| devices | gm/Id, Vth, noise, switch resistance | one instance of each device at its bias, described in `doc/devices.rst`; no row uses it, so it runs only by hand |
+
+## Open items
+
+What is not met or not built yet is listed in `signoff/pending`, which CI prints. Today that is the Verilog-A model and its row, the tail headroom row, the drawn core with its extracted rows, the planted faults, the crossing runs at mixed corners, and the datasheet.
+
+## Documents
+
+- `doc/design_review.rst`: the findings of the plan's review, with the row that covers each.
+- `doc/failures.rst`: design failures met so far, with cause and fix.
+- `doc/devices.rst`: the device data that the sizing rests on.
+
+The sizing follows the decomposition in "Basic op-amp topologies and specification decomposition" (section 4, the two-stage Miller steps: GBW = gm1/(2 pi Cc), slew = Itail/Cc and the pair's noise), and the gm/Id method of "Folded-cascode op-amp: a design guide from theory to practice" (section 3.1). Both articles are in Chinese and are cited here in translation.
