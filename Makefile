@@ -4,12 +4,17 @@ SIGNOFF ?= signoff
 CONFIG := signoff/parvane.toml
 CORNER ?= tt
 
-.PHONY: all setup run test measure-test signoff sim clean
+.PHONY: all levels setup run test measure-test signoff sim clean
 
-all: benches/function_levels.spice
+# Generated files are committed. "all" writes fresh copies under build/,
+# which the sign-off run compares with them; "levels" renews the committed one.
+all: build/generated/function_levels.spice
 
-benches/function_levels.spice: benches/function_levels.tcl
-	tclsh $<
+build/generated/function_levels.spice: benches/function_levels.tcl
+	tclsh $< $@
+
+levels:
+	tclsh benches/function_levels.tcl
 
 # tools and kit
 setup:

@@ -8,11 +8,9 @@ vin src 0 0.2125
 rin src inp 1k
 xload out vdd 0 bench_load
 
-* ADC switch alone, 1 mV across it
-vsw sw 0 0.85
-esw swm 0 sw 0 1
-vswi swb swm -1m
+* ADC switch alone
 xsw sw swb vdd 0 vdd 0 bench_switch
+.include benches/switch_resistance.spice
 
 * thermal voltage
 but ut 0 v=8.617e-5*(273.15 + temper)
@@ -41,9 +39,4 @@ op
 let inn_vsd_mv = 1000*(v(xdut.xota.tail) - v(xdut.xota.d1))
 let inn_margin_mv = inn_vsd_mv - 5000*v(ut)
 print inn_vsd_mv inn_margin_mv
-
-* ADC switch over the output range
-dc vsw 0.35 1.35 0.02
-let ron = 1m/i(vswi)
-meas dc adc_ron_max max ron
 .endc

@@ -8,9 +8,4 @@ vin src 0 dc 0.2125 ac 1
 rin src inp 1k noisy=0
 xload out vdd 0 bench_load
 
-.control
-noise v(out) vin lin 1 100k 100k
-setplot noise1
-let en_nv = 1e9*inoise_spectrum
-print en_nv
-.endc
+.include benches/input_noise.spice

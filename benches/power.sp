@@ -9,5 +9,4 @@ rin src inp 1k
 xload out vdd 0 bench_load
 
 .tran 5n 5u
-.meas tran supply_ua avg par('-1e6*i(vdd)') from=1u to=5u
-.meas tran power_mw param='supply_ua*vdd*1e-3'
+.include benches/supply_power.spice

@@ -8,4 +8,8 @@ xr2 d1 d2 VSS sky130_fd_pr__res_high_po w=1 l=14
 xr3 d2 FB VSS sky130_fd_pr__res_high_po w=1 l=14
 xr4 FB VSS VSS sky130_fd_pr__res_high_po w=1 l=14
 
+* estimated wire load
+* The tap runs to the pair's INN fingers, about 150 um of met2.
+cw_fb FB VSS 20f
+
 .ends parvane_divider

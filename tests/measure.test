@@ -331,6 +331,68 @@ test tian-2 {a probe turned round misses the analytic loop gain} -body {
     expr {abs([dict get $figures dc_db] - 20 * log10($tian0)) > 0.5}
 } -result 1
 
+# Measures inside the decks (supply_power, input_noise, input_offset)
+
+# The figures that a case's ngspice run printed, and whether it reported an
+# error. ngspice's exit code is not used, because it exits 0 after some
+# errors in a control block.
+proc printed {case} {
+    set folder [file join $::scratch $case]
+    file mkdir $folder
+    set saved [pwd]
+    cd $folder
+    catch {exec ngspice -b [file join $::cases $case.sp] >& ngspice.log}
+    cd $saved
+    set channel [open [file join $folder ngspice.log]]
+    set log [read $channel]
+    close $channel
+    set figures {}
+    foreach {- name value} [regexp -all -inline -line {^(\w+)\s*=\s*([-+0-9.eE]+)} $log] {
+        dict set figures $name $value
+    }
+    return [list $figures [regexp -line {^\s*(Error|Fatal)} $log]]
+}
+
+test supply_power-1 {known load, current stepping inside the window} -body {
+    lassign [printed power_known] figures error
+    list $error [dict get $figures supply_ua] [dict get $figures power_mw]
+} -match near -result {{0 0} {1250.0 0.5} {2.25 1e-3}}
+
+test supply_power-2 {supply source of another name} -body {
+    lassign [printed power_unnamed] figures error
+    list $error [dict exists $figures power_mw]
+} -result {1 0}
+
+test input_noise-1 {1 kOhm ahead of a gain of 4, referred to the input} -body {
+    lassign [printed noise_known] figures error
+    list $error [dict get $figures en_nv]
+} -match near -result {{0 0} {4.0714 2e-3}}
+
+test input_noise-2 {input source of another name} -body {
+    lassign [printed noise_unnamed] figures error
+    list $error [dict exists $figures en_nv]
+} -result {1 0}
+
+test input_offset-1 {2 mV on the non-inverting input, sign kept} -body {
+    lassign [printed offset_known] figures error
+    list $error [dict get $figures vos_mv]
+} -match near -result {{0 0} {2.0 2e-3}}
+
+test input_offset-2 {inverting input of another name} -body {
+    lassign [printed offset_unnamed] figures error
+    list $error [dict exists $figures vos_mv]
+} -result {1 0}
+
+test switch_resistance-1 {resistance rising with voltage, worst at the top} -body {
+    lassign [printed ron_rising] figures error
+    list $error [dict get $figures adc_ron_max]
+} -match near -result {{0 0} {1675.0 1.0}}
+
+test switch_resistance-2 {resistance falling with voltage, worst at the bottom} -body {
+    lassign [printed ron_falling] figures error
+    list $error [dict get $figures adc_ron_max]
+} -match near -result {{0 0} {1675.0 1.0}}
+
 # falling_edges
 
 test falling_edges-1 {triangle through a quarter of its swing} -body {

@@ -1,5 +1,5 @@
-# The project's tests: the measurement suite, the generated files, and the
-# whole sign-off run. Ends with a line of counts.
+# The project's tests: the measurement suite and the whole sign-off run.
+# Ends with a line of counts.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -29,22 +29,6 @@ if {[regexp -line {^(\d+) passed, (\d+) failed$} $output -> suitePassed suiteFai
 } else {
     result measure-suite 0 "printed no count line"
 }
-
-# generated input levels match their generator
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] parvane-levels-[pid]]
-file mkdir $scratch
-file copy -force benches/function_levels.tcl $scratch
-set status [catch {exec tclsh [file join $scratch function_levels.tcl] 2>@1} output]
-set same 0
-if {!$status} {
-    set fresh [open [file join $scratch function_levels.spice]]
-    set committed [open benches/function_levels.spice]
-    set same [expr {[read $fresh] eq [read $committed]}]
-    close $fresh
-    close $committed
-}
-file delete -force $scratch
-result function-levels-current $same "benches/function_levels.spice differs from what its generator writes"
 
 # open items
 puts "Open items (signoff/pending):"

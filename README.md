@@ -103,7 +103,7 @@ make setup
 make run
 ```
 
-The test command runs the measurement tests, checks the generated files, prints the open items and makes the whole sign-off run. CI (`.ci/run`) calls it after `make setup` and `make all`.
+The test command runs the measurement tests, prints the open items and makes the whole sign-off run, which also compares each generated file with a fresh copy that `make all` writes under `build/`. CI (`.ci/run`) calls it after `make setup` and `make all`.
 
 ```
 make test
