@@ -10,8 +10,8 @@
 .param mirror_w = 20 mirror_l = 8 mirror_id = 25u
 .param m6_w = 64 m6_l = 1 m6_id = 440u m6_vds = 0.85
 .param unit_w = 40 unit_l = 2 unit_id = 10u
-.param switch_a_w = 100 switch_a_nf = 4 switch_b_w = 40 switch_b_nf = 2
-.param switch_l = 0.15 switch_v = 0.85 switch_dv = 1m
+.param switch_a_w = 160 switch_a_nf = 8 switch_b_w = 64 switch_b_nf = 4
+.param switch_l = 0.15 switch_v = 0.73 switch_dv = 1m
 
 * Each device sits in its own bias loop. Its drain is held by a voltage
 * source, a CCCS compares the drain current with the bias current at node
@@ -101,8 +101,8 @@ vunit_in unit_in 0 dc 0 ac 1
 hunit unit_out 0 vunit_sense 1
 
 * Rz_a short and Cb switch, nfet_01v8_lvt, gate at vdd
-* Both ends sit at 0.85 V, above where n1 rests in full mode at any corner, so
-* the Ron printed here is an upper bound. Fingers and diffusions are as drawn.
+* Both ends sit at 0.73 V, the highest level at which n1 rests in full mode
+* (VGS6 at ss_cold). Fingers and diffusions are as in the schematic.
 vswitch_g switch_g 0 {vdd}
 vswitch_s switch_s 0 {switch_v - switch_dv/2}
 vswitch_a_d switch_a_d 0 {switch_v + switch_dv/2}

@@ -53,12 +53,12 @@ xca8 na2 OUT sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * Rz_a short, full mode
 * NMOS-only lvt because its node sits at n1's level (0.65 to 0.85 V), where
 * a regular transmission gate is off at ss_cold. Ron under 55 Ohm.
-xsa na1 LPB na2 VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=4 ad=15 as=15 pd=110 ps=110
+xsa na1 LPB na2 VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=8 ad=23.2 as=26.1 pd=180 ps=200
 
 * branch B, full mode only: Rz_b with Cb (3 x 0.5 pF)
 * Rz_b Cb matches Rz_a Ca, so the two branches act as one 5.5 pF Cc with
 * 400 Ohm. Its switch sits on the n1 side, under 150 Ohm.
-xsb n1 LPB nb1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=2 ad=6 as=6 pd=44 ps=44
+xsb n1 LPB nb1 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=4 ad=9.3 as=11.6 pd=75 ps=90
 xrb nb1 nb2 VSS sky130_fd_pr__res_high_po w=2 l=8
 xcb1 nb2 OUT sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcb2 nb2 OUT sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8

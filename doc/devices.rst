@@ -11,15 +11,15 @@ pair half      pfet_01v8      4 x 75/1        50            four fingers in para
 mirror finger  nfet_01v8_lvt  20/8            25            diode-connected
 M6             nfet_01v8_lvt  64/1            440           VDS 0.85 V
 bias unit      pfet_01v8_lvt  40/2            10            diode-connected, body on source
-Rz_a short     nfet_01v8_lvt  100/0.15, nf 4                gate at vdd, both ends at 0.85 V, body at 0
-Cb switch      nfet_01v8_lvt  40/0.15, nf 2                 as the Rz_a short
+Rz_a short     nfet_01v8_lvt  160/0.15, nf 8                gate at vdd, both ends at 0.73 V, body at 0
+Cb switch      nfet_01v8_lvt  64/0.15, nf 4                 as the Rz_a short
 resistor       res_high_po    1/14            10            body at 0
 =============  =============  ==============  ============  ==========================================
 
 Method
 ------
 
-The device testbench (``benches/devices.sp``) holds one instance of each device at its drain current and drain voltage and prints gm, gm/Id, Vth and Vdsat from the model, with the gate voltage from the operating point. Each device sits in its own bias loop, in which a CCCS compares the drain current with an ideal bias current and sets the gate through a 1 GH choke, so the loop is closed at DC and open at 100 kHz. At that frequency a 1 F capacitor ties the gate to an AC source, and ``.noise`` referred to that source gives the drain current noise over gm as a gate voltage (nV/rtHz), with no noise from the bias path. The bench also prints ``vgs_match_mv``, which is VGS of M6 at 440 uA minus VGS of a mirror finger at 25 uA, because M6 is sized so that VGS6 equals VGS3 and any difference is a systematic offset. Each switch has 1 mV across its channel around 0.85 V, and its on-resistance (``switch_a_ron`` and ``switch_b_ron``) is that voltage divided by its current. The switches keep the finger count and diffusion areas of the schematic. In LP mode every bias current is a quarter of its full value, and the switches are unchanged. The sizes sit in ``.param`` lines at the top of the deck. The resistor testbench (``benches/resistor.sp``) drives one unit from an ideal 10 uA source, takes R from the DC voltage, and divides its 100 kHz noise by sqrt(4kTR) at the simulation temperature.
+The device testbench (``benches/devices.sp``) holds one instance of each device at its drain current and drain voltage and prints gm, gm/Id, Vth and Vdsat from the model, with the gate voltage from the operating point. Each device sits in its own bias loop, in which a CCCS compares the drain current with an ideal bias current and sets the gate through a 1 GH choke, so the loop is closed at DC and open at 100 kHz. At that frequency a 1 F capacitor ties the gate to an AC source, and ``.noise`` referred to that source gives the drain current noise over gm as a gate voltage (nV/rtHz), with no noise from the bias path. The bench also prints ``vgs_match_mv``, which is VGS of M6 at 440 uA minus VGS of a mirror finger at 25 uA, because M6 is sized so that VGS6 equals VGS3 and any difference is a systematic offset. Each switch has 1 mV across its channel around 0.73 V, the highest level at which n1 rests in full mode (VGS6 at ss_cold), and its on-resistance (``switch_a_ron`` and ``switch_b_ron``) is that voltage divided by its current. The switches keep the finger count and diffusion areas of the schematic. In LP mode every bias current is a quarter of its full value, and the switches are unchanged. The sizes sit in ``.param`` lines at the top of the deck. The resistor testbench (``benches/resistor.sp``) drives one unit from an ideal 10 uA source, takes R from the DC voltage, and divides its 100 kHz noise by sqrt(4kTR) at the simulation temperature.
 
 All figures below come from the schematic devices. They were made from the project root with the commands below, where each ``devices`` run covers all five corners and ``--at lp=1`` gives the LP mode::
 
@@ -114,25 +114,12 @@ The switches do not depend on the mode. The resistor noise ratio is 1.000 at eve
 =======  ======================  =====================  ==============  ===============  ===========
 corner   Rz_a short Ron (Ohm)    Cb switch Ron (Ohm)    resistor (Ohm)  noise (nV/rtHz)  noise ratio
 =======  ======================  =====================  ==============  ===============  ===========
-tt       24                      60                     4927            9.04             1.000
-ss_cold  249                     625                    5435            8.72             1.000
-ss_hot   133                     334                    5720            10.64            1.000
-ff_cold  10                      26                     4168            7.63             1.000
-ff_hot   15                      38                     4387            9.31             1.000
+tt       10                      25                     4927            9.04             1.000
+ss_cold  25                      63                     5435            8.72             1.000
+ss_hot   28                      70                     5720            10.64            1.000
+ff_cold  5                       14                     4168            7.63             1.000
+ff_hot   8                       20                     4387            9.31             1.000
 =======  ======================  =====================  ==============  ===============  ===========
-
-The switches are also run with their channel at the level where n1 actually rests, using ``signoff sim signoff/parvane.toml devices --corner ss_cold,ss_hot --at switch_v=0.7,0.73,0.76``. The limits are 55 Ohm for the Rz_a short and 147 Ohm for the Cb switch.
-
-=======  ===========  ====================  ===================
-corner   channel (V)  Rz_a short Ron (Ohm)  Cb switch Ron (Ohm)
-=======  ===========  ====================  ===================
-ss_cold  0.70         31                    78
-ss_cold  0.73         40                    100
-ss_cold  0.76         54                    137
-ss_hot   0.70         38                    95
-ss_hot   0.73         45                    113
-ss_hot   0.76         55                    138
-=======  ===========  ====================  ===================
 
 What the numbers mean
 ---------------------
@@ -145,4 +132,4 @@ In LP mode the mirror moves toward moderate inversion (gm/Id 5.8 to 11.1 at ss_h
 
 M6 at 64/1 cannot match the mirror in both modes at once. Its threshold is 52 to 58 mV above the mirror's because of its 1 um length, and that difference weighs more at the lower overdrive of LP mode. In full mode VGS6 is 2 to 21 mV below VGS3, and in LP mode it is 13 to 20 mV above. A rerun with ``--at m6_w=58`` centres full mode (-7 to +9 mV) but pushes LP mode to 21 to 26 mV, so 64 um is the width that balances the two modes at about 21 mV worst case. That difference reaches the input divided by the first stage's gain.
 
-At the 0.85 V of the bench, both switches are far outside their limits at the ss corners (249 and 625 Ohm at ss_cold, 133 and 334 Ohm at ss_hot). With the gate at 1.62 V and the source at 0.85 V, the lvt threshold (0.764 V at ss_cold with its body 0.85 V down) leaves under 10 mV of overdrive. The switches are only on in full mode, however, and there n1 rests at VGS6, which the M6 table puts at 0.664 to 0.727 V. At 0.73 V the Rz_a short has 40 to 45 Ohm and the Cb switch 100 to 113 Ohm at the ss corners, inside both limits. The Rz_a short reaches its limit at 0.76 V and the Cb switch about 10 mV later, so n1 has only about 30 mV of room above its highest resting level (ss_cold). The headroom bench, with the switches in the circuit, agrees at 41.7 and 104.5 Ohm worst case (ss_hot). Anything that raises n1 in full mode, such as a narrower M6 or more current into it, will push the switches over their limits before it shows elsewhere.
+The switches are only on in full mode, and there n1 rests at VGS6, which the M6 table puts at 0.664 to 0.727 V. The bench therefore biases their channel at 0.73 V. The Rz_a short (160 um) and the Cb switch (64 um) give 25 and 63 Ohm at ss_cold and 28 and 70 Ohm at ss_hot, about half of their 55 and 147 Ohm limits. At the first widths (100 and 40 um) they gave 40 and 100 Ohm at 0.73 V and reached their limits at 0.76 V, which left n1 only 30 mV of room, so they were widened. The headroom testbench, with the switches in the circuit, gives 26 and 64 Ohm at ss_hot. Anything that raises n1 in full mode, such as a narrower M6 or more current into it, raises these figures first.

@@ -21,7 +21,7 @@ With M6 at W/L 40/1, n1 sat 73 mV above d1 at tt in full mode, so the first stag
 Compensation switches off at ss_cold
 ------------------------------------
 
-With a regular-VT mirror and M6, n1 sat near 0.9 V at ss_cold, and the Rz_a short and the Cb switch (nfet_01v8_lvt, 40 and 15 um) measured 566 and 1535 Ohm against 55 and 147. We changed the mirror and M6 to nfet_01v8_lvt, which lowers n1 by about 0.1 V and also lowers the mirror's flicker noise, and widened the switches to 100 and 40 um. They now measure 41 and 104 Ohm at ss_cold and 42 and 104 Ohm at ss_hot.
+With a regular-VT mirror and M6, n1 sat near 0.9 V at ss_cold, and the Rz_a short and the Cb switch (nfet_01v8_lvt, 40 and 15 um) measured 566 and 1535 Ohm against 55 and 147. We changed the mirror and M6 to nfet_01v8_lvt, which lowers n1 by about 0.1 V and also lowers the mirror's flicker noise, and widened the switches to 100 and 40 um, which gave 41 and 104 Ohm at ss_cold and 42 and 104 Ohm at ss_hot. The device bench then showed that those widths reach their limits with n1 only 30 mV above its resting level, so they went to 160 and 64 um. They now measure 26 and 64 Ohm at ss_hot, the worst corner.
 
 Charge injection of the ADC's switch
 ------------------------------------
@@ -33,7 +33,7 @@ Tail headroom at the top of the input range
 
 The plan asks M5 to keep its Vdsat plus 50 mV at ss_cold, 1.62 V and 337.5 mV in. The row ``tail_headroom`` still misses, and stays in signoff/pending. Three attempts were made:
 
-1. Bias units of W/L 40/2 (M5 400/2): 25.6 mV, with 7.1% of the tail current lost against mid-range input.
+1. Bias units of W/L 40/2 (M5 400/2): 25.6 mV, with 7.1% of the tail current lost against mid-range input. It reads 27 mV in the current circuit.
 2. Units of W/L 64/2, which lower every unit's density: 44.4 mV and 6.0% lost, for 60% more bias area and 50 pF on VBP. Reverted.
 3. Pair fingers at L = 0.5 um (W/L 150 each): 85.7 mV, but the open-loop gain fell to 62.5 dB at ff_hot in LP mode, below the 65 dB limit. L = 0.75 um gave 47.1 mV and 66.7 dB. Reverted.
 

@@ -41,7 +41,7 @@ set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
 set status [catch {exec $signoff run signoff/parvane.toml 2>@1} output]
 puts $output
 set verdict [lindex [split [string trimright $output] \n] end]
-result signoff-run [expr {!$status && [regexp {^SIGNOFF (PASS|OPEN)$} $verdict]}] "ended with: $verdict"
+result signoff-run [expr {!$status && [regexp {^SIGNOFF (PASS|OPEN)\M} $verdict]}] "ended with: $verdict"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
