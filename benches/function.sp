@@ -5,8 +5,6 @@
 .include benches/function_levels.spice
 
 vlp lp_src 0 {lp*vdd}
-rlp lp_src lp_pin 1k
-rin src inp 1k
 
 * SAR clocks
 * Tracking takes the first half of each period. The reset holds the capacitor

@@ -4,9 +4,7 @@
 
 * The pin starts in mode lp and toggles to the other one at 2 us.
 vlp lp_src 0 pwl(0 {lp*vdd} 2u {lp*vdd} 2.002u {(1-lp)*vdd})
-rlp lp_src lp_pin 1k
 vin src 0 0.2125
-rin src inp 1k
 xload out vdd 0 bench_load
 
 .tran 1n 12u

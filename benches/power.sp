@@ -3,9 +3,7 @@
 .include benches/harness.spice
 
 vlp lp_src 0 {lp*vdd}
-rlp lp_src lp_pin 1k
 vin src 0 0.2125
-rin src inp 1k
 xload out vdd 0 bench_load
 
 .tran 5n 5u

@@ -51,7 +51,7 @@ Each block is one hand-written SPICE subcircuit. The top level `parvane` only wi
 | Cc | Ca + Cb = 4 + 1.5 pF | Ca = 4 pF, Cb parked at VPARK |
 | Rz | 550 Ohm with Ca, 1.5 kOhm with Cb (about 400 Ohm for the pair) | 1.9 kOhm |
 | loop crossover at tt | 5.5 MHz | 2.1 MHz |
-| supply current at tt | 667 uA | 181 uA |
+| supply current at tt | 662 uA | 180 uA |
 
 Ca and its Rz are always in. In full mode an NMOS switch shorts part of Rz_a and a second one connects Cb through its own Rz_b. In LP mode Cb's inner node waits at VPARK, a diode at M6's current density, so that the change of mode moves little charge into n1. The switches are nfet_01v8_lvt because n1 sits near 0.8 V, where a regular transmission gate is off at ss_cold.
 
@@ -62,33 +62,33 @@ Every figure below comes from `signoff run signoff/parvane.toml`, the run that C
 | row | limit | tt, full | tt, LP | worst over the corners | status |
 |---|---|---|---|---|---|
 | gain (open loop at 0.85 V out) | at least 65 dB | 76.9 | 70.3 | 68.3 at ff_hot, LP | met on the schematic |
-| settle_full (0.6 to 1.1 V, 1 mV) | at most 500 ns | 98.7 | | 146.1 at ss_hot | met on the schematic |
-| bandwidth_low (closed-loop -3 dB) | at least 0.8 MHz | | 2.56 | 1.94 at ss_hot | met on the schematic |
-| phase_margin (Tian's injection) | at least 55 deg | 71.9 | 79.9 | 68.8 at ff_cold, full | met on the schematic |
+| settle_full (0.6 to 1.1 V, 1 mV) | at most 500 ns | 99.3 | | 147.1 at ss_hot | met on the schematic |
+| bandwidth_low (closed-loop -3 dB) | at least 0.8 MHz | | 2.54 | 1.92 at ss_hot | met on the schematic |
+| phase_margin (Tian's injection) | at least 55 deg | 71.8 | 79.9 | 68.7 at ff_cold, full | met on the schematic |
 | noise_full (100 kHz, source excluded) | at most 18 nV/rtHz | 11.5 | | 13.5 at ss_hot | met on the schematic |
 | offset (sigma, 30 samples) | at most 3 mV | 0.36 | 0.42 | (tt only) | met on the schematic |
-| power_full | at most 2.4 mW | 1.20 | | (tt only) | met on the schematic |
+| power_full | at most 2.4 mW | 1.19 | | (tt only) | met on the schematic |
 | function_typical (worst ADC sample against 4 x input) | at most 6 mV | 0.50 | 0.87 | (tt only) | met on the schematic |
-| function | at most 6 mV | 0.50 | 0.87 | 0.98 at ss_hot, LP | met on the schematic |
+| function | at most 6 mV | 0.50 | 0.87 | 0.97 at ss_hot, LP | met on the schematic |
 | startup (from the end of a 10 us ramp) | at most 20 us | 0 | 0 | 0 | met on the schematic |
 | model_bandwidth | at most 15 % | | | | not built, open |
-| power_low (stretch) | at most 0.65 mW | | 0.33 | (tt only) | met on the schematic |
-| noise_low (stretch) | at most 30 nV/rtHz | | 18.2 | 21.4 at ss_hot | met on the schematic |
+| power_low (stretch) | at most 0.65 mW | | 0.32 | (tt only) | met on the schematic |
+| noise_low (stretch) | at most 30 nV/rtHz | | 18.2 | 21.5 at ss_hot | met on the schematic |
 
-The mean of the 30 offset samples, which is the systematic part, is 0.01 mV in full mode and -0.03 mV in LP mode. The output reaches its final value within 1 mV before the supply ramp ends, which is why start-up reads 0.
+The mean of the 30 offset samples, which holds the systematic part, is 0.01 mV in full mode and -0.03 mV in LP mode. The output reaches its final value within 1 mV before the supply ramp ends, which is why start-up reads 0.
 
 Rows of our own, taken from the design review, hold the plan's design rules:
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
 | reference_compliance, V(IREF) | at least 0.3 V | 1.20 | 0.86 at ss_cold | met |
-| tail_headroom, M5's VSD less Vdsat at 337.5 mV in | at least 50 mV | 268 | 25.6 at ss_cold | missed, open |
-| pair_headroom, INN-side VSD less 5 UT at 87.5 mV in | at least 0 mV | 285 | 159 at ss_hot | met |
-| load_headroom, M7's VSD less Vdsat at 1.35 V out | at least 0 mV | 300 | 108 at ss_hot | met |
-| rz_switch, Rz_a short | at most 55 Ohm | 14 | 42 at ss_hot | met |
-| cb_switch, Cb switch | at most 147 Ohm | 35 | 104 at ss_hot | met |
+| tail_headroom, M5's VSD less Vdsat at 337.5 mV in | at least 50 mV | 269 | 27 at ss_cold | missed, open |
+| pair_headroom, INN-side VSD less 5 UT at 87.5 mV in | at least 0 mV | 286 | 160 at ss_hot | met |
+| load_headroom, M7's VSD less Vdsat at 1.35 V out | at least 0 mV | 301 | 109 at ss_hot | met |
+| rz_switch, Rz_a short | at most 55 Ohm | 9 | 26 at ss_hot | met |
+| cb_switch, Cb switch | at most 147 Ohm | 22 | 64 at ss_hot | met |
 | adc_switch, ADC switch over 0.35 to 1.35 V | at most 2000 Ohm | 633 | 1724 at ss_cold | met |
-| mode_recovery, OUT within 1 mV after LP toggles | at most 1000 ns | 160 and 410 | 689 at ss_hot | met |
+| mode_recovery, OUT within 1 mV after LP toggles | at most 1000 ns | 133 and 442 | 743 at ss_hot | met |
 | resistor_noise, res_high_po against 4kTR | 0.95 to 1.05 | 1.000 | 1.000 | met |
 | function_samples | exactly 19 | 19 | 19 | met |
 
@@ -113,7 +113,9 @@ While designing, `make sim BENCH=loop CORNER=ss_hot` runs one testbench at one c
 
 ## Testbenches
 
-Each testbench is a plain ngspice deck in `benches/`. Decks that write tables leave their figures to `benches/post.tcl`, which uses the measurement procedures in `benches/measure.tcl`. Tian's loop-gain injection is shared in `benches/tian.spice`. The measurements have known-answer tests in `tests/measure.test`, on small ideal decks in `tests/cases/`.
+Each testbench is a plain ngspice deck in `benches/`. Most include `benches/harness.spice`, which places the top level with its supply, its reference sink and its 1 kOhm source resistors, and the loop and offset benches include `benches/harness_open.spice`, which builds it from the leaves with the loop open between FB and INN. The reference sink and the ADC's input are in `benches/fixture.spice`.
+
+The measurements that decks share are includes: Tian's loop-gain injection (`tian.spice`), the input-referred noise (`input_noise.spice`), the input offset (`input_offset.spice`), the supply power (`supply_power.spice`) and the switch resistance sweep (`switch_resistance.spice`). Decks that write tables leave their figures to `benches/post.tcl`, which uses the procedures in `benches/measure.tcl`. Each measurement has known-answer tests in `tests/measure.test`, on small ideal decks in `tests/cases/`, including inputs that must fail. The headroom bench's margins are differences of operating-point values and have no test of their own.
 
 | bench | figures | method |
 |---|---|---|
