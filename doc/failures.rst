@@ -37,4 +37,6 @@ The plan asks M5 to keep its Vdsat plus 50 mV at ss_cold, 1.62 V and 337.5 mV in
 2. Units of W/L 64/2, which lower every unit's density: 44.4 mV and 6.0% lost, for 60% more bias area and 50 pF on VBP. Reverted.
 3. Pair fingers at L = 0.5 um (W/L 150 each): 85.7 mV, but the open-loop gain fell to 62.5 dB at ff_hot in LP mode, below the 65 dB limit. L = 0.75 um gave 47.1 mV and 66.7 dB. Reverted.
 
-The pair's VSG of 1.13 V at ss_cold sets the limit, and the first stage's gain gives nothing to trade. The function row at ss_cold, whose sequence starts at 337.5 mV, reads 0.6 mV, so the lost current shows in no locked figure so far.
+A fourth run widened the pair fingers to 112 um at L = 1 um: 46.6 mV and 5.2% lost, but the phase margin fell from 68.7 to 63.9 degrees at ff_cold, because the wider pair loads the divider's tap. Reverted.
+
+The pair's VSG of 1.13 V at ss_cold sets the limit, and the first stage's gain and the tap's pole give nothing to trade. The function row at ss_cold, whose sequence starts at 337.5 mV, reads 0.6 mV, so the lost current shows in no locked figure so far.
