@@ -37,4 +37,11 @@ op
 let inn_vsd_mv = 1000*(v(xdut.xota.tail) - v(xdut.xota.d1))
 let inn_margin_mv = inn_vsd_mv - 5000*v(ut)
 print inn_vsd_mv inn_margin_mv
+
+* Cb park switch, on in LP mode only
+alterparam lp = 1
+reset
+op
+let sp_ron = 1/@m.xdut.xota.xsp.msky130_fd_pr__nfet_01v8_lvt[gds]
+print sp_ron
 .endc

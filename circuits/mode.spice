@@ -2,6 +2,7 @@
 .subckt parvane_mode VDD VSS LP_IN LP LPB
 
 * pin to LPB
+* Minimum inverters, because the pin is static and they drive only gates.
 xmn1 LPB LP_IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp1 LPB LP_IN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

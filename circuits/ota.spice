@@ -66,7 +66,8 @@ xcb3 nb2 OUT sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * Cb park, LP mode
 * nb1 waits at VPARK, n1's own level, so a mode change moves little charge.
-xsp nb1 LP VPARK VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Ron stays under a tenth of Rz_b plus VPARK's 13 kOhm in LP mode.
+xsp nb1 LP VPARK VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads
 * About 100 um of met1 and met2 at 0.1 fF/um on each net, plus vias.

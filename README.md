@@ -87,6 +87,7 @@ Rows of our own, taken from the design review, hold the plan's design rules:
 | load_headroom, M7's VSD less Vdsat at 1.35 V out | at least 0 mV | 301 | 109 at ss_hot | met |
 | rz_switch, Rz_a short | at most 55 Ohm | 9 | 26 at ss_hot | met |
 | cb_switch, Cb switch | at most 147 Ohm | 22 | 64 at ss_hot | met |
+| park_switch, Cb park switch in LP mode | at most 1500 Ohm | 156 | 639 at ss_hot | met |
 | adc_switch, ADC switch over 0.35 to 1.35 V | at most 2000 Ohm | 633 | 1724 at ss_cold | met |
 | mode_recovery, OUT within 1 mV after LP toggles | at most 1000 ns | 133 and 442 | 743 at ss_hot | met |
 | resistor_noise, res_high_po against 4kTR | 0.95 to 1.05 | 1.000 | 1.000 | met |
