@@ -331,7 +331,8 @@ test tian-2 {a probe turned round misses the analytic loop gain} -body {
     expr {abs([dict get $figures dc_db] - 20 * log10($tian0)) > 0.5}
 } -result 1
 
-# Measures inside the decks (supply_power, input_noise, input_offset)
+# Measures inside the decks (supply_power, input_noise, input_offset,
+# switch_resistance)
 
 # The figures that a case's ngspice run printed, and whether it reported an
 # error. ngspice's exit code is not used, because it exits 0 after some
