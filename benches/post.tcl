@@ -54,6 +54,26 @@ proc figures {bench} {
                 [column mode.dat v(lp_src)] [column mode.dat v(out)] 1e-3]
             return [list recover_ns [expr {$time * 1e9}]]
         }
+        overload {
+            set times [column overload.dat time]
+            set each {}
+            foreach side {above below} {
+                set time [measure::settle_time $times [column overload.dat v(src_$side)] \
+                    [column overload.dat v(out_$side)] 1e-3]
+
+                # While the input is out of range OUT sits at a rail. A zero
+                # means that the overload never reached it.
+                if {$time <= 0} {
+                    error "overload.dat: OUT is within 1 mV of its final value throughout the overload $side the range"
+                }
+                lappend each $time
+            }
+            lassign $each above below
+            return [list \
+                recover_ns [expr {max($above, $below) * 1e9}] \
+                recover_above_ns [expr {$above * 1e9}] \
+                recover_below_ns [expr {$below * 1e9}]]
+        }
         function {
             set result [measure::worst_sample_error [column function.dat time] \
                 [column function.dat v(track)] [column function.dat held] \
@@ -115,7 +135,7 @@ proc figures {bench} {
                 out_noise_uv [expr {[measure::integrated_noise $freqs $output $bandwidth] * 1e6}]]
         }
         default {
-            error "unknown bench \"$bench\", expected loop, closed_loop, settle, mode_change, function, linearity, startup, psrr or noise_density"
+            error "unknown bench \"$bench\", expected loop, closed_loop, settle, mode_change, overload, function, linearity, startup, psrr or noise_density"
         }
     }
 }

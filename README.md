@@ -151,6 +151,7 @@ The measurements that decks share are includes: Tian's loop-gain injection (`tia
 | startup | start_us, start_together_us, start_late_us | VDD ramps in 1 us. Two copies of the top level, one with its reference rising with the supply and one with it 2 us late; the worse time from the end of the ramp |
 | headroom | iref_v, margins, switch resistances | operating points at 212.5, 337.5 and 87.5 mV in, and a sweep of the ADC switch |
 | mode_change | recover_ns | the LP pin toggles away from mode lp at 2 us |
+| overload | recover_ns, recover_above_ns, recover_below_ns | two copies of the top level, INP driven for 10 us to 0.6 V in one and to 0 V in the other, then back to 337.5 and 87.5 mV with 1 ns edges; each time runs from the return until OUT stays within 1 mV of its final value, and recover_ns is the worse |
 | resistor | res_noise_ratio | one res_high_po unit against 4kTR |
 | model | bw_error_pct, the model's figures against the transistors', the fitted parameters | command bench `benches/model.tcl`: runs loop, closed_loop, settle, offset and noise on the transistors and on the model, fits the model between them (`benches/fit.tcl`) and compares the closed-loop bandwidth; see `doc/model.rst` |
 | devices | gm/Id, Vth, noise, switch resistance | one instance of each device at its bias, described in `doc/devices.rst`; no row uses it, so it runs only by hand |
