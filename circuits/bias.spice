@@ -1,5 +1,5 @@
 * Parvane bias distribution
-.subckt parvane_bias VDD VSS IREF LP LPB VBP VPARK
+.subckt parvane_bias VDD VSS IREF LP LPB VBP VBT VPARK
 
 * root units, gate at the pin
 * Unit: lvt W/L 20 at 10 uA keeps VSG near 0.75 V at ss_cold, so IREF stays
@@ -30,17 +30,17 @@ xs3n g3 LP VBPC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xs3p g3 LPB VBPC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs3o g3 LP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VBP filter
-* The 30 pF of M5 and M7 gates hang on VBP, not on the pin, behind about
-* 10 kOhm, which filters the reference above 500 kHz. The caps tie VBP to
-* VDD, so that it rides on the supply.
-xrf IREF VBP VSS sky130_fd_pr__res_high_po_1p41 l=42.7
-xcf1 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcf2 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* reference filter
+* The units below hang on VBR, not on the pin, behind about 10 kOhm, which
+* filters the reference above 500 kHz. The caps tie VBR to VDD, so that it
+* rides on the supply.
+xrf IREF VBR VSS sky130_fd_pr__res_high_po_1p41 l=42.7
+xcf1 VBR VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcf2 VBR VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * replica branch, one unit of current
 * Left without a cascode so the bias has no zero-current state.
-xb1 VPARK VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xb1 VPARK VBR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * VPARK, n1's replica
 * W/L 1.3 at one unit is M6's current density in full mode.
@@ -51,5 +51,27 @@ xnp VPARK VPARK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=1 ad=0.38 as=0.38 pd
 * gate, which leaves the root drains that much VSD.
 xnm1 VBPC VPARK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
 xbc VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* line currents
+* A root unit with a cascode like the root's gives exactly the root's
+* current. The long NMOS mirror doubles it for VBP and gives VBT 1.9 times,
+* which keeps the tail at the 100 uA it had on VBP. L = 4 because both lines
+* sit 0.3 to 0.8 V above the diode.
+xb2 t0 VBR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xct nt VBPC t0 t0 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnr nt nt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnt VBT nt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.6 l=4 ad=2.2 as=2.2 pd=15.78 ps=15.78
+xnl VBP nt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* tail line VBT
+* Eight fingers of M5's own size at M5's 2.5 uA a finger.
+xdt VBT VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=2.5 nf=8 ad=46.4 as=58 pd=328 ps=410
+
+* load line VBP
+* One unit at M7's density of 20 uA a unit. M7's drains couple OUT into
+* VBP, and this diode takes it, because the mirror above feeds VBP one way
+* only and keeps it off VBR and VBT. VBP and VBT both settle in about 30 ns,
+* so M5 and M7 move together when LP toggles.
+xdl VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 .ends parvane_bias

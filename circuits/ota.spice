@@ -1,10 +1,13 @@
 * Parvane core: two-stage Miller amplifier with switched compensation
-.subckt parvane_ota VDD VSS INP INN OUT VBP VPARK LP LPB
+.subckt parvane_ota VDD VSS INP INN OUT VBP VBT VPARK LP LPB
 
-* tail M5, ten bias units
+* tail M5, 40 fingers of 40/2.5 on a line of its own
 * 100 uA in full mode and 25 uA in LP mode. No cascode, because at ss_cold
-* and 337.5 mV in the pair leaves M5 only 150 mV.
-xm5 tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=10 ad=60 as=60 pd=420 ps=420
+* and 337.5 mV in the pair leaves M5 only 150 mV. A third of the unit
+* density keeps it 50 mV clear of its Vdsat there, and L = 2.5 holds its
+* current as the tail follows the input. VBT keeps OUT's coupling into VBP
+* off the tail current.
+xm5 tail VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1600 l=2.5 nf=40 ad=232 as=244 pd=1680 ps=1764
 
 * input pair, four fingers a side
 * W/L 300 a side at L = 1 for gm/Id near 16 and VSG low enough for the tail.
@@ -33,8 +36,10 @@ xm4b n1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 p
 * systematic offset. gm6 near 3.5 mS, lvt to match the mirror.
 xm6 OUT n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* load M7, 48 bias units
-xm7 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1920 l=2 nf=48 ad=280 as=280 pd=1960 ps=1960
+* load M7, 24 units at twice the unit density
+* Half the fingers of a unit-density load leave room for M5, and M7 still
+* keeps over 50 mV above its Vdsat at 1.35 V out.
+xm7 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=960 l=2 nf=24 ad=140 as=140 pd=980 ps=980
 
 * branch A, always in: Rz_a with Ca (8 x 0.5 pF)
 * Rz_a is 550 Ohm in full mode and 1.9 kOhm in LP mode, where gm6 is a

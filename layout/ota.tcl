@@ -1,87 +1,7 @@
 # Parvane core amplifier (parvane_ota), drawn from the SKY130 device generators
 
 set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
-
-# drawing helpers, coordinates in um on the 5 nm grid
-
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-proc via1 {x y} {
-    box values [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] \
-        [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    box values [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] \
-        [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
-    sky130::via2_draw
-}
-
-# One generator call makes the cell, which is then placed by its origin.
-proc device {type args} {
-    box 0 0 0 0
-    magic::gencell sky130::$type scratch_device {*}$args
-    set cell [instance list celldef scratch_device]
-    select cell scratch_device
-    delete
-    return $cell
-}
-
-proc place {cell name x y {orient 0}} {
-    getcell $cell $orient child 0 0 parent [um $x] [um $y]
-    identify $name
-    select clear
-}
-
-# A port is a label on a piece of metal; inner nets get a plain label.
-proc pin {name layer x0 y0 x1 y1 {port 1}} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-    label $name c $layer
-    if {$port} {
-        port make
-    }
-}
-
-# Substrate or well tap ring of one contact width, on li and met1.
-proc tap_ring {kind x0 y0 x1 y1} {
-    if {$kind eq "n"} {
-        set diffusion nsubdiff
-        set contact nsubdiffcont
-    } else {
-        set diffusion psubdiff
-        set contact psubdiffcont
-    }
-    set t 0.17
-    set strips [list \
-        [list $x0 $y0 $x1 [expr {$y0 + $t}]] \
-        [list $x0 [expr {$y1 - $t}] $x1 $y1] \
-        [list $x0 $y0 [expr {$x0 + $t}] $y1] \
-        [list [expr {$x1 - $t}] $y0 $x1 $y1]]
-    foreach strip $strips {
-        rect $diffusion {*}$strip
-        rect locali {*}$strip
-        lassign $strip a b c d
-        rect metal1 [expr {$a - 0.03}] [expr {$b - 0.03}] [expr {$c + 0.03}] [expr {$d + 0.03}]
-    }
-    set inset 0.5
-    foreach {a b c d} [list \
-            [expr {$x0 + $inset}] $y0 [expr {$x1 - $inset}] [expr {$y0 + $t}] \
-            [expr {$x0 + $inset}] [expr {$y1 - $t}] [expr {$x1 - $inset}] $y1 \
-            $x0 [expr {$y0 + $inset}] [expr {$x0 + $t}] [expr {$y1 - $inset}] \
-            [expr {$x1 - $t}] [expr {$y0 + $inset}] $x1 [expr {$y1 - $inset}]] {
-        rect $contact $a $b $c $d
-        rect viali $a $b $c $d
-    }
-}
+source [file join $root layout draw.tcl]
 
 # input pair M1/M2
 # Each instance is folded into two 37.5 um fingers round a shared drain, which
@@ -117,11 +37,11 @@ proc pair {} {
                 place $finger ${side}_$k $offset $y 90
                 rect metal1 0.95 [expr {$y - 1.125}] 1.18 [expr {$y + 1.125}]
             }
-            via1 $bus($side,tail) [expr {$y - 1.29}]
-            via1 $bus($side,tail) [expr {$y + 1.29}]
+            via_at via1 $bus($side,tail) [expr {$y - 1.29}]
+            via_at via1 $bus($side,tail) [expr {$y + 1.29}]
 
             if {$kind eq "D"} {
-                via1 $bus($side,tail) $y
+                via_at via1 $bus($side,tail) $y
                 if {$side eq "left"} {
                     rect metal1 -1.385 [expr {$y - 1.405}] -0.95 [expr {$y + 1.405}]
                 } else {
@@ -132,15 +52,15 @@ proc pair {} {
 
             set drain [expr {$kind eq "A" ? "d1" : "n1"}]
             set input [expr {$kind eq "A" ? "INN" : "INP"}]
-            via1 $bus($side,$drain) $y
+            via_at via1 $bus($side,$drain) $y
 
             set line $gate($input)
             if {$side eq "left"} {
                 rect metal1 -1.18 [expr {$y + 0.3}] [expr {$line + 0.18}] [expr {$y + 0.65}]
-                via1 $line [expr {$y + 0.475}]
+                via_at via1 $line [expr {$y + 0.475}]
             } else {
                 rect metal1 [expr {$line - 0.18}] [expr {$y - 0.65}] 1.18 [expr {$y - 0.3}]
-                via1 $line [expr {$y - 0.475}]
+                via_at via1 $line [expr {$y - 0.475}]
             }
         }
     }
@@ -152,8 +72,8 @@ proc pair {} {
     rect metal2 0.25 -5.75 0.65 $edge
     foreach x {-1.885 1.885} {
         rect metal2 [expr {$x - 0.2}] [expr {-$ring - 0.13}] [expr {$x + 0.2}] $edge
-        via1 $x [expr {$ring - 0.085}]
-        via1 $x [expr {0.085 - $ring}]
+        via_at via1 $x [expr {$ring - 0.085}]
+        via_at via1 $x [expr {0.085 - $ring}]
     }
     rect metal2 -2.885 -3.6 -2.485 1.95
     rect metal2 2.485 -1.95 2.885 3.6
@@ -163,8 +83,8 @@ proc pair {} {
     # straps across the channel
     foreach {y left right} {0 -1.885 1.885  3.3 -3.485 2.685  -3.3 -2.685 3.485} {
         rect metal3 [expr {$left - 0.19}] [expr {$y - 0.2}] [expr {$right + 0.19}] [expr {$y + 0.2}]
-        via2 $left $y
-        via2 $right $y
+        via_at via2 $left $y
+        via_at via2 $right $y
     }
 
     # well on the common source
@@ -185,17 +105,17 @@ proc mirror {} {
         place $finger mirror_$x $x 0
         set inner [expr {$x > 0 ? $x - 4.145 : $x + 4.145}]
         set outer [expr {$x > 0 ? $x + 4.145 : $x - 4.145}]
-        via1 $outer -9.555
+        via_at via1 $outer -9.555
         switch $kind {
             D {
-                via1 $inner -9.555
+                via_at via1 $inner -9.555
                 rect metal1 [expr {$x - 4.26}] 9.6 [expr {$x + 4.26}] 10.235
             }
             A {
                 rect metal1 [expr {$inner - 0.115}] 9.8 [expr {$inner + 0.115}] 10.1
             }
             B {
-                via1 $inner 8.445
+                via_at via1 $inner 8.445
             }
         }
     }
@@ -204,55 +124,45 @@ proc mirror {} {
     # gates: the mirror's on d1, M6's on n1
     rect metal1 -17.48 10.005 17.48 10.235
     rect metal1 27.585 6.005 32.415 6.235
-    via1 30 6.12
+    via_at via1 30 6.12
     rect metal2 29.87 6.1 30.13 8.4
 
     # n1, VSS and OUT lines
     rect metal2 -0.6 8.245 34.0 8.645
     rect metal2 -27.4 -9.755 33.4 -9.355
     foreach x {-27.315 33.315} {
-        via1 $x -9.555
+        via_at via1 $x -9.555
     }
     foreach x {27.42 30 32.58} {
-        via1 $x -9.555
+        via_at via1 $x -9.555
     }
     rect metal2 28.4 -8.955 34.0 -7.355
     foreach x {28.71 31.29} {
         foreach y {-8.6 -7.7} {
-            via1 $x $y
+            via_at via1 $x $y
         }
     }
 
     tap_ring p -27.4 -10.9 33.4 10.9
 }
 
-# Load and compensation groups of parvane_ota, each drawn as its own cell
-
-proc paint_area {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# one of the kit's via1, via2 or via3 arrays over the given area
-proc draw_via {kind x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    sky130::${kind}_draw
-}
-
-# M5 and M7 in one VDD n-well. Both rows read M7 12 | M5 5 | M7 12, with an
+# M5 and M7 in one VDD n-well. Both rows read M5 10 | M5 10 | M7 12, with an
 # n-tap column before and after every block, so no diffusion is more than
 # 15 um from a tap. Even columns and taps go to VDD, odd columns to the
-# block's drain, each through via1 into a met2 band across the row.
-proc draw_ota_load {} {
+# block's drain, each through via1 into a met2 band. M5's fingers are
+# 40/2.5 and M7's 40/2. M5's gate bars stop
+# short of M7's and join on VBT at the left edge, M7's join on VBP at the
+# right edge, and the OUT bands run over M7 alone, so OUT stays off VBT.
+proc load_array {} {
     # created in memory first, so that load never reads an old .mag
     cellname create parvane_ota_load
     load parvane_ota_load
     box 0 0 0 0
 
-    set pitch 2.29
     set row_pitch 41.5
     set left_tap 2.5
-    set blocks {M7 12 M5 5 M7 12}
+    set blocks {M5 10 M5 10 M7 12}
+    set lengths {M5 2.5 M7 2}
     set drains {M7 OUT M5 tail}
     set drain_metal {M7 20 M5 100}
 
@@ -263,9 +173,13 @@ proc draw_ota_load {} {
 
     set right_tap $left_tap
     foreach {name fingers} $blocks {
+        if {$name eq "M7" && ![info exists split]} {
+            set split $right_tap
+        }
+        set pitch [expr {[dict get $lengths $name] + 0.29}]
         set right_tap [expr {$right_tap + 1.14 + $pitch * $fingers}]
     }
-    set right_edge [expr {$right_tap + 5.0}]
+    set right_edge [expr {$right_tap + 6.0}]
     set top [expr {$row_pitch + 41.0}]
 
     for {set row 0} {$row < 2} {incr row} {
@@ -275,20 +189,21 @@ proc draw_ota_load {} {
         set block 0
         foreach {name fingers} [concat $blocks {TAP 0}] {
             lappend columns [expr {$tap + 0.085}] VDD
-            paint_area nsd $tap [expr {$base + 0.5}] [expr {$tap + 0.17}] [expr {$base + 40.5}]
-            paint_area nsc $tap [expr {$base + 0.8}] [expr {$tap + 0.17}] [expr {$base + 40.2}]
-            paint_area mcon $tap [expr {$base + 0.56}] [expr {$tap + 0.17}] [expr {$base + 40.44}]
-            paint_area m1 [expr {$tap - 0.03}] [expr {$base + 0.5}] [expr {$tap + 0.2}] [expr {$base + 40.5}]
+            rect nsd $tap [expr {$base + 0.5}] [expr {$tap + 0.17}] [expr {$base + 40.5}]
+            rect nsc $tap [expr {$base + 0.8}] [expr {$tap + 0.17}] [expr {$base + 40.2}]
+            rect mcon $tap [expr {$base + 0.56}] [expr {$tap + 0.17}] [expr {$base + 40.44}]
+            rect m1 [expr {$tap - 0.03}] [expr {$base + 0.5}] [expr {$tap + 0.2}] [expr {$base + 40.5}]
             if {$fingers == 0} break
 
             # M7's drain columns get met1 only around the OUT band. That takes
-            # about 5 fF off each of them, and their 20 uA drops at most 5 mV
+            # about 5 fF off each of them, and their 40 uA drops at most 10 mV
             # along the li at the far ends of the fingers. The generator calls
             # the odd columns sources, hence viasrc.
             set x [expr {$tap + 0.33}]
-            box values ${x}um ${base}um ${x}um ${base}um
-            magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt ${name}_${row}_[incr block] \
-                w 40 l 2 nf $fingers guard 0 viasrc [dict get $drain_metal $name]
+            set length [dict get $lengths $name]
+            set pitch [expr {$length + 0.29}]
+            generate sky130_fd_pr__pfet_01v8_lvt ${name}_${row}_[incr block] $x $base \
+                w 40 l $length nf $fingers guard 0 viasrc [dict get $drain_metal $name]
             for {set k 0} {$k <= $fingers} {incr k} {
                 set net [expr {$k % 2 ? [dict get $drains $name] : "VDD"}]
                 lappend columns [expr {$x + 0.325 + $pitch * $k}] $net
@@ -302,57 +217,55 @@ proc draw_ota_load {} {
                 if {$row == 1} {
                     lassign [list [expr {41.0 - $high}] [expr {41.0 - $low}]] low high
                 }
-                draw_via via1 [expr {$center - 0.13}] [expr {$base + $low}] \
+                via via1 [expr {$center - 0.13}] [expr {$base + $low}] \
                     [expr {$center + 0.13}] [expr {$base + $high}]
             }
         }
 
-        # gate bars through every gate contact
-        set gate_end [expr {$tap - 0.34}]
-        paint_area m1 0 [expr {$base + 0.065}] $gate_end [expr {$base + 0.295}]
-        paint_area m1 0 [expr {$base + 40.705}] $gate_end [expr {$base + 40.935}]
+        # gate bars through every gate contact, parted at M7's first tap
+        foreach y [list [expr {$base + 0.065}] [expr {$base + 40.705}]] {
+            rect m1 0 $y [expr {$split - 0.45}] [expr {$y + 0.23}]
+            rect m1 [expr {$split + 0.3}] $y [expr {$right_tap + 1.7}] [expr {$y + 0.23}]
+        }
     }
-    paint_area m1 0 40.705 $gate_end [expr {$row_pitch + 0.295}]
-    paint_area nwell [expr {$left_tap - 0.18}] 0 [expr {$right_tap + 0.35}] $top
+    rect m1 0 40.705 [expr {$split - 0.45}] [expr {$row_pitch + 0.295}]
+    rect m1 [expr {$split + 0.3}] 40.705 [expr {$right_tap + 1.7}] [expr {$row_pitch + 0.295}]
+    rect nwell [expr {$left_tap - 0.18}] 0 [expr {$right_tap + 0.35}] $top
+
+    # VBT and VBP straps through the gate bars
+    rect m1 0 0.065 1.2 [expr {$top - 0.065}]
+    rect m1 [expr {$right_tap + 0.5}] 0.065 [expr {$right_tap + 1.7}] [expr {$top - 0.065}]
 
     # VDD bands at both edges and between the rows
-    paint_area m2 0 -0.5 $right_edge 7.05
-    paint_area m2 0 [expr {$top - 7.05}] $right_edge [expr {$top + 0.5}]
-    paint_area m2 3.0 32.95 $right_tap [expr {$top - 32.95}]
+    rect m2 0 -0.5 $right_edge 7.05
+    rect m2 0 [expr {$top - 7.05}] $right_edge [expr {$top + 0.5}]
+    rect m2 3.0 32.95 $right_tap [expr {$top - 32.95}]
 
-    # OUT bands and strap
-    paint_area m2 3.0 18.95 $right_edge 21.05
-    paint_area m2 3.0 [expr {$top - 21.05}] $right_edge [expr {$top - 18.95}]
-    paint_area m2 [expr {$right_edge - 4.0}] 18.95 $right_edge [expr {$top - 18.95}]
-    paint_area m3 [expr {$right_edge - 4.0}] 18.95 $right_edge [expr {$top - 18.95}]
-    draw_via via2 [expr {$right_edge - 3.9}] 19.0 [expr {$right_edge - 0.1}] [expr {$top - 19.0}]
+    # OUT bands over M7 and the strap at the right edge
+    set out_start [expr {$split + 0.3}]
+    rect m2 $out_start 18.95 $right_edge 21.05
+    rect m2 $out_start [expr {$top - 21.05}] $right_edge [expr {$top - 18.95}]
+    rect m2 [expr {$right_edge - 4.0}] 18.95 $right_edge [expr {$top - 18.95}]
+    rect m3 [expr {$right_edge - 4.0}] 18.95 $right_edge [expr {$top - 18.95}]
+    via via2 [expr {$right_edge - 3.9}] 19.0 [expr {$right_edge - 0.1}] [expr {$top - 19.0}]
 
-    # tail bands end at the tap after M5, and their strap runs up the left edge
-    set tail_end [expr {$left_tap + 2 * 1.14 + $pitch * 17}]
-    paint_area m2 0 24.95 $tail_end 29.05
-    paint_area m2 0 [expr {$top - 29.05}] $tail_end [expr {$top - 24.95}]
-    paint_area m2 0 24.95 2.0 [expr {$top - 24.95}]
+    # Tail bands over M5. The core's tail straps join the two rows.
+    set tail_end [expr {$split - 0.3}]
+    rect m2 1.6 24.95 $tail_end 29.05
+    rect m2 1.6 [expr {$top - 29.05}] $tail_end [expr {$top - 24.95}]
 
-    # VBP strap through the gate bars
-    paint_area m1 0 0.065 1.2 [expr {$top - 0.065}]
-
-    # pins
-    foreach {name layer x1 y1 x2 y2} [list \
-            VDD m2 0 -0.5 $right_edge 0.5 \
-            VBP m1 0 20.0 1.2 21.0 \
-            tail m2 0 [expr {$row_pitch - 0.5}] 2.0 [expr {$row_pitch + 0.5}] \
-            OUT m3 [expr {$right_edge - 4.0}] 40.0 $right_edge 43.0] {
-        box values ${x1}um ${y1}um ${x2}um ${y2}um
-        label $name c $layer
-        port make
-    }
+    pin VDD m2 0 -0.5 $right_edge 0.5
+    pin VBT m1 0 20.0 1.2 21.0
+    pin VBP m1 [expr {$right_tap + 0.5}] 20.0 [expr {$right_tap + 1.7}] 21.0
+    pin tail m2 1.6 24.95 3.6 29.05
+    pin OUT m3 [expr {$right_edge - 4.0}] 40.0 $right_edge 43.0
 }
 
 # Cc and Rz: three MIM columns (Cb, then Ca twice) over a row of the
 # resistors and switches, with n1 between xsb and xra1 at the bottom edge.
 # The MIM generator's columns join their top plates and, through the m4
 # strip on their right, their bottom plates.
-proc draw_ota_comp {} {
+proc compensation {} {
     cellname create parvane_ota_comp
     load parvane_ota_comp
     box 0 0 0 0
@@ -367,8 +280,7 @@ proc draw_ota_comp {} {
         xra2 res_high_po_2p85 28.0 {l 10.47}
         xsa nfet_01v8_lvt 34.0 {w 20 l 0.15 nf 8}
     } {
-        box values ${x}um 0um ${x}um 0um
-        magic::gencell sky130::sky130_fd_pr__$device $name {*}$parameters guard 1 viagb 100
+        generate sky130_fd_pr__$device $name $x 0 {*}$parameters guard 1 viagb 100
     }
 
     # MIM columns, each placed by its top unit
@@ -376,91 +288,90 @@ proc draw_ota_comp {} {
     set top [expr {$array_bottom + 68.4}]
     foreach {name x units} {xcb 0.0 3 xca1 18.86 4 xca2 37.72 4} {
         set y [expr {$array_bottom + 17.4 * ($units - 1)}]
-        box values ${x}um ${y}um ${x}um ${y}um
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 15.8 l 15.8 ny $units
+        generate sky130_fd_pr__cap_mim_m3_1 $name $x $y w 15.8 l 15.8 ny $units
     }
 
     # VSS along the guard rings
-    paint_area m1 0.9 -0.115 39.0 0.115
-    paint_area m1 8.9 -2.0 10.4 0.115
+    rect m1 0.9 -0.115 39.0 0.115
+    rect m1 8.9 -2.0 10.4 0.115
 
     # LP to the left edge, VPARK and nb1 from xsp. The unused top gate pad
     # of xsp is too small for met1 on its own.
-    paint_area m1 0 0.395 1.935 0.625
-    paint_area m1 0 0.395 0.6 1.4
-    paint_area m1 1.5 4.945 2.3 5.175
-    draw_via via1 1.88 2.0 2.14 3.0
-    paint_area m2 0 1.95 2.14 3.05
-    draw_via via1 1.44 3.4 1.70 4.4
+    rect m1 0 0.395 1.935 0.625
+    rect m1 0 0.395 0.6 1.4
+    rect m1 1.5 4.945 2.3 5.175
+    via via1 1.88 2.0 2.14 3.0
+    rect m2 0 1.95 2.14 3.05
+    via via1 1.44 3.4 1.70 4.4
 
     # nb1 from xsp, xrb and the even columns of xsb
-    draw_via via1 5.5 1.2 7.5 2.2
+    via via1 5.5 1.2 7.5 2.2
     foreach k {0 2 4} {
         set x [expr {11.57 + 0.48 * $k}]
-        draw_via via1 [expr {$x - 0.13}] 3.4 [expr {$x + 0.13}] 4.4
+        via via1 [expr {$x - 0.13}] 3.4 [expr {$x + 0.13}] 4.4
     }
-    paint_area m2 1.3 3.35 13.7 4.45
-    paint_area m2 5.5 1.15 7.5 4.45
+    rect m2 1.3 3.35 13.7 4.45
+    rect m2 5.5 1.15 7.5 4.45
 
     # nb2 from xrb up to the Cb plates
-    draw_via via1 5.5 15.0 7.5 16.0
-    paint_area m2 5.5 14.95 7.5 26.0
-    draw_via via2 5.5 24.2 7.5 25.8
-    draw_via via3 5.5 24.2 7.5 25.8
-    paint_area m4 5.0 24.0 8.0 28.0
+    via via1 5.5 15.0 7.5 16.0
+    rect m2 5.5 14.95 7.5 26.0
+    via via2 5.5 24.2 7.5 25.8
+    via via3 5.5 24.2 7.5 25.8
+    rect m4 5.0 24.0 8.0 28.0
 
     # n1 from the odd columns of xsb and xra1, out at the bottom edge
     foreach k {1 3} {
         set x [expr {11.57 + 0.48 * $k}]
-        draw_via via1 [expr {$x - 0.13}] 1.2 [expr {$x + 0.13}] 2.2
+        via via1 [expr {$x - 0.13}] 1.2 [expr {$x + 0.13}] 2.2
     }
-    draw_via via1 20.0 1.2 24.9 2.2
-    paint_area m2 11.9 1.15 25.0 2.25
-    paint_area m2 16.0 -2.0 17.5 2.25
+    via via1 20.0 1.2 24.9 2.2
+    rect m2 11.9 1.15 25.0 2.25
+    rect m2 16.0 -2.0 17.5 2.25
 
     # na1 from xra1, xra2 and the odd columns of xsa
-    draw_via via1 20.0 11.5 24.9 12.6
-    draw_via via1 29.3 1.2 30.7 2.2
+    via via1 20.0 11.5 24.9 12.6
+    via via1 29.3 1.2 30.7 2.2
     foreach k {1 3 5 7} {
         set x [expr {34.57 + 0.48 * $k}]
-        draw_via via1 [expr {$x - 0.13}] 11.5 [expr {$x + 0.13}] 12.6
+        via via1 [expr {$x - 0.13}] 11.5 [expr {$x + 0.13}] 12.6
     }
-    paint_area m2 19.9 11.3 38.2 12.8
-    paint_area m2 29.3 1.15 30.7 12.8
+    rect m2 19.9 11.3 38.2 12.8
+    rect m2 29.3 1.15 30.7 12.8
 
     # na2 from xra2 and the even columns of xsa up to both Ca columns
-    draw_via via1 29.3 13.6 30.7 14.6
+    via via1 29.3 13.6 30.7 14.6
     foreach k {0 2 4 6 8} {
         set x [expr {34.57 + 0.48 * $k}]
-        draw_via via1 [expr {$x - 0.13}] 16.6 [expr {$x + 0.13}] 17.9
+        via via1 [expr {$x - 0.13}] 16.6 [expr {$x + 0.13}] 17.9
     }
-    paint_area m2 29.3 16.5 38.6 18.0
-    paint_area m2 29.3 13.55 30.7 26.0
-    draw_via via2 29.3 24.2 30.7 25.8
-    draw_via via3 29.3 24.2 30.7 25.8
-    paint_area m4 20.0 24.0 53.0 26.0
-    paint_area m4 20.0 25.9 34.0 28.0
-    paint_area m4 38.5 25.9 53.0 28.0
+    rect m2 29.3 16.5 38.6 18.0
+    rect m2 29.3 13.55 30.7 26.0
+    via via2 29.3 24.2 30.7 25.8
+    via via3 29.3 24.2 30.7 25.8
+    rect m4 20.0 24.0 53.0 26.0
+    rect m4 20.0 25.9 34.0 28.0
+    rect m4 38.5 25.9 53.0 28.0
 
     # LPB: gate bars of xsb and xsa, joined on met3, out at the bottom edge
-    paint_area m1 11.665 0.395 14.8 0.625
-    paint_area m1 12.145 16.945 14.8 17.175
-    paint_area m1 14.5 0.395 14.8 20.0
-    paint_area m1 34.665 0.395 40.0 0.625
-    paint_area m1 35.145 20.945 40.0 21.175
-    paint_area m1 39.5 0.395 40.0 21.175
-    draw_via via1 14.52 19.2 14.78 19.8
-    draw_via via2 14.5 19.2 14.8 19.8
-    draw_via via1 39.62 19.2 39.88 19.8
-    draw_via via2 39.6 19.2 39.9 19.8
-    paint_area m3 14.45 19.0 40.05 20.0
-    draw_via via1 39.62 1.0 39.88 1.6
-    paint_area m2 39.5 -2.0 40.5 1.65
+    rect m1 11.665 0.395 14.8 0.625
+    rect m1 12.145 16.945 14.8 17.175
+    rect m1 14.5 0.395 14.8 20.0
+    rect m1 34.665 0.395 40.0 0.625
+    rect m1 35.145 20.945 40.0 21.175
+    rect m1 39.5 0.395 40.0 21.175
+    via via1 14.52 19.2 14.78 19.8
+    via via2 14.5 19.2 14.8 19.8
+    via via1 39.62 19.2 39.88 19.8
+    via via2 39.6 19.2 39.9 19.8
+    rect m3 14.45 19.0 40.05 20.0
+    via via1 39.62 1.0 39.88 1.6
+    rect m2 39.5 -2.0 40.5 1.65
 
     # OUT along the top, on the Ca plates and through via3 on the Cb strip
-    paint_area m3 0 $top 55.38 [expr {$top + 4.0}]
-    paint_area m4 17.14 [expr {$top - 17.4}] 17.66 [expr {$top + 2.6}]
-    draw_via via3 17.24 [expr {$top + 0.6}] 17.56 [expr {$top + 2.6}]
+    rect m3 0 $top 55.38 [expr {$top + 4.0}]
+    rect m4 17.14 [expr {$top - 17.4}] 17.66 [expr {$top + 2.6}]
+    via via3 17.24 [expr {$top + 0.6}] 17.56 [expr {$top + 2.6}]
 
     # pins, then the inner nodes
     foreach {name layer x1 y1 x2 y2} [list \
@@ -470,48 +381,47 @@ proc draw_ota_comp {} {
             LPB m2 39.5 -2.0 40.5 -1.0 \
             VPARK m2 0 1.95 0.5 3.05 \
             VSS m1 8.9 -2.0 10.4 -1.0] {
-        box values ${x1}um ${y1}um ${x2}um ${y2}um
-        label $name c $layer
-        port make
+        pin $name $layer $x1 $y1 $x2 $y2
     }
     foreach {name layer x y} {na1 m2 26.0 12.0 na2 m4 36.0 25.0 nb1 m2 9.0 3.9 nb2 m4 6.5 24.5} {
-        box values ${x}um ${y}um ${x}um ${y}um
-        label $name c $layer
+        pin $name $layer $x $y $x $y 0
     }
 }
 
 # top cell
-# Mirror at the bottom, pair above it and load above the pair, so tail runs
-# straight up into the load. The compensation cell stands to the right with
-# its n1 edge level with the mirror's n1 line, and OUT climbs a met4 trunk
-# between the two to the load's OUT strap and the MIM plates.
+# Mirror at the bottom, pair above it and load above the pair, with M5 over
+# the pair so that tail runs straight up into it. The compensation cell
+# stands to the right with its n1 edge level with the mirror's n1 line, and
+# OUT climbs a met4 trunk between the two to the load's OUT strap and the
+# MIM plates.
 proc top {} {
     cellname create parvane_ota
     load parvane_ota
     place parvane_ota_mirror mirror 0 0
     place parvane_ota_pair pair 0 24.6
-    place parvane_ota_load load -38.7 40
-    place parvane_ota_comp comp 44 11.5
+    place parvane_ota_load load -48.7 40
+    place parvane_ota_comp comp 51.5 11.5
 
     # d1 and n1 down to the mirror
-    via2 -3.485 13.5
+    via_at via2 -3.485 13.5
     rect metal3 -3.685 10.3 -3.285 13.7
-    via1 -3.485 10.12
-    via2 -3.485 10.5
+    via_at via1 -3.485 10.12
+    via_at via2 -3.485 10.5
     rect metal2 -3.615 9.99 -3.355 10.64
-    via2 3.485 13.5
+    via_at via2 3.485 13.5
     rect metal3 3.285 8.245 3.685 13.7
-    via2 3.485 8.445
+    via_at via2 3.485 8.445
 
     # n1 on to the compensation cell
-    rect metal2 33.9 8.245 61.5 8.645
-    rect metal2 60.0 8.245 61.5 10.0
+    rect metal2 33.9 8.245 69.0 8.645
+    rect metal2 67.5 8.245 69.0 10.0
 
-    # tail up into the load's lower tail band
+    # tail up into both of the load's tail bands
     foreach x {-1.885 1.885} {
-        via2 $x 35.6
-        rect metal3 [expr {$x - 0.2}] 35.4 [expr {$x + 0.2}] 67.2
-        via2 $x 67.0
+        via_at via2 $x 35.6
+        rect metal3 [expr {$x - 0.2}] 35.4 [expr {$x + 0.2}] 95.7
+        via_at via2 $x 67.0
+        via_at via2 $x 95.5
     }
 
     # inputs out to the sides, one the mirror image of the other
@@ -521,32 +431,33 @@ proc top {} {
     rect metal2 0.25 37.2 39.97 37.6
 
     # OUT: M6's line, the trunk and the two branches
-    rect metal2 33.9 -8.955 43.0 -7.355
-    draw_via via2 41.2 -8.855 42.8 -7.455
-    draw_via via3 41.2 -8.855 42.8 -7.455
-    rect metal4 41.0 -9.0 43.0 111.0
+    rect metal2 33.9 -8.955 50.5 -7.355
+    via via2 48.7 -8.855 50.3 -7.455
+    via via3 48.7 -8.855 50.3 -7.455
+    rect metal4 48.5 -9.0 50.5 111.0
 
-    # The load's branch stops 1.4 um short of the MIM column, the kit's
-    # spacing from a MIM to other met3.
-    rect metal3 38.0 60.0 42.8 62.0
-    draw_via via3 41.2 60.2 42.7 61.8
-    rect metal3 41.0 107.0 45.0 110.9
-    draw_via via3 41.2 107.2 42.8 110.7
+    # The load's branch stops 1.2 um short of the MIM column, which keeps
+    # the kit's spacing from the MIM's own met3 edge.
+    rect metal3 45.5 60.0 50.3 62.0
+    via via3 48.7 60.2 50.2 61.8
+    rect metal3 48.5 107.0 52.5 110.9
+    via via3 48.7 107.2 50.3 110.7
 
     # VSS from the compensation cell's rail to the mirror's ring
-    rect metal1 52.9 5.0 54.4 10.0
-    rect metal1 33.2 5.0 54.4 6.0
+    rect metal1 60.4 5.0 61.9 10.0
+    rect metal1 33.2 5.0 61.9 6.0
 
     # ports, then the inner nets
     pin VDD metal2 -38.7 115.5 -36.7 117.5
     pin VSS metal2 -27.4 -9.755 -26.4 -9.355
     pin INP metal2 38.97 37.2 39.97 37.6
     pin INN metal2 -39.97 37.2 -38.97 37.6
-    pin OUT metal4 41.0 20.0 43.0 22.0
-    pin VBP metal1 -38.7 60.0 -37.5 61.0
-    pin VPARK metal2 44.0 13.45 44.5 14.55
-    pin LP metal1 44.0 11.9 44.6 12.9
-    pin LPB metal2 83.5 9.5 84.5 10.5
+    pin OUT metal4 48.5 20.0 50.5 22.0
+    pin VBP metal1 41.0 60.0 42.2 61.0
+    pin VBT metal1 -48.7 60.0 -47.5 61.0
+    pin VPARK metal2 51.5 13.45 52.0 14.55
+    pin LP metal1 51.5 11.9 52.1 12.9
+    pin LPB metal2 91.0 9.5 92.0 10.5
     pin tail metal3 -2.085 50.0 -1.685 51.0 0
     pin d1 metal1 -17.48 10.005 -16.48 10.235 0
     pin n1 metal2 50.0 8.245 51.0 8.645 0
@@ -554,12 +465,8 @@ proc top {} {
 
 pair
 mirror
-draw_ota_load
-draw_ota_comp
+load_array
+compensation
 top
-
-load parvane_ota
-select top cell
-file mkdir [file join $root build gds]
-gds write [file join $root build gds parvane_ota.gds]
+write_gds $root parvane_ota
 quit -noprompt

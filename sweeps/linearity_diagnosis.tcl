@@ -117,7 +117,8 @@ proc is_schematic {lines} {
     return [expr {[lsearch -regexp [lrange $lines $first $last] {(?i)^xm5\s}] >= 0}]
 }
 
-# Extracted fingers of M5, the lvt PMOS with gate VBP and one side on tail
+# Extracted fingers of M5, the lvt PMOS with one side on tail. Its gate is
+# VBP in the core before the repair and VBT after it.
 proc tail_fingers {lines} {
     lassign [core_range $lines] first last
     set found {}
@@ -125,14 +126,19 @@ proc tail_fingers {lines} {
         set fields [regexp -all -inline {\S+} [lindex $lines $index]]
         lassign $fields name drain gate source bulk model
         if {[string match -nocase x* $name] && $model eq "sky130_fd_pr__pfet_01v8_lvt"
-                && $gate eq "VBP" && "tail" in [list $drain $source]} {
+                && "tail" in [list $drain $source]} {
             lappend found $index
+            lappend gates $gate
         }
     }
-    if {[llength $found] != 10} {
-        error "expected the 10 fingers of M5, found [llength $found]"
+    if {[llength $found] ni {10 40} || [llength [lsort -unique $gates]] != 1} {
+        error "expected the 10 or 40 fingers of M5 on one gate net, found [llength $found]"
     }
     return $found
+}
+
+proc tail_gate {lines} {
+    return [lindex [regexp -all -inline {\S+} [lindex $lines [lindex [tail_fingers $lines] 0]]] 2]
 }
 
 # Replaces one terminal of a device line, by position or the side on VDD
@@ -150,7 +156,10 @@ proc add_to_core {lines added} {
 }
 
 # M5's gate on a node of its own, held by a 1 s time constant
-proc isolate_tail {lines {drive VBP} {supply VDD}} {
+proc isolate_tail {lines {drive ""} {supply VDD}} {
+    if {$drive eq ""} {
+        set drive [tail_gate $lines]
+    }
     foreach index [tail_fingers $lines] {
         lset lines $index [rewire [lindex $lines $index] 2 vbp_tail]
     }
@@ -163,7 +172,8 @@ proc raise_tail {lines} {
     foreach index [tail_fingers $lines] {
         lset lines $index [rewire [rewire [lindex $lines $index] supply tail_supply] 4 tail_supply]
     }
-    set lines [add_to_core $lines {"vtail_supply tail_supply VDD 0.18" "vtail_drive vbp_raised VBP 0.18"}]
+    set lines [add_to_core $lines [list "vtail_supply tail_supply VDD 0.18" \
+        "vtail_drive vbp_raised [tail_gate $lines] 0.18"]]
     return [isolate_tail $lines vbp_raised tail_supply]
 }
 
@@ -219,7 +229,7 @@ proc ideal_tail {lines current} {
 proc edit {case lines} {
     global vdd header
     set figures {}
-    if {$case < 0 || $case > 7} {
+    if {$case < 0 || $case > 8} {
         error "unknown case $case"
     }
     if {[is_schematic $lines] != ($case == 6)} {
@@ -252,6 +262,9 @@ proc edit {case lines} {
         }
         7 {
             set lines [raise_tail $lines]
+        }
+        8 {
+            set lines [remove_coupling $lines tail VBT]
         }
     }
     return [list $lines $figures]

@@ -1,0 +1,94 @@
+# Drawing procedures shared by Parvane's layout scripts, coordinates in um
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+# The kit's via1, via2 or via3 array over an area
+proc via {kind x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    sky130::${kind}_draw
+}
+
+# One via of the smallest legal size, centred on a point
+proc via_at {kind x y} {
+    set half [dict get {via1 0.13 via2 0.14 via3 0.16} $kind]
+    via $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A generator cell drawn with its origin at a point
+proc generate {type name x y args} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$type $name {*}$args
+}
+
+# A generator cell kept for placing, under the name Magic gives it
+proc device {type args} {
+    box 0 0 0 0
+    magic::gencell sky130::$type scratch_device {*}$args
+    set cell [instance list celldef scratch_device]
+    select cell scratch_device
+    delete
+    return $cell
+}
+
+proc place {cell name x y {orient 0}} {
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
+# A label on a piece of metal, made a port unless it names an inner net
+proc pin {name layer x0 y0 x1 y1 {port 1}} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+    label $name c $layer
+    if {$port} {
+        port make
+    }
+}
+
+# Substrate or well tap ring of one contact width, on li and met1
+proc tap_ring {kind x0 y0 x1 y1} {
+    if {$kind eq "n"} {
+        set diffusion nsubdiff
+        set contact nsubdiffcont
+    } else {
+        set diffusion psubdiff
+        set contact psubdiffcont
+    }
+    set t 0.17
+    set strips [list \
+        [list $x0 $y0 $x1 [expr {$y0 + $t}]] \
+        [list $x0 [expr {$y1 - $t}] $x1 $y1] \
+        [list $x0 $y0 [expr {$x0 + $t}] $y1] \
+        [list [expr {$x1 - $t}] $y0 $x1 $y1]]
+    foreach strip $strips {
+        rect $diffusion {*}$strip
+        rect locali {*}$strip
+        lassign $strip a b c d
+        rect metal1 [expr {$a - 0.03}] [expr {$b - 0.03}] [expr {$c + 0.03}] [expr {$d + 0.03}]
+    }
+    set inset 0.5
+    foreach {a b c d} [list \
+            [expr {$x0 + $inset}] $y0 [expr {$x1 - $inset}] [expr {$y0 + $t}] \
+            [expr {$x0 + $inset}] [expr {$y1 - $t}] [expr {$x1 - $inset}] $y1 \
+            $x0 [expr {$y0 + $inset}] [expr {$x0 + $t}] [expr {$y1 - $inset}] \
+            [expr {$x1 - $t}] [expr {$y0 + $inset}] $x1 [expr {$y1 - $inset}]] {
+        rect $contact $a $b $c $d
+        rect viali $a $b $c $d
+    }
+}
+
+# Writes the top cell's GDS into build/gds under the project's root
+proc write_gds {root cell} {
+    load $cell
+    select top cell
+    file mkdir [file join $root build gds]
+    gds write [file join $root build gds $cell.gds]
+}
