@@ -54,24 +54,25 @@ xbc VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.5
 
 * line currents
 * A root unit with a cascode like the root's gives exactly the root's
-* current. The long NMOS mirror doubles it for VBP and gives VBT 1.9 times,
-* which keeps the tail at the 100 uA it had on VBP. L = 4 because both lines
-* sit 0.3 to 0.8 V above the diode.
+* current. The long NMOS mirror doubles it for VBP and gives VBT 2.85 times,
+* which keeps the tail near the 105 uA it had on VBP at tt. L = 4 because
+* both lines sit 0.3 to 0.8 V above the diode.
 xb2 t0 VBR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xct nt VBPC t0 t0 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnr nt nt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnt VBT nt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.6 l=4 ad=2.2 as=2.2 pd=15.78 ps=15.78
+xnt VBT nt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11.4 l=4 ad=3.3 as=3.3 pd=23.38 ps=23.38
 xnl VBP nt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tail line VBT
-* Eight fingers of M5's own size at M5's 2.5 uA a finger.
-xdt VBT VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=2.5 nf=8 ad=46.4 as=58 pd=328 ps=410
+* Twelve fingers of M5's own size at M5's 2.5 uA a finger. The 30 uA brings
+* VBT and M5's 13 pF of gate up within the late-reference start-up.
+xdt VBT VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=2.5 nf=12 ad=69.6 as=81.2 pd=492 ps=574
 
 * load line VBP
 * One unit at M7's density of 20 uA a unit. M7's drains couple OUT into
 * VBP, and this diode takes it, because the mirror above feeds VBP one way
-* only and keeps it off VBR and VBT. VBP and VBT both settle in about 30 ns,
-* so M5 and M7 move together when LP toggles.
+* only and keeps it off VBR and VBT. VBP and VBT settle in 20 to 35 ns, so
+* M5 and M7 move together when LP toggles.
 xdl VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 .ends parvane_bias
