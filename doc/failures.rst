@@ -83,3 +83,36 @@ The model's inputs first drew no current. Tian's current injection then puts all
 The first LP settle runs of the model took up to 8 minutes, with 438,000 time points where 15,000 do. From t = 0 the step stayed near 2 ps on a circuit at rest. The capacitors were written as a factor that depends on the mode times ``ddt(V)``, and for that form OpenVAF makes the derivative an unknown of its own. Trapezoidal integration left those unknowns ringing from one time point to the next, and ngspice kept cutting the step. Written as ``ddt`` of the whole charge, the same runs take about 2 s.
 
 At ss_hot and ss_cold in LP mode the first fit stopped with no slew current: the transistors' slew rate times Cc was 23.1 uA at ss_hot against gm1 vstep of 19.9 uA, which no tanh reaches. The output's steepest 2 ns came from its recovery after the kick that the input edge couples to OUT (6 mV down and back within 3 ns), not from slewing. The slew rate is now taken only once OUT has moved 10% of its step. It reads 3.19 V/us there, and every corner solves.
+
+Timestep too small in long function records
+-------------------------------------------
+
+A 64-sample function record in full mode at tt on the extracted core stopped with "Timestep too small" at 24.5 us, at a falling edge of EARLY, and ngspice named the branch of the reset source ``vmid`` in ``bench_adc``. The same record ran through on the schematic core and with gear integration. The function bench ends at 19 us and never met it.
+
+We made the 64-sample record with the level generator, whose second argument sets the number of levels (``tclsh benches/function_levels.tcl build/levels.spice 64`` keeps the bench's 19 levels and adds 45 seeded ones). A scratch copy of the deck included it, a scratch copy of ``signoff/parvane.toml`` listed that deck, and ``signoff sim`` ran it on the extracted core with the time written to 17 digits. The record ran through at tt and ss_cold in both modes, so the stall itself did not come back on this tree, but the steps that lead to it did.
+
+We read the stall as follows, since it did not recur. ngspice lands a time point on every breakpoint. When a step ends a hair short of one, the next step covers only that gap, a fraction of a femtosecond, and the step then doubles back up over some 30 time points. At such a step a capacitor's companion conductance 2C/dt can turn the rounding of the node voltages into currents near 1 pA. ``vmid`` is the only ideal source in the bench that sits directly on a device and carries almost no current, so its branch has only the 1 pA absolute tolerance, and one failed iteration there cuts the step below the minimum. Whether a run ends short of an edge depends on its step history, which is why the schematic core and gear integration ran through. The extracted core is not at fault.
+
+Two patterns in the bench gave these steps:
+
+- The input's PWL corners were at k*per, the instant of the clocks' rising edges. The two sources compute that instant with different rounding, and beyond about 60 us the few ulps between the results exceed ngspice's breakpoint spacing (1e-19 s with the 1 ns maximum step), so both are kept. The 64-sample LP records (per = 5 us) took 20 steps under 1 fs at 270 us and 17 at 310 us at tt, three and two of them of zero length, and the same two stacks at ss_cold.
+- Every clock edge lies on a whole nanosecond from k*per. After a corner the step restarts at 0.1 ns and doubles up to 0.8 ns before it reaches its 1 ns maximum, 1.5 ns in all, so a corner on a half nanosecond leads the 1 ns steps onto whole nanoseconds. A few hundred steps later the rounding leaves the run 1.7e-19 s short of EARLY's fall, the first edge after the long flat stretch. We met this when we first moved the PWL corners 0.5 ns later. The full-mode record then took such a step at seven EARLY edges at tt and five at ss_cold, 24.497 us among them.
+
+The generator now starts each input edge 0.25 ns after the clock edge (corners at k*per + 0.25 ns and k*per + 2.25 ns), off the clock edges and off the half nanoseconds, with the reason beside it. No step of the four 64-sample records is then under 1 fs, and the shortest is 1.07 ps.
+
+We also tried ``.option minbreak=10f``, which merges breakpoints closer than 10 fs. It removed the short steps, but since the 1 ns steps reach every clock edge within 10 fs, it dropped the edges themselves, and the run stepped over TRACK's 1 ns fall in a single step. In the 64-sample record at tt in full mode, held samples moved by up to 0.55 mV and switch_mv rose from 0.38 to 0.87 mV, so the option was not kept.
+
+The function bench (``signoff sim signoff/parvane.toml function --corner tt,ss_cold --at lp=0,1``, extracted core) before and after the change, in mV:
+
+=======  ==  ===============  ==============  ================  ===============  =======
+corner   lp  error_mv before  error_mv after  switch_mv before  switch_mv after  samples
+=======  ==  ===============  ==============  ================  ===============  =======
+tt       0   0.521496         0.521496        0.382814          0.382816         19
+tt       1   0.896689         0.896689        0.384070          0.384069         19
+ss_cold  0   0.632898         0.632898        0.253579          0.253579         19
+ss_cold  1   0.931247         0.931247        0.246913          0.246913         19
+=======  ==  ===============  ==============  ================  ===============  =======
+
+The worst samples agree within 0.002 uV. Held samples that are not the worst moved by up to 46 uV (tt, full mode, the edge at 10.5 us), which is the simulator's own scatter in the charge held at the switch edges when the time points through them change. The linearity bench does not use the levels. Its run at tt, 394.5 kHz and full mode (``signoff sim signoff/parvane.toml linearity --corner tt --at lp=0 --at fin_k=101``) reads 58.8 dB of SNDR at OUT, as in Linearity, and its shortest step is 0.1 ps.
+
+The stall was not reproduced, and the 64-sample record was run after the change only at tt and ss_cold. The first pattern is the one in Tool notes, under ngspice.
