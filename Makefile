@@ -59,13 +59,18 @@ signoff: all
 sim: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Short benches at the crossings, outside CI, two simulations at a time.
-# The table is written even when a row misses, and make then fails.
+# Short benches at the crossings, outside CI, two simulations at a time: the
+# extracted core in one configuration, and the operating-point rows, which
+# read devices by name, on the schematic in another. The tables are written
+# even when a row misses, and make then fails.
 CROSSINGS := build/signoff/crossings
 
 crossings:
+	mkdir -p $(CROSSINGS)
 	$(SIGNOFF) run sweeps/crossings.toml -j 2; status=$$?; \
-	tclsh sweeps/crossings_table.tcl $(CROSSINGS)/spec/values.csv sweeps/crossings.limits.toml \
+	$(SIGNOFF) run sweeps/crossings_headroom.toml -j 2 || status=1; \
+	{ tclsh sweeps/crossings_table.tcl build/signoff/crossings/spec/values.csv sweeps/crossings.limits.toml && echo && \
+	  tclsh sweeps/crossings_table.tcl build/signoff/crossings_headroom/spec/values.csv sweeps/crossings_headroom.limits.toml; } \
 		> $(CROSSINGS)/table.rst && cat $(CROSSINGS)/table.rst && exit $$status
 
 # Linearity through the ADC's sampling in full mode, outside CI. Six

@@ -17,9 +17,11 @@ but ut 0 v=8.617e-5*(273.15 + temper)
 op
 let iref_v = v(iref)
 let i5_mid = @m.xdut.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
+let tail_ua = 1e6*i5_mid
+let load_ua = 1e6*@m.xdut.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
 let sa_ron = 1/@m.xdut.xota.xsa.msky130_fd_pr__nfet_01v8_lvt[gds]
 let sb_ron = 1/@m.xdut.xota.xsb.msky130_fd_pr__nfet_01v8_lvt[gds]
-print iref_v sa_ron sb_ron
+print iref_v tail_ua load_ua sa_ron sb_ron
 
 * top of the input range
 alter vin dc = 0.3375
@@ -44,4 +46,11 @@ reset
 op
 let sp_ron = 1/@m.xdut.xota.xsp.msky130_fd_pr__nfet_01v8_lvt[gds]
 print sp_ron
+
+* LP currents at mid range
+alter vin dc = 0.2125
+op
+let tail_lp_ua = 1e6*@m.xdut.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
+let load_lp_ua = 1e6*@m.xdut.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
+print tail_lp_ua load_lp_ua
 .endc

@@ -3,6 +3,7 @@
 set root [pwd]
 source [file join $root benches measure.tcl]
 source [file join $root benches fit.tcl]
+source [file join $root benches decks.tcl]
 
 proc setting {name} {
     global env
@@ -42,27 +43,6 @@ proc include_map {side} {
         dict set map benches/amplifier.spice [list ".include [file join $root model amplifier.spice]"]
     }
     return $map
-}
-
-proc expand {path map} {
-    global root
-    set channel [open [file join $root $path]]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-
-    set result {}
-    foreach line $lines {
-        if {![regexp -nocase {^\.include\s+(\S+)\s*$} $line -> included]} {
-            lappend result $line
-        } elseif {[dict exists $map $included]} {
-            lappend result {*}[dict get $map $included]
-        } elseif {[file pathtype $included] eq "relative" && [file isfile [file join $root $included]]} {
-            lappend result "* from $included" {*}[expand $included $map]
-        } else {
-            error "$path: no file $included"
-        }
-    }
-    return $result
 }
 
 # The model card holds the fitted set of the mode under test. The other

@@ -65,7 +65,7 @@ xnl VBP nt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 
 * tail line VBT
 * Twelve fingers of M5's own size at M5's 2.5 uA a finger. The 30 uA brings
-* VBT and M5's 13 pF of gate up within the late-reference start-up.
+* VBT and its 15 pF of gate up within the late-reference start-up.
 xdt VBT VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=2.5 nf=12 ad=69.6 as=81.2 pd=492 ps=574
 
 * load line VBP

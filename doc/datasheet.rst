@@ -12,7 +12,9 @@ Function
 
                     VDD
                      |
-    IREF --[ parvane_bias ]--VBP----------+--------------------+
+    IREF --[ parvane_bias ]--VBP-------------------------------+
+             |    |    | |                                     |
+             |    |    | +--VBT-----------+                    |
              |    |    |                  |                    |
          LP, LPB  |  VPARK             tail M5              load M7
                   |                       |                    |
@@ -23,7 +25,7 @@ Function
                        +---------- FB ----[ parvane_divider 3R : R ]---+
     LP pin --[ parvane_mode ]-- LP, LPB to the bias root and the Cc/Rz switches
 
-In full mode (LP = 0) the tail carries 100 uA and the output stage 480 uA, and Cc is 5.5 pF. In LP mode the currents are 25 and 120 uA and Cc is 4 pF. The divider draws the same current in both modes, up to 81 uA at 1.35 V out. The ADC's sampling switch and capacitor are not part of the IP. They are the load that every figure below was simulated with.
+The tail M5 hangs on a bias line of its own, VBT, and the load M7 on VBP. The bias feeds both lines one way, which keeps OUT's coupling into VBP through M7's drains off the tail current. At tt, with OUT at 0.85 V, the tail carries 105 uA and the output stage 534 uA in full mode (LP = 0), and Cc is 5.5 pF. In LP mode the currents are 29 and 148 uA and Cc is 4 pF. The currents are the headroom bench's ``tail_ua``, ``load_ua``, ``tail_lp_ua`` and ``load_lp_ua`` (CI, schematic). The divider draws the same current in both modes, up to 81 uA at 1.35 V out. The ADC's sampling switch and capacitor are not part of the IP. They are the load that every figure below was simulated with.
 
 Ports
 -----
@@ -101,7 +103,7 @@ Each figure names the run that made it. Extracted means that parvane_ota is simu
      - Command
      - Netlist
    * - CI
-     - ``.ci/run`` of the current tree, which makes ``signoff run`` of ``signoff/parvane.toml``, ``signoff/parvane_headroom.toml`` and ``signoff/parvane_ota.toml``. The offset figures are the 30 fixed-seed mismatch samples at tt.
+     - the benches of the rows that CI (``.ci/run``) judges, each run on the current tree by ``signoff sim signoff/parvane.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` in the modes of its rows, and the headroom bench by the same command on ``signoff/parvane_headroom.toml``. The offset figures are the 30 fixed-seed mismatch samples at tt (``--corner tt --samples 30``).
      - extracted (``parvane.toml``), schematic (``parvane_headroom.toml``)
    * - datasheet
      - ``signoff sim signoff/parvane.toml function offset power settle noise_density psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lp=0,1 --samples 0 -j 2 --out build/signoff/parvane.datasheet``, with nominal devices
@@ -131,71 +133,71 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - Run
    * - open-loop DC gain, OUT at 0.85 V
      - full
-     - 75.4
-     - 76.8
-     - 79.3
+     - 75.8
+     - 77.4
+     - 79.2
      - dB
      - at least 65
      - CI, loop
    * -
      - LP
-     - 68.2
-     - 70.2
-     - 71.9
+     - 69.5
+     - 71.2
+     - 72.7
      - dB
      - at least 65
      - CI, loop
    * - closed-loop gain at 1 kHz
      - full
-     - 3.9973
-     - 3.9977
-     - 3.9983
+     - 3.9974
+     - 3.9978
+     - 3.9982
      -
      - 3.99 to 4.01
      - CI, closed_loop
    * -
      - LP
-     - 3.9938
-     - 3.9951
-     - 3.9960
+     - 3.9946
+     - 3.9956
+     - 3.9963
      -
      - 3.99 to 4.01
      - CI, closed_loop
    * - closed-loop -3 dB bandwidth
      - full
-     - 5.51
-     - 7.50
-     - 10.36
+     - 5.41
+     - 7.33
+     - 10.13
      - MHz
      -
      - CI, closed_loop
    * -
      - LP
-     - 1.83
-     - 2.41
-     - 3.36
+     - 1.93
+     - 2.54
+     - 3.54
      - MHz
      - at least 0.8
      - CI, closed_loop
    * - loop crossover
      - full
      - 4.02
-     - 5.21
-     - 6.86
+     - 5.20
+     - 6.83
      - MHz
      -
      - CI, loop
    * -
      - LP
-     - 1.57
-     - 1.99
-     - 2.64
+     - 1.68
+     - 2.13
+     - 2.84
      - MHz
      -
      - CI, loop
    * - phase margin
      - full
-     - 68.9
+     - 69.0
      - 71.9
      - 74.3
      - deg
@@ -205,23 +207,23 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - LP
      - 77.4
      - 79.9
-     - 81.7
+     - 81.8
      - deg
      - at least 55
      - CI, loop
    * - settling, 0.6 to 1.1 V at OUT, to 1 mV
      - full
-     - 108.7
-     - 108.7
-     - 158.6
+     - 107.7
+     - 107.7
+     - 154.2
      - ns
      - at most 500
      - CI, settle
    * -
      - LP
-     - 280.0
-     - 398.0
-     - 521.9
+     - 249.3
+     - 361.0
+     - 481.7
      - ns
      -
      - datasheet, settle
@@ -235,48 +237,48 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - datasheet, noise_density
    * -
      - LP
-     - 44.5
-     - 49.1
-     - 52.4
+     - 44.0
+     - 48.7
+     - 52.0
      - nV/rtHz
      -
      - datasheet, noise_density
    * - input noise at 100 kHz, source excluded
      - full
-     - 9.82
-     - 11.54
-     - 13.51
+     - 9.83
+     - 11.55
+     - 13.52
      - nV/rtHz
      - at most 18
      - CI, noise
    * -
      - LP
-     - 15.19
-     - 18.22
-     - 21.55
+     - 14.72
+     - 17.71
+     - 20.95
      - nV/rtHz
      - at most 30
      - CI, noise
    * - output noise, 10 Hz to the -3 dB bandwidth
      - full
-     - 99.9
-     - 111.0
-     - 122.9
+     - 101.3
+     - 113.6
+     - 127.0
      - uV rms
      -
      - datasheet, noise_density
    * -
      - LP
-     - 87.2
-     - 101.0
-     - 118.3
+     - 90.0
+     - 104.0
+     - 121.5
      - uV rms
      -
      - datasheet, noise_density
    * - input offset, sigma of 30 samples
      - full
      -
-     - 0.479
+     - 0.647
      -
      - mV
      - at most 3
@@ -284,93 +286,109 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
    * -
      - LP
      -
-     - 0.489
+     - 0.724
      -
      - mV
      - at most 3
      - CI, offset
    * - input offset without mismatch
      - full
-     - -0.023
-     - 0.045
-     - 0.135
+     - -0.042
+     - 0.027
+     - 0.124
      - mV
      -
      - datasheet, offset
    * -
      - LP
-     - -0.045
-     - 0.010
-     - 0.080
+     - -0.058
+     - -0.002
+     - 0.071
      - mV
      -
      - datasheet, offset
    * - power from VDD, reference branch included
      - full
-     - 1.047
-     - 1.191
-     - 1.347
+     - 1.141
+     - 1.324
+     - 1.491
      - mW
      - at most 2.4 at tt
      - CI (typ), datasheet
    * -
      - LP
-     - 0.283
-     - 0.325
-     - 0.371
+     - 0.323
+     - 0.379
+     - 0.439
      - mW
      - at most 0.65 at tt
      - CI (typ), datasheet
    * - worst ADC sample against 4 x input
      - full
-     - 0.33
-     - 0.52
-     - 0.63
+     - 0.34
+     - 0.57
+     - 0.70
      - mV
      - at most 6
      - CI, function
    * -
      - LP
-     - 0.83
-     - 0.90
+     - 0.76
+     - 0.87
      - 1.01
      - mV
      - at most 6
      - CI, function
    * - start-up after a 1 us supply ramp, reference 2 us late
      - full
-     - 2.47
-     - 2.68
-     - 2.93
+     - 1.96
+     - 2.02
+     - 2.17
      - us
      - at most 20
      - CI, startup
    * -
      - LP
-     - 2.46
-     - 2.59
-     - 2.84
+     - 2.25
+     - 2.62
+     - 2.91
      - us
      - at most 20
      - CI, startup
    * - OUT within 1 mV after LP toggles, from this mode
      - full
-     - 102.9
-     - 102.9
-     - 831.1
+     - 318.7
+     - 389.5
+     - 488.2
      - ns
      - at most 1000
      - CI, mode_change
    * -
      - LP
-     - 312.5
-     - 488.8
-     - 722.1
+     - 240.1
+     - 289.3
+     - 354.1
      - ns
      - at most 1000
      - CI, mode_change
+   * - OUT within 1 mV after INP returns from 10 us at 0.6 V or 0 V
+     - full
+     - 186.3
+     - 251.6
+     - 344.4
+     - ns
+     - at most 500
+     - CI, overload
+   * -
+     - LP
+     - 531.2
+     - 567.2
+     - 647.6
+     - ns
+     - at most 2500
+     - CI, overload
 
-The offset's mean over the 30 samples is 0.058 mV in full mode and 0.018 mV in LP mode. The 1 kHz and integrated noise figures come from a ``.noise`` sweep (bench ``noise_density``) with the 1 kOhm source noiseless, and its 100 kHz point equals the noise row's figure at every corner. The integral runs from 10 Hz to the closed-loop -3 dB bandwidth of the same corner and mode.
+The offset's mean over the 30 samples is 0.073 mV in full mode and 0.014 mV in LP mode. The 1 kHz and integrated noise figures come from a ``.noise`` sweep (bench ``noise_density``) with the 1 kOhm source noiseless, and its 100 kHz point equals the noise row's figure at every corner. The integral runs from 10 Hz to the closed-loop -3 dB bandwidth of the same corner and mode.
 
 Supply rejection
 ----------------
@@ -390,55 +408,55 @@ PSRR is the gain from the INP source to OUT over the gain from VDD to OUT, at ea
      - LP, max
      - Unit
    * - 100 Hz
-     - 80.7
-     - 93.9
-     - 99.0
-     - 98.4
-     - 103.7
-     - 113.7
+     - 82.7
+     - 87.9
+     - 90.5
+     - 93.0
+     - 99.1
+     - 106.8
      - dB
    * - 1 kHz
-     - 80.7
-     - 93.8
-     - 98.8
-     - 98.4
-     - 103.7
-     - 113.2
+     - 82.7
+     - 87.9
+     - 90.5
+     - 93.0
+     - 99.1
+     - 106.8
      - dB
    * - 10 kHz
-     - 80.3
-     - 89.9
-     - 92.2
-     - 97.9
-     - 102.1
-     - 103.0
+     - 82.2
+     - 86.4
+     - 88.4
+     - 93.0
+     - 99.2
+     - 106.9
      - dB
    * - 100 kHz
-     - 70.8
-     - 72.1
-     - 73.2
-     - 82.7
-     - 86.4
-     - 89.8
+     - 70.4
+     - 71.6
+     - 72.6
+     - 90.1
+     - 101.8
+     - 105.0
      - dB
    * - 1 MHz
-     - 51.0
-     - 52.4
-     - 53.3
-     - 56.2
-     - 60.0
-     - 64.0
+     - 50.3
+     - 51.5
+     - 52.5
+     - 57.4
+     - 59.2
+     - 61.6
      - dB
    * - 10 MHz
-     - 29.0
-     - 30.6
-     - 32.0
-     - 21.9
-     - 25.2
-     - 28.7
+     - 24.7
+     - 26.3
+     - 28.2
+     - 18.9
+     - 21.4
+     - 24.5
      - dB
 
-Every figure is extracted, from the datasheet run. The lowest low-frequency figure is at ss_cold in full mode. Above the loop's crossover the rejection falls fast, and near 100 MHz the supply reaches OUT more strongly than the input does, so supply noise there must be kept out by decoupling.
+Every figure is extracted, from the datasheet run. The lowest low-frequency figure is at ss_cold in full mode. In LP mode the rejection at 100 kHz rises above its 10 kHz figure at tt, ss_cold and ff_hot. Above the loop's crossover the rejection falls fast, and near 100 MHz the supply reaches OUT more strongly than the input does, so supply noise there must be kept out by decoupling.
 
 Error budget of the ADC sample
 ------------------------------
@@ -454,45 +472,45 @@ The function row holds the worst ADC sample to within 6 mV of 4 x input in each 
      - LP (mV)
      - Source
    * - 4 x offset without mismatch
-     - 0.54
-     - 0.32
+     - 0.50
+     - 0.28
      - datasheet, offset, ff_hot
    * - 4 x offset sigma
-     - 1.92
-     - 1.96
+     - 2.59
+     - 2.90
      - CI, offset, tt
    * - gain error over 0.5 V
-     - 0.34
-     - 0.77
-     - CI, closed_loop, ff_hot
+     - 0.32
+     - 0.67
+     - CI, closed_loop, ss_hot (full) and ff_hot (LP)
    * - settling
      - 1.00
      - 1.00
      - CI (full) and datasheet (LP), settle, ss_hot
    * - ADC switch
-     - 0.52
+     - 0.51
      - 0.52
      - datasheet, function, ff_hot
    * - noise, rms
-     - 0.13
+     - 0.14
      - 0.13
      - datasheet, noise_density, ff_hot
    * - total
-     - 4.45
-     - 4.70
+     - 5.06
+     - 5.50
      -
 
 The terms are found like this:
 
 - Offset is measured with OUT at 0.85 V, where the error at the capacitor is 4 x offset because the divider's four units are equal.
 - So the gain term only counts the 0.5 V from 0.85 V to either end of the output range, as 0.5 V x (1 - G/4) with G the closed-loop gain at 1 kHz.
-- Settling is taken as the settle row's whole 1 mV band. OUT is inside it 158.6 ns after a 0.5 V step in full mode, of 500 ns of tracking, and 521.9 ns after it in LP mode, of 2.5 us.
+- Settling is taken as the settle row's whole 1 mV band. OUT is inside it 154.2 ns after a 0.5 V step in full mode, of 500 ns of tracking, and 481.7 ns after it in LP mode, of 2.5 us.
 - The ADC switch's error is the held sample against OUT 5 ns before the track edge (the ``switch_mv`` figure of the function bench). The bottom switch opens 3 ns before that edge and fixes the charge, and at the edge itself the top switch's charge kicks OUT.
-- Noise adds kT/C of the 2 pF at 85 C (49.7 uV) to the amplifier's output noise from ``.noise``, integrated from 10 Hz to the closed-loop -3 dB bandwidth (122.9 uV in full mode, 118.3 uV in LP mode, both at ff_hot). Noise above the -3 dB bandwidth is left out. For a single pole it would add a quarter to the amplifier's part.
+- Noise adds kT/C of the 2 pF at 85 C (49.7 uV) to the amplifier's output noise from ``.noise``, integrated from 10 Hz to the closed-loop -3 dB bandwidth (127.0 uV in full mode, 121.5 uV in LP mode, both at ff_hot). Noise above the -3 dB bandwidth is left out. For a single pole it would add a quarter to the amplifier's part.
 
-Both totals are within 6 mV. The systematic terms alone add to 2.40 mV in full mode and 2.62 mV in LP mode, against the function row's 0.63 and 1.01 mV measured on the same circuit, so the split is conservative.
+Both totals are within 6 mV. The systematic terms alone add to 2.33 mV in full mode and 2.47 mV in LP mode, against the function row's 0.70 and 1.01 mV measured on the same circuit, so the split is conservative.
 
-The random offset sets the margin. Counted at three sigma, with noise at three sigma too, the totals are 8.54 mV in full mode and 8.87 mV in LP mode, over the limit. The 6 mV then holds for an offset up to 0.80 mV in full mode and 0.75 mV in LP mode (1.7 and 1.5 sigma). A system that needs the 6 mV on nearly every part must trim the offset or calibrate it out at system level.
+The random offset sets the margin. Counted at three sigma, with noise at three sigma too, the totals are 10.51 mV in full mode and 11.55 mV in LP mode, over the limit. The 6 mV then holds for an offset up to 0.81 mV in full mode and 0.78 mV in LP mode (1.3 and 1.1 sigma). A system that needs the 6 mV on nearly every part must trim the offset or calibrate it out at system level. The budget takes the 30-sample sigma of CI. A run of 300 samples (``signoff sim signoff/parvane.toml offset --corner tt --samples 300``, extracted) gives 0.513 mV in full mode and 0.563 mV in LP mode, which would put the three-sigma totals 1.6 and 1.9 mV lower.
 
 Behavioural model
 -----------------
@@ -507,31 +525,31 @@ Behavioural model
      - Full mode
      - LP mode
    * - closed-loop -3 dB bandwidth, model against transistors, worst corner
-     - 5.2% high (ff_cold)
-     - 3.1% high (ff_cold)
+     - 6.9% high (ff_cold)
+     - 5.1% high (ff_cold)
    * - open-loop gain a0 at tt
-     - 76.8 dB
-     - 70.2 dB
+     - 77.4 dB
+     - 71.2 dB
    * - gm1 at tt (cc 5.5 and 4 pF)
-     - 0.742 mS
-     - 0.203 mS
+     - 0.739 mS
+     - 0.217 mS
    * - second pole p2 at tt
      - 24.1 MHz
-     - 13.7 MHz
+     - 14.9 MHz
    * - slew current islew at tt
      - 87.3 uA
-     - 20.0 uA
+     - 21.3 uA
    * - white noise at tt, without the divider
-     - 7.37 nV/rtHz
-     - 15.81 nV/rtHz
+     - 7.39 nV/rtHz
+     - 15.22 nV/rtHz
    * - slew rate on the settle step, model against transistors, all corners
      - within 1.3%
-     - within 1.3%
+     - within 0.7%
    * - settling time of the 0.6 to 1.1 V step, model against transistors
-     - 13% fast to 6% slow
-     - 5% to 9% slow
+     - 14% fast to 9% slow
+     - 7% to 14% slow
 
-The model matches the loop's crossover within 0.02% and its phase margin within 0.12 degrees. It holds no output swing limit and no supply dependence, so it must not be used for start-up, headroom or supply rejection.
+The model matches the loop's crossover within 0.02% and its phase margin within 0.15 degrees. It holds no output swing limit and no supply dependence, so it must not be used for start-up, headroom or supply rejection.
 
 Linearity
 ---------
@@ -552,54 +570,54 @@ A coherent full-scale sine (0.96 V pp at OUT) drives the whole circuit in full m
      - SFDR, held
    * - tt
      - 50.8 kHz
-     - 82.3
-     - -82.3
-     - 82.8
-     - 73.8
-     - -73.9
+     - 84.3
+     - -84.3
+     - 85.2
      - 74.3
+     - -74.5
+     - 74.9
    * - tt
      - 199.2 kHz
-     - 68.1
-     - -68.1
-     - 68.3
-     - 62.6
-     - -62.6
-     - 62.9
+     - 76.0
+     - -76.0
+     - 77.3
+     - 65.2
+     - -65.3
+     - 65.7
    * - tt
      - 394.5 kHz
-     - 58.8
-     - -58.8
-     - 58.9
-     - 54.7
-     - -54.7
-     - 54.8
+     - 69.3
+     - -69.3
+     - 70.1
+     - 59.2
+     - -59.3
+     - 59.7
    * - ss_cold
      - 50.8 kHz
-     - 77.0
-     - -77.0
-     - 77.4
-     - 67.6
-     - -68.0
-     - 70.2
+     - 79.6
+     - -79.6
+     - 80.4
+     - 68.1
+     - -68.6
+     - 71.4
    * - ss_cold
      - 199.2 kHz
-     - 63.6
-     - -63.6
-     - 63.9
-     - 55.9
-     - -56.4
-     - 58.6
+     - 68.3
+     - -68.3
+     - 69.0
+     - 56.9
+     - -57.4
+     - 60.8
    * - ss_cold
      - 394.5 kHz
-     - 54.9
-     - -54.9
-     - 55.0
-     - 49.0
-     - -49.4
-     - 51.0
+     - 62.0
+     - -62.0
+     - 62.6
+     - 50.9
+     - -51.4
+     - 54.7
 
-The driver itself is below the 62 dB of a 10-bit converter near Nyquist: 58.8 dB at tt and 54.9 dB at ss_cold for 394.5 kHz, and 63.6 dB at ss_cold for 199.2 kHz. The second harmonic sets it in every case, and it grows by 22 to 24 dB from 50.8 to 394.5 kHz as the loop gain falls (the crossover is near 5.2 MHz, which leaves about 22 dB of loop gain at 394.5 kHz). Taking the ADC off OUT or driving INP from 1 Ohm leaves the figure unchanged, so the distortion is made in the amplifier. At ss_cold the third harmonic rises as well, which fits the small headroom of the tail at the top of the input range. The held samples lose a further 4 to 9 dB, most of it in the ADC's own sampling switch: a second ADC model fed by an ideal gain of 4 reaches only 61.8 dB at tt and 51.7 dB at ss_cold for 394.5 kHz. For inputs up to about 200 kHz at typical, the driver keeps 10-bit linearity. The Linearity notes give the harmonics and the runs behind this paragraph.
+The driver itself stays at the 62 dB of a 10-bit converter up to 394.5 kHz: 69.3 dB at tt and 62.0 dB at ss_cold, which meets it with no margin. The second harmonic sets every figure, and it grows by 15 to 18 dB from 50.8 to 394.5 kHz as the loop gain falls (about 22 dB of loop gain is left at 394.5 kHz). At ss_cold what remains is the tail's current changing as its drain follows the input near the top of the range. The tail M5 has a bias line of its own, so the output's pull on the load's gates does not reach it. Before that change the same runs read 58.8 dB at tt and 54.9 dB at ss_cold at 394.5 kHz. The held samples lose a further 10 to 11.5 dB, most of it in the ADC's own sampling switch: a second ADC model fed by an ideal gain of 4 reaches only 61.8 dB at tt and 51.7 dB at ss_cold for 394.5 kHz. The Linearity notes give the harmonics and the runs behind this paragraph.
 
 Curves
 ------
@@ -633,7 +651,7 @@ Every curve is at tt, extracted, in both modes (full mode in blue, LP mode in or
 Layout
 ------
 
-The core parvane_ota is 139 by 134 um. It is clean in DRC (KLayout's deck and Magic's full rules) and matches its schematic in LVS. The bias, divider and mode driver are not drawn yet, and their figures above come from their schematics. Layout of the core has the floorplan and each net's wiring.
+The core parvane_ota is 156 by 134 um (20,852 um2). It is clean in DRC (KLayout's deck and Magic's full rules) and matches its schematic in LVS. The bias, divider and mode driver are not drawn yet, and their figures above come from their schematics. Layout of the core has the floorplan and each net's wiring.
 
 .. figure:: layout.png
 

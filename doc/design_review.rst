@@ -20,8 +20,8 @@ The plan was reviewed before any design work by readers who had no part in it an
    * - R2
      - At ss_cold, 1.62 V and 337.5 mV in, a 2 um pair leaves the tail 0.04 V.
      - serious
-     - Pair at L = 1 um and W/L 300 a side, M5 in lvt without a cascode. M5 still keeps only 26 mV over its model Vdsat there (7% of its current is lost), so the row stays open after three recorded attempts.
-     - Row ``tail_headroom`` (open, in signoff/pending) and the function rows, whose sequence starts at both ends of the input range.
+     - Pair at L = 1 um and W/L 300 a side, M5 in lvt without a cascode. That left M5 26 mV over its model Vdsat, and four single moves did not reach 50 mV. M5 now has a bias line of its own at a third of the unit density and L = 2.5 (see M2), and keeps 76 mV at ss_cold.
+     - Row ``tail_headroom`` in ``signoff/parvane_headroom.toml``, ``make crossings``, and the function rows, whose sequence starts at both ends of the input range.
    * - R3
      - At tt, full mode, 100 kHz, an L = 2 um mirror alone gives 24 nV/rtHz, because the kit's NMOS flicker current depends on I and L and not on W.
      - serious
@@ -155,5 +155,52 @@ Before the core was drawn, the layout, model, testbench and corner parts of the 
    * - L10
      - At fast NMOS, slow PMOS, 1.62 V and -20 C with 337.5 mV in, M5 keeps 4.4 mV over its Vdsat against the row's 50 mV. Every locked row still holds there.
      - serious
-     - None yet. Four attempts are in the failure notes. The crossing run records the figure, and the function bench at that crossing reads 0.53 mV in full mode and 0.79 mV in LP mode.
-     - Row ``tail_headroom`` (open, in signoff/pending) and ``make crossings``.
+     - M5 on a line of its own, VBT, at a third of the unit density and L = 2.5 (see M2). It keeps 52.3 mV at that crossing and 76 mV at ss_cold. The four earlier single moves are in the failure notes.
+     - Row ``tail_headroom`` in ``signoff/parvane_headroom.toml`` at the five corners, and ``make crossings`` at the crossings.
+
+The third reading covered the plan for the drawn macro, the shutdown pin and the repair of the bias line, before any leaf beyond the core was drawn. It found seven more cases. M2 belongs to the repair of the bias line and is done. M1, M3, M4, M5 and M7 are rules for drawing the other leaves and the macro, and M6 for the shutdown pin. Until those parts exist, their rows stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - Once the bias and the divider are drawn, ``bias_root_unit.patch`` and ``divider_unit_width.patch`` still edit only their schematics. The runs simulate the extractions of the unchanged scripts, so both faults are missed, or LVS refuses the mismatch and the run is void.
+     - serious
+     - Rule for the drawing step: each circuit fault carries the same slip in the schematic and in the leaf's script, with ``build = "make -B layout"``. Not needed yet, because both leaves are still simulated from their schematics, where the patches act today.
+     - The faults check of ``signoff/parvane.toml``, which today catches both faults on the schematics.
+   * - M2
+     - M5 needed 23 mV more at ss_cold and 46 mV more at the crossing. On VBP, which M5 shared with the root and M7, density alone needed 1.9 to 3.6 times the lvt width on VBP, which no longer fits the macro and multiplies VBP's charge. A held-out run showed the drawn core losing 8.2 dB of SNDR at 394.5 kHz through OUT's coupling into VBP.
+     - serious
+     - Done before any other leaf is drawn. M5 has its own line VBT at a third of the unit density and L = 2.5, fed from the root through a long NMOS mirror, and M7 has its own diode on VBP, fed one way by the same mirror. M7 runs at twice the unit density to leave room for M5 in the core, which grows from 139 to 156 um wide. VBP's gate capacitance falls from 16.7 to 8.6 pF at tt (model operating point), and VBT's 14.6 pF are charged by 30 uA.
+     - Row ``tail_headroom`` (met at the five corners), ``make crossings`` (52.3 mV at the fast-NMOS, slow-PMOS crossing), ``make linearity`` (69.3 dB at tt and 62.0 dB at ss_cold at 394.5 kHz), the phase margin at ff_cold and the core's ``parvane_ota.area_um2`` in CI.
+   * - M3
+     - With the divider's bottom unit second or third in one row, a linear gradient leaves two thirds of a unit's gradient in the 3R:R ratio.
+     - minor
+     - Rule for the drawing step: split units in common centroid, or accept two thirds, which the 3.99 to 4.01 gain window holds.
+     - Row ``closed_loop_gain``, once the divider is drawn.
+   * - M4
+     - A divider drawn at twice R4's length still meets the divider's locked noise row at ss_hot, and LVS does not compare resistor bodies.
+     - minor
+     - Rule for the drawing step: the divider's configuration also carries our own ``closed_loop_gain`` row.
+     - That row, once ``signoff/parvane_divider.toml`` exists. Its locked row stands in signoff/pending until then.
+   * - M5
+     - The macro's function row was planned at four corners without ff_cold, where the phase margin is least, and the loop bench never places the top.
+     - minor
+     - Rule for the drawing step: the macro's locked file runs function at all five corners, and the layout notes report the wiring of FB, VBP, VBT and OUT outside the core against their budgets.
+     - The macro's function row, once ``signoff/parvane_macro.toml`` exists. It stands in signoff/pending until then.
+   * - M6
+     - At ss_cold the IREF pin sits at 0.86 V, below the PMOS threshold, so a PMOS or transmission-gate series switch for the shutdown pin is off there.
+     - minor
+     - Rule for the shutdown step: the series switch is an nfet_01v8_lvt on EN.
+     - Row ``reference_compliance`` at ss_cold, once EN exists.
+   * - M7
+     - The four new locked files stand in the lock before their configurations, and a configuration whose cell has no layout ends in SIGNOFF FAIL.
+     - minor
+     - The locked files are copied in, and each new configuration's row is listed in signoff/pending until its leaf is drawn.
+     - The lock check and the pending list that CI prints.

@@ -1,7 +1,7 @@
 Device characterisation
 =======================
 
-Parvane is built from a handful of SKY130 devices: the pfet_01v8 input pair, the nfet_01v8_lvt mirror load and second stage M6, the pfet_01v8_lvt bias unit, the two nfet_01v8_lvt switches of the compensation network and the res_high_po unit of the divider and Rz. Each is checked here at every corner, at the size and current it has in ``circuits/ota.spice`` and ``circuits/bias.spice``. The pair has four fingers to a half and the mirror two fingers to a side. M5 is ten bias units, M7 is 48, and the root is one unit in full mode and four in LP mode.
+Parvane is built from a handful of SKY130 devices: the pfet_01v8 input pair, the nfet_01v8_lvt mirror load and second stage M6, the pfet_01v8_lvt bias unit, the two nfet_01v8_lvt switches of the compensation network and the res_high_po unit of the divider and Rz. Each is checked here at every corner, at the size and current it has in ``circuits/ota.spice`` and ``circuits/bias.spice``. The pair has four fingers to a half and the mirror two fingers to a side. The root is one unit in full mode and four in LP mode. The tables were made when M5 was ten bias units and M7 48 on one line. M5 is now 40 fingers of 40/2.5 on a line of its own at a third of the unit density, and M7 24 units at twice the unit density, and the device bench was not rerun at those sizes. The headroom bench gives their margins and currents at every corner.
 
 =============  =============  ==============  ============  ==========================================
 device         type           W/L (um)        Id full (uA)  bias

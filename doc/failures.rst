@@ -43,6 +43,8 @@ The pair's VSG of 1.13 V at ss_cold sets the limit, and the first stage's gain a
 
 At the crossings the row misses once more, with 4.4 mV at fast NMOS, slow PMOS, -20 C and 1.62 V, where the pair's VSG is 27 mV above ss_cold's. The figures are in Crossings, under What the misses show.
 
+The row is met since M5 has a line of its own (see Distortion through VBP). At a third of the unit density and L = 2.5, M5 keeps 76.2 mV at ss_cold and 52.5 mV at the fast-NMOS, slow-PMOS crossing at -20 C and 1.62 V, on the schematic (``signoff sim signoff/parvane_headroom.toml headroom --corner ss_cold`` and ``signoff sim sweeps/crossings.toml headroom --corner fn_sp_cold_1v62``). The four attempts above each moved one size against a shared line. The line of its own lets M5 run at its own density, which none of them could.
+
 Blind start-up bench
 --------------------
 
@@ -102,7 +104,7 @@ The generator now starts each input edge 0.25 ns after the clock edge (corners a
 
 We also tried ``.option minbreak=10f``, which merges breakpoints closer than 10 fs. It removed the short steps, but since the 1 ns steps reach every clock edge within 10 fs, it dropped the edges themselves, and the run stepped over TRACK's 1 ns fall in a single step. In the 64-sample record at tt in full mode, held samples moved by up to 0.55 mV and switch_mv rose from 0.38 to 0.87 mV, so the option was not kept.
 
-The function bench (``signoff sim signoff/parvane.toml function --corner tt,ss_cold --at lp=0,1``, extracted core) before and after the change, in mV:
+The function bench (``signoff sim signoff/parvane.toml function --corner tt,ss_cold --at lp=0,1``, extracted core as drawn before the repair of the bias line in the next section) before and after the change, in mV:
 
 =======  ==  ===============  ==============  ================  ===============  =======
 corner   lp  error_mv before  error_mv after  switch_mv before  switch_mv after  samples
@@ -116,3 +118,43 @@ ss_cold  1   0.931247         0.931247        0.246913          0.246913        
 The worst samples agree within 0.002 uV. Held samples that are not the worst moved by up to 46 uV (tt, full mode, the edge at 10.5 us), which is the simulator's own scatter in the charge held at the switch edges when the time points through them change. The linearity bench does not use the levels. Its run at tt, 394.5 kHz and full mode (``signoff sim signoff/parvane.toml linearity --corner tt --at lp=0 --at fin_k=101``) reads 58.8 dB of SNDR at OUT, as in Linearity, and its shortest step is 0.1 ps.
 
 The stall was not reproduced, and the 64-sample record was run after the change only at tt and ss_cold. The first pattern is the one in Tool notes, under ngspice.
+
+Distortion through VBP
+----------------------
+
+The drawn core cost the driver 8.2 dB of SNDR at 394.5 kHz against its schematic at tt (58.8 against 67.0 dB at OUT) and 5.2 dB at ss_cold, in its second harmonic, while the phase margin moved by less than 0.2 degrees. VBP fed the gates of both M5 and M7, and M7's drain columns put 104 fF between OUT and VBP, so VBP followed OUT. The tail current then moved in phase with the signal while the pair carried the loop's error voltage, and their product is a second harmonic. The one-change runs in Linearity, section Where the second harmonic came from, confirm it: with M5's gate held apart from VBP the extracted core reads 71.5 dB at tt.
+
+M5 now has a line of its own, VBT, and VBP feeds M7 alone. Both lines are diodes fed one way by a long NMOS mirror from an extra root unit, so whatever OUT puts onto VBP stays there. In the drawn core M5's fingers sit at the left of the load array with their gate bars apart from M7's, and OUT's bands run over M7 only, which leaves 0.09 fF between OUT and VBT. At tt the extracted core now reads 68.8 dB at 394.5 kHz.
+
+Three side effects were met on the way and mended:
+
+- The first version took M5's line current from VPARK's short NMOS diode. VBT then sat 0.7 V above that diode and the tail carried 116 uA at tt instead of 106, which cost 1.6 degrees of phase margin at ff_cold. An extra root unit with a cascode like the root's and a mirror at L = 4 put the current back.
+- With M5's line fed from VBP through the mirror, VBP's movement still reached the tail (VBT followed OUT by 0.11% against VBP's 0.14%, AC at 394.5 kHz, schematic), and SNDR at tt fell to 64.6 dB. M7 now has a diode of its own too, fed from the same mirror, and the filtered reference line VBR carries only the bias's units. VBT then follows OUT by 0.012%, from M5's own gate-drain capacitance.
+- With both lines fed at 10 uA, LP toggles recovered in up to 1.1 us (mode_recovery, limit 1000 ns), because M5 and M7 settled at different rates, and the LP start-up took 4.4 us. The line currents are now 30 uA for VBT and 20 uA for VBP, which settle both lines in 20 to 35 ns. mode_recovery reads 488 ns at worst and the start-up 2.91 us, against 831 ns and 2.93 us before the change.
+
+Linearity at ss_cold
+--------------------
+
+At ss_cold the target is 62 dB of SNDR at OUT at 394.5 kHz on the extracted core. With an ideal tail current the repaired core reaches 72.4 dB there, so what is left is M5's own current changing as the tail node follows the input, near its knee at the top of the swing. Three attempts were made, each with ``signoff sim signoff/parvane.toml linearity --corner tt,ss_cold --at lp=0 --at fin_k=101`` (``--schematic`` where noted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Attempt
+     - tt, SNDR at OUT (dB)
+     - ss_cold, SNDR at OUT (dB)
+   * - 1. M5 on VBT as 40 fingers of 40/2, M7 as 48 units (schematic)
+     - 68.7
+     - 61.7
+   * - 2. as 1, with M7 as 24 units at twice the density (schematic, extracted)
+     - 68.5, 67.1
+     - 61.1, 60.4
+   * - 3. as 2, with M5 at L = 2.5 (schematic, extracted)
+     - 70.8, 68.8
+     - 62.6, 61.8
+   * - the design: as 3, with VBT's line current raised from 20 to 30 uA (extracted, ``make linearity``)
+     - 69.3
+     - 62.0
+
+Attempt 2 halves M7's area so that M5's larger area fits the core's footprint, at the cost of load_headroom, which keeps 54 mV at ss_hot instead of 109. A shorter pair (L = 0.75 um at the same W/L, on top of attempt 2) gave 61.25 dB at ss_cold on the schematic, 0.2 dB for a smaller, noisier pair, and was not kept. The last line came with the start-up fix in Distortion through VBP, whose stiffer VBT took the extracted ss_cold figure from 61.8 to 62.03 dB. That meets the target by 0.03 dB, which is no margin. Each further decibel at ss_cold needs about a quarter more M5 area at the same density, or a longer M5 at a higher density, which the crossing's tail_headroom (52.5 mV against 50) does not leave room for.

@@ -30,22 +30,22 @@ The tables below come from::
 
     make linearity
 
-which runs ``signoff sim signoff/parvane.toml linearity --corner tt,ss_cold --at lp=0 --at fin_k=13,51,101 -j 2 --out build/signoff/linearity``. fin_k = 13, 51 and 101 give 50.8, 199.2 and 394.5 kHz. Each run takes 6.2 to 7.4 minutes of simulation and 10 s of DFT, and the six took 20.5 minutes two at a time. No row uses the bench, so a whole sign-off run lists it under "not run, as no row uses them", and ``make linearity`` is part of neither ``make all`` nor ``make test``. CI does not run it.
+which runs ``signoff sim signoff/parvane.toml linearity --corner tt,ss_cold --at lp=0 --at fin_k=13,51,101 -j 2 --out build/signoff/linearity``. fin_k = 13, 51 and 101 give 50.8, 199.2 and 394.5 kHz. Each run took about 2.5 minutes of simulation, and the six took 7.9 minutes two at a time. No row uses the bench, so a whole sign-off run lists it under "not run, as no row uses them", and ``make linearity`` is part of neither ``make all`` nor ``make test``. CI does not run it.
 
 Results
 -------
 
-SNDR and SFDR are in dB, THD in dBc.
+SNDR and SFDR are in dB, THD in dBc. Every figure is from the extracted core with M5 on its own line (see Where the second harmonic came from).
 
 =======  ========  ========  ========  ========  =========  =========  =========
 corner   fin, kHz  SNDR out  THD out   SFDR out  SNDR held  THD held   SFDR held
 =======  ========  ========  ========  ========  =========  =========  =========
-tt       50.8      82.3      -82.3     82.8      73.8       -73.9      74.3
-tt       199.2     68.1      -68.1     68.3      62.6       -62.6      62.9
-tt       394.5     58.8      -58.8     58.9      54.7       -54.7      54.8
-ss_cold  50.8      77.0      -77.0     77.4      67.6       -68.0      70.2
-ss_cold  199.2     63.6      -63.6     63.9      55.9       -56.4      58.6
-ss_cold  394.5     54.9      -54.9     55.0      49.0       -49.4      51.0
+tt       50.8      84.3      -84.3     85.2      74.3       -74.5      74.9
+tt       199.2     76.0      -76.0     77.3      65.2       -65.3      65.7
+tt       394.5     69.3      -69.3     70.1      59.2       -59.3      59.7
+ss_cold  50.8      79.6      -79.6     80.4      68.1       -68.6      71.4
+ss_cold  199.2     68.3      -68.3     69.0      56.9       -57.4      60.8
+ss_cold  394.5     62.0      -62.0     62.6      50.9       -51.4      54.7
 =======  ========  ========  ========  ========  =========  =========  =========
 
 The second and third harmonics, in dBc, and the reference ADC's SNDR in dB:
@@ -53,35 +53,60 @@ The second and third harmonics, in dBc, and the reference ADC's SNDR in dB:
 =======  ========  ======  ======  =======  =======  ==========  ========  ========
 corner   fin, kHz  h2 out  h3 out  h2 held  h3 held  SNDR ideal  h2 ideal  h3 ideal
 =======  ========  ======  ======  =======  =======  ==========  ========  ========
-tt       50.8      -82.8   -92.5   -74.3    -91.9    76.9        -77.9     -94.1
-tt       199.2     -68.3   -82.9   -62.9    -80.3    67.5        -68.2     -90.7
-tt       394.5     -58.9   -77.7   -54.8    -74.8    61.8        -62.4     -86.5
-ss_cold  50.8      -77.4   -87.8   -70.2    -74.3    69.0        -75.0     -72.7
-ss_cold  199.2     -63.9   -75.9   -58.6    -62.6    57.6        -65.0     -60.9
-ss_cold  394.5     -55.0   -70.2   -51.0    -56.7    51.7        -59.2     -55.0
+tt       50.8      -85.2   -91.8   -74.9    -91.4    76.8        -77.9     -94.0
+tt       199.2     -77.3   -82.3   -65.7    -80.0    67.6        -68.2     -90.7
+tt       394.5     -70.1   -77.7   -59.7    -75.0    61.8        -62.4     -86.5
+ss_cold  50.8      -80.4   -88.1   -71.4    -74.1    69.0        -75.0     -72.7
+ss_cold  199.2     -69.0   -76.7   -60.8    -62.4    57.6        -65.0     -60.9
+ss_cold  394.5     -62.6   -71.8   -54.7    -56.3    51.7        -59.2     -55.0
 =======  ========  ======  ======  =======  =======  ==========  ========  ========
 
-The held-sample spectrum of the worst case is in ``build/signoff/linearity/spec/linearity/ss_cold_fin_k_101.0_lp_0.0/spectrum.dat`` after a run, and every other case has its own in its folder.
+Before the repair the same runs read 58.8 dB at tt and 54.9 dB at ss_cold at 394.5 kHz at OUT, 68.1 and 63.6 dB at 199.2 kHz, and 82.3 and 77.0 dB at 50.8 kHz. The held-sample spectrum of the worst case is in ``build/signoff/linearity/spec/linearity/ss_cold_fin_k_101.0_lp_0.0/spectrum.dat`` after a run, and every other case has its own in its folder.
 
 What limits it
 --------------
 
-The driver itself is below 62 dB at 394.5 kHz at both corners, with 58.8 dB at tt and 54.9 dB at ss_cold. It meets 62 dB at 50.8 and 199.2 kHz, with 63.6 dB as its least (ss_cold, 199.2 kHz). The cause is the amplifier's own second harmonic against a loop gain that falls with frequency. h2 sets SNDR at OUT in every case, and it grows by 24 dB at tt and 22 dB at ss_cold from 50.8 to 394.5 kHz. The loop crosses over at 5.2 MHz at both corners (loop bench, extracted core), so the loop gain is about 22 dB at 394.5 kHz, 18 dB less than at 50.8 kHz. To find where the second harmonic comes from, we changed one thing at a time in the tt deck at 394.5 kHz and ran it with ngspice by hand:
+The driver now reaches 10-bit class at OUT at every frequency and corner run. The least is 62.0 dB at ss_cold and 394.5 kHz, which meets the 62 dB target by 0.03 dB, and 69.3 dB at tt, against a target of 66 dB. The second harmonic still sets every figure, and it grows by 15 to 18 dB from 50.8 to 394.5 kHz as the loop gain falls (the crossover is 5.2 MHz at tt and 5.0 MHz at ss_cold, which leaves about 22 dB of loop gain at 394.5 kHz). At ss_cold what remains is M5's current changing with its VSD as the tail node follows the input. With an ideal tail current the same deck reads 72.4 dB there (case 5 below).
 
-=========================================  ========  ======  ======  =========
-tt, 394.5 kHz                              SNDR out  h2 out  h3 out  SNDR held
-=========================================  ========  ======  ======  =========
-as in the table                            58.8      -58.9   -77.7   54.7
-no ADC on OUT                              58.8      -58.9   -77.7
-ADC switch always on, no reset             58.8      -58.9   -77.7
-1 Ohm in place of the 1 kOhm source        58.8      -58.9   -77.8   54.6
-reltol 1e-4 in place of 1e-3               58.8      -58.9   -77.7   54.7
-=========================================  ========  ======  ======  =========
+The held samples are 10 to 11.5 dB below OUT, and the difference comes from the ADC's sampling network rather than the driver. The reference ADC, fed by an ideal gain of 4, reaches only 61.8 dB at tt and 394.5 kHz, and 57.6 and 51.7 dB at ss_cold at 199.2 and 394.5 kHz. At ss_cold its third harmonic is the largest and lies in quadrature with the signal, which is what a tracking delay that changes with the level gives, from the switch's resistance of up to 1.7 kOhm at that corner. The ADC's input network is part of ``benches/fixture.spice``, and its own linearity belongs to the ADC.
 
-Neither the ADC's load, nor its kick at each reset, nor the source resistor moves OUT's figures, so the distortion is made inside Parvane with only its divider as load. The runs do not separate the first stage from the second. Tightening reltol moves no figure by more than 0.1 dB, so the simulator's floor is well below these figures.
+In short, Parvane with this ADC reaches 10-bit class SNDR in the held samples at 50.8 kHz at both corners and at 199.2 kHz at tt, where the reference ADC alone reaches it too. The driver alone reaches it up to 394.5 kHz at both corners.
 
-The tail M5 keeps only 27 mV over its Vdsat at ss_cold and 337.5 mV in (the row tail_headroom, open), and the sine reaches 332.5 mV. Its mark is in the third harmonic. At 394.5 kHz, h3 at OUT is -70.2 dBc at ss_cold against -77.7 dBc at tt, and after the fundamental and h2 are taken out, the largest residual of the OUT samples lies in the top 0.1 V of the swing (0.22 mV). We ran the same case at 1.8 V with ``signoff sim signoff/parvane.toml linearity --corner ss_cold --at vdd=1.8 --at lp=0 --at fin_k=101 -j 1 --out build/signoff/linearity_vdd18``. h3 at OUT fell to -80.6 dBc and the top residual to 0.04 mV, but h2 improved only from -55.0 to -57.5 dBc and SNDR at OUT from 54.9 to 57.5 dB. A higher supply widens every headroom and not only M5's, so this bounds M5's share rather than isolating it. Headroom costs ss_cold at most 2.6 dB at 394.5 kHz, and the second harmonic still sets the figure.
+Where the second harmonic came from
+-----------------------------------
 
-The held samples are 4.1 to 9.4 dB below OUT, and the difference comes from the ADC's sampling network rather than the driver. The reference ADC, fed by an ideal gain of 4, reaches only 61.8 dB at tt and 394.5 kHz, and 57.6 and 51.7 dB at ss_cold and 199.2 and 394.5 kHz. At ss_cold its third harmonic is the largest and lies in quadrature with the signal, which is what a tracking delay that changes with the level gives, from the switch's resistance of up to 1.7 kOhm at that corner. The ADC's input network is part of ``benches/fixture.spice``, and its own linearity belongs to the ADC.
+As first drawn, the extracted core lost 8.2 dB (tt) and 5.2 dB (ss_cold) of SNDR at 394.5 kHz against its schematic, and the second harmonic at tt went from -67.5 to -58.9 dBc, while the phase margin moved by less than 0.2 degrees. A C-only extraction adds only linear capacitance, so it must carry the output into a node where a nonlinearity waits. The lead was VBP, which then fed the gates of both the tail M5 (10 fingers of 40/2) and the load M7 (48 fingers), with 104 fF from M7's drain columns to OUT on it. If VBP follows OUT, the tail current moves in phase with the signal while the pair carries the loop's error voltage, and their product is a second harmonic.
 
-In short, Parvane with this ADC reaches 10-bit class SNDR in the held samples only at 50.8 kHz at both corners and at 199.2 kHz at tt. The driver alone reaches it up to 199.2 kHz at both corners.
+We reran the linearity bench with exactly one change to the extracted core per case, through the command bench ``linearity_diagnosis`` (``sweeps/linearity_diagnosis.tcl``, with its own notes beside it). Every case is in full mode at 394.5 kHz. The huge resistors and capacitors and the ideal current source exist only in those decks, never in the product.
+
+====  ====================================================================  ========  ======  ======  ========  ======  ======
+case  change to the extracted core as first drawn                           tt SNDR   tt h2   tt h3   ss_cold   ss h2   ss h3
+====  ====================================================================  ========  ======  ======  ========  ======  ======
+0     none                                                                  58.8      -58.9   -77.7   54.9      -55.0   -70.2
+1     M5's gate on a node of its own, fed from VBP through 1 MOhm, 1 uF     71.5      -72.9   -78.0   61.7      -62.4   -70.8
+2     VBP held to VDD by 1 uF                                               72.0      -73.4   -78.5   61.9      -62.6   -71.1
+3     the 104 fF between OUT and VBP removed                                65.3      -65.5   -78.1   59.0      -59.4   -70.6
+4     case 1 with the supply at 1.8 V (ss_cold only)                                                  69.7      -70.1   -81.5
+5     M5 replaced by an ideal current of its own operating value            72.5      -74.1   -78.6   74.4      -78.4   -77.3
+6     none, schematic core                                                  67.1      -67.5   -78.4   60.1      -60.5   -71.0
+7     case 1 with M5 alone 180 mV higher, so it sees 1.8 V at ss_cold       72.4      -74.1   -78.4   67.2      -67.9   -76.3
+====  ====================================================================  ========  ======  ======  ========  ======  ======
+
+SNDR at OUT is in dB and the harmonics in dBc. What the cases show:
+
+- VBP reaching M5's gate was the main cause at tt. Holding M5's gate apart (case 1) or VBP itself (case 2) took h2 down by 14 dB, and the two agree within 0.5 dB, so M7's gate moving with VBP costs little and the harm is done through M5.
+- The extracted OUT-VBP capacitor was only part of the coupling. Removing it (case 3) recovers half of case 1's gain, and the schematic core (case 6) is 4.4 dB below case 1 at tt, so VBP follows OUT in the schematic too. A later AC run showed that path to be M7 itself: with M7's gate held apart, VBP stops moving.
+- At ss_cold a second cause remains, M5 as a current source near its knee. An ideal tail (case 5) gains 12.6 dB over case 1, and 180 mV more headroom for M5 alone (case 7) takes h3 nearly to the ideal tail's figure. The rest is M5's current changing with its VSD as the tail follows the input, which also sets the schematic core's figures.
+
+The repair gives M5 a line of its own, VBT, at a third of the unit density and L = 2.5, and feeds VBP and VBT one way through a long NMOS mirror, so that OUT's pull on VBP stays on VBP (see Design failures, Distortion through VBP). The same cases on the repaired core, from ``signoff sim signoff/parvane.toml linearity_diagnosis --corner tt,ss_cold --at lp=0 --at fin_k=101 --at case=0,1,5,8 -j 2 --out build/signoff/diagnosis_repaired``:
+
+====  =====================================================  ========  ======  ======  ========  ======  ======
+case  change to the repaired core                            tt SNDR   tt h2   tt h3   ss_cold   ss h2   ss h3
+====  =====================================================  ========  ======  ======  ========  ======  ======
+0     none                                                   69.3      -70.1   -77.7   62.0      -62.6   -71.8
+1     M5's gate (VBT) on a node of its own, 1 MOhm, 1 uF    70.2      -71.2   -77.7   62.2      -62.9   -71.8
+5     M5 replaced by an ideal current                        72.8      -74.7   -78.2   72.4      -78.2   -75.0
+8     the 144 fF between tail and VBT removed                70.2      -71.3   -77.7   62.2      -62.9   -71.8
+====  =====================================================  ========  ======  ======  ========  ======  ======
+
+The tail's bias line is now nearly clean. What M5's gate still picks up comes from its own drain columns (case 8, 0.9 dB at tt), and the rest at ss_cold is M5's output characteristic (case 5). The design failures record the three attempts made on that last part.

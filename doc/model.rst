@@ -5,7 +5,7 @@ Amplifier model
 
 ``make model`` compiles it with OpenVAF into ``build/model/parvane_amp.osdi``, which ``make all`` builds and which is never committed. A deck loads it with ``osdi`` in its ``.spiceinit`` (or ``pre_osdi`` in a control block) and names the model ``parvane_amp``::
 
-    .model parvane_amp parvane_amp a0_full=6930 gm1_full=0.742m
+    .model parvane_amp parvane_amp a0_full=7390 gm1_full=0.739m
     namp vdd 0 inp inn out lp parvane_amp
 
 ``model/parvane.spice`` is the top level ``parvane`` with the model in place of the core and the bias, so every bench built on ``benches/harness.spice`` runs unchanged on it. ``model/amplifier.spice`` does the same for the open-loop harness.
@@ -34,7 +34,7 @@ The model holds no supply current, no output swing limit, no supply rejection an
 Parameters
 ----------
 
-Every parameter below exists once for each mode, as ``NAME_full`` and ``NAME_lp``. The defaults are the fit at tt, and the model bench writes the fitted set of the mode under test into the model card.
+Every parameter below exists once for each mode, as ``NAME_full`` and ``NAME_lp``. The defaults are the fit at tt, rounded, and the model bench writes the fitted set of the mode under test into the model card.
 
 .. list-table::
    :header-rows: 1
@@ -140,40 +140,40 @@ for C in tt, ss_cold, ss_hot, ff_cold and ff_hot. The transistors are the extrac
 =======  ==  ============  ======  ============  ======  ============  ========  ==============  =========  ===============  =====  ===========
 corner   lp  bw_error_pct  bw_mhz  bw_model_mhz  pm_deg  pm_model_deg  slew_vus  slew_model_vus  settle_ns  settle_model_ns  en_nv  en_model_nv
 =======  ==  ============  ======  ============  ======  ============  ========  ==============  =========  ===============  =====  ===========
-tt       0   4.1           7.50    7.81          71.9    71.8          10.76     10.66           109        109              11.5   11.5
-tt       1   2.1           2.41    2.47          79.9    79.8          3.86      3.85            398        426              18.2   18.2
-ss_cold  0   4.1           7.22    7.52          73.4    73.4          10.36     10.30           125        127              10.6   10.6
-ss_cold  1   1.8           2.31    2.35          81.7    81.6          3.81      3.81            431        451              16.1   16.1
-ss_hot   0   3.3           5.51    5.69          74.3    74.3          8.54      8.47            159        168              13.5   13.5
-ss_hot   1   1.6           1.83    1.86          81.7    81.6          3.19      3.18            522        561              21.5   21.5
-ff_cold  0   5.2           10.36   10.90         68.9    68.9          13.63     13.50           117        106              9.8    9.8
-ff_cold  1   3.1           3.36    3.46          77.4    77.2          4.78      4.76            280        301              15.2   15.2
-ff_hot   0   4.2           7.49    7.80          70.6    70.6          10.80     10.66           149        130              12.7   12.7
-ff_hot   1   2.7           2.60    2.67          77.9    77.8          4.11      4.08            348        380              20.5   20.5
+tt       0   6.0           7.33    7.77          71.9    71.9          10.73     10.64           108        110              11.6   11.6
+tt       1   3.9           2.54    2.64          79.9    79.8          4.12      4.11            361        399              17.7   17.7
+ss_cold  0   5.9           6.87    7.27          73.6    73.6          10.11     10.05           126        132              10.7   10.7
+ss_cold  1   3.3           2.33    2.41          81.8    81.6          3.85      3.85            414        442              16.0   16.0
+ss_hot   0   5.1           5.41    5.69          74.3    74.3          8.53      8.47            154        168              13.5   13.5
+ss_hot   1   3.1           1.93    1.99          81.8    81.7          3.40      3.39            482        527              20.9   20.9
+ff_cold  0   6.9           10.13   10.83         69.0    69.0          13.61     13.48           119        106              9.8    9.8
+ff_cold  1   5.1           3.54    3.73          77.4    77.3          5.16      5.14            249        280              14.7   14.7
+ff_hot   0   6.0           7.55    8.01          70.5    70.5          11.03     10.90           150        129              12.6   12.6
+ff_hot   1   4.7           2.84    2.97          77.9    77.7          4.54      4.52            300        343              19.5   19.5
 =======  ==  ============  ======  ============  ======  ============  ========  ==============  =========  ===============  =====  ===========
 
-The model's closed-loop bandwidth is 1.6 to 5.2% above the transistors' in every case, against the row's 15%. Its loop matches the transistors' crossover within 0.02% and their phase margin within 0.12 degrees, and its offset run gives the transistors' offset within 1 nV. The noise agrees at 1 kHz and 100 kHz because both points are fitted. The slew rates agree within 1.3%. The settling times agree less well, from 13% fast (ff_hot, full mode) to 9% slow (ff_hot, LP mode), since two poles and a tanh cannot follow every slow tail of the transistors' last millivolt.
+The model's closed-loop bandwidth is 3.1 to 6.9% above the transistors' in every case, against the row's 15%. Its loop matches the transistors' crossover within 0.02% and their phase margin within 0.15 degrees, and its offset run gives the transistors' offset within 1 nV. The noise agrees at 1 kHz and 100 kHz because both points are fitted. The slew rates agree within 1.3%. The settling times agree less well, from 14% fast (ff_hot, full mode) to 14% slow (ff_hot, LP mode), since two poles and a tanh cannot follow every slow tail of the transistors' last millivolt.
 
 The fitted parameters, with divider_nv the divider's share of the 100 kHz noise:
 
 =======  ==  =====  ======  ======  ========  ======  ========  ==========  ==========
 corner   lp  a0_db  gm1_ms  p2_mhz  islew_ua  vos_mv  white_nv  flicker_uv  divider_nv
 =======  ==  =====  ======  ======  ========  ======  ========  ==========  ==========
-tt       0   76.8   0.742   24.1    87.3      -0.052  7.37      1.33        7.82
-tt       1   70.2   0.203   13.7    20.0      -0.025  15.81     1.45        7.82
-ss_cold  0   79.3   0.733   28.7    77.5      0.027   6.42      1.21        7.55
-ss_cold  1   71.9   0.201   17.9    19.0      0.055   13.59     1.33        7.55
-ss_hot   0   75.6   0.567   21.6    71.3      -0.056  8.76      1.44        9.22
-ss_hot   1   69.7   0.159   13.4    17.1      0.026   18.87     1.52        9.22
-ff_cold  0   77.7   0.985   26.9    106.7     -0.051  6.20      1.21        6.59
-ff_cold  1   70.4   0.270   14.2    23.9      -0.069  13.02     1.33        6.59
-ff_hot   0   75.4   0.730   20.3    95.9      -0.159  8.67      1.45        8.05
-ff_hot   1   68.2   0.211   11.2    23.1      -0.135  18.23     1.52        8.05
+tt       0   77.4   0.739   24.1    87.3      -0.034  7.39      1.33        7.82
+tt       1   71.2   0.217   14.9    21.3      -0.012  15.22     1.44        7.82
+ss_cold  0   79.2   0.713   28.1    75.9      0.046   6.54      1.21        7.55
+ss_cold  1   72.7   0.206   18.7    18.9      0.067   13.44     1.33        7.55
+ss_hot   0   75.8   0.567   21.5    71.3      -0.029  8.77      1.44        9.22
+ss_hot   1   70.6   0.170   14.7    18.0      0.040   18.19     1.51        9.22
+ff_cold  0   78.4   0.981   27.0    106.9     -0.038  6.21      1.21        6.59
+ff_cold  1   71.5   0.291   15.6    25.8      -0.056  12.49     1.32        6.59
+ff_hot   0   76.1   0.747   20.7    97.7      -0.146  8.55      1.45        8.05
+ff_hot   1   69.5   0.234   12.6    25.2      -0.118  17.12     1.51        8.05
 =======  ==  =====  ======  ======  ========  ======  ========  ==========  ==========
 
-gm1 comes out near the pair's own (0.74 mS at tt in full mode against 0.75 mS in the sizing budget). islew comes out below the tail current (87 against 100 uA at tt in full mode, 20 against 25 uA in LP mode), because cc is the drawn Cc alone and islew is whatever current gives the transistors' slope with it.
+gm1 comes out near the pair's own (0.74 mS at tt in full mode against 0.75 mS in the sizing budget). islew comes out below the tail current (87 against 100 uA at tt in full mode, 21 against 25 uA in LP mode), because cc is the drawn Cc alone and islew is whatever current gives the transistors' slope with it.
 
 Run time
 --------
 
-One run of the model bench at one corner, both modes, took 56 to 68 CPU seconds in the runs above (31 to 39 s of wall time, the two modes side by side), including signoff's extraction of the core. About 20 s of each mode is the transistors' settle bench, and each of the model's own runs takes under 3 s. The five corners together add about 5 CPU minutes to CI.
+One run of the model bench at one corner, both modes, took 30 to 35 CPU seconds when we ran the command above for each corner (16 to 20 s of wall time, the two modes side by side), including signoff's extraction of the core. About 7 to 8 s of each mode is the transistors' settle bench, and each of the model's own runs takes under 1.5 s. The five corners together add about 3 CPU minutes to CI.

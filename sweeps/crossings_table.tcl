@@ -20,7 +20,12 @@ set corners {}
 set rows {}
 set block ""
 set group 0
-foreach line [split [slurp $limitsPath] \n] {
+# The corners may come from a file that the limits file includes.
+set text [slurp $limitsPath]
+if {[regexp -line {^include = "([^"]+)"$} $text -> included]} {
+    set text "[slurp $included]\n$text"
+}
+foreach line [split $text \n] {
     set line [string trim $line]
     if {[regexp {^\[\[(\w+)\]\]$} $line -> block]} {
         continue

@@ -1,6 +1,7 @@
 # Parvane linearity bench with one change to the extracted core per case
 
 set root [pwd]
+source [file join $root benches decks.tcl]
 
 proc setting {name} {
     global env
@@ -27,25 +28,6 @@ set header [setting SIGNOFF_HEADER]
 set netlist [setting SIGNOFF_NETLIST]
 set folder [setting SIGNOFF_DIR]
 set vdd [setting SIGNOFF_VDD]
-
-# Deck building, as in the model bench
-
-proc expand {path map} {
-    global root
-    set result {}
-    foreach line [read_lines [file join $root $path]] {
-        if {![regexp -nocase {^\.include\s+(\S+)\s*$} $line -> included]} {
-            lappend result $line
-        } elseif {[dict exists $map $included]} {
-            lappend result {*}[dict get $map $included]
-        } elseif {[file pathtype $included] eq "relative" && [file isfile [file join $root $included]]} {
-            lappend result "* from $included" {*}[expand $included $map]
-        } else {
-            error "$path: no file $included"
-        }
-    }
-    return $result
-}
 
 # The header sets lp, fin_k and case, so the deck's own settings of any of
 # them go. A control block in place of the bench's own, with every vector

@@ -2,14 +2,14 @@
 
 Parvane is a low-noise, two-speed ADC driver IP for SKY130. It is a non-inverting amplifier with a gain of exactly 4 that drives the 2 pF sampling capacitor of a 10-bit, 1 MS/s SAR ADC, so an input of 87.5 to 337.5 mV becomes 0.35 to 1.35 V at the ADC. Inside is a two-stage Miller amplifier with a pfet_01v8 input pair, closed by a res_high_po divider. A static pin (LP) quarters every bias current for slow, duty-cycled readings and, in the same step, reselects the compensation capacitor Cc and the nulling resistor Rz, so each mode is compensated for its own gm1, gm6 and mirror pole.
 
-The core amplifier is drawn (`layout/ota.tcl`), clean in DRC and LVS, and extracted. Every locked row of the specification runs with the extracted core and the other blocks' schematics, and is met at all five corners. A Verilog-A model of the core and its bias (`model/parvane_amp.va`) is fitted to the transistors at each corner and matches their closed-loop bandwidth within 5.2% in both modes. `signoff/parvane.toml` and `signoff/parvane_ota.toml` end in SIGNOFF PASS. `signoff/parvane_headroom.toml` ends in SIGNOFF OPEN, because one rule of our own from the design review, the tail's headroom at ss_cold, is still missed.
+The core amplifier is drawn (`layout/ota.tcl`), clean in DRC and LVS, and extracted. Every locked row of the specification runs with the extracted core and the other blocks' schematics, and is met at all five corners. The tail M5 and the load M7 hang on bias lines of their own, VBT and VBP, which the bias feeds one way, so the output's pull on M7's gates never reaches the tail current. That keeps the driver's own SNDR at 10-bit class up to 394.5 kHz. A Verilog-A model of the core and its bias (`model/parvane_amp.va`) is fitted to the transistors at each corner and matches their closed-loop bandwidth within 6.9% in both modes. `signoff/parvane.toml`, `signoff/parvane_ota.toml` and `signoff/parvane_headroom.toml` end in SIGNOFF PASS.
 
 ## Block diagram
 
 ```
                  VDD
                   |
- IREF --[ parvane_bias ]--VBP----------+--------------------+
+ IREF --[ parvane_bias ]--VBT----------+     VBP------------+
           |    |    |                  |                    |
       LP, LPB  |  VPARK             tail M5              load M7
                |                       |                    |
@@ -27,8 +27,8 @@ Each block is one hand-written SPICE subcircuit. The top level `parvane` only wi
 
 | block | file | ports | content |
 |---|---|---|---|
-| parvane_bias | circuits/bias.spice | VDD VSS IREF LP LPB VBP VPARK | lvt PMOS root at the pin, one unit in full mode and four in LP mode, each with its own switched cascode; VBP filter; VPARK replica of n1 |
-| parvane_ota | circuits/ota.spice, drawn by layout/ota.tcl | VDD VSS INP INN OUT VBP VPARK LP LPB | tail M5, pair M1/M2 (four fingers a side), lvt mirror M3/M4, M6, M7, and the two Cc/Rz branches with their switches |
+| parvane_bias | circuits/bias.spice | VDD VSS IREF LP LPB VBP VBT VPARK | lvt PMOS root at the pin, one unit in full mode and four in LP mode, each with its own switched cascode; reference filter; VPARK replica of n1; a long NMOS mirror that feeds the diodes of VBP (M7's line) and VBT (M5's line) one way |
+| parvane_ota | circuits/ota.spice, drawn by layout/ota.tcl | VDD VSS INP INN OUT VBP VBT VPARK LP LPB | tail M5 (40 fingers of 40/2.5 on VBT), pair M1/M2 (four fingers a side), lvt mirror M3/M4, M6, M7 (24 fingers of 40/2 on VBP), and the two Cc/Rz branches with their switches |
 | parvane_divider | circuits/divider.spice | OUT FB VSS | four equal 5 kOhm res_high_po units, three above the tap |
 | parvane_mode | circuits/mode.spice | VDD VSS LP_IN LP LPB | two inverters |
 | parvane | circuits/parvane.spice | VDD VSS INP OUT IREF LP | top level |
@@ -46,12 +46,12 @@ Each block is one hand-written SPICE subcircuit. The top level `parvane` only wi
 | | full mode (LP = 0) | low-power mode (LP = 1) |
 |---|---|---|
 | bias unit | 10 uA | 2.5 uA |
-| tail M5 | 100 uA | 25 uA |
-| load M7 | 480 uA | 120 uA |
+| tail M5 | 100 uA (105 uA at tt) | 25 uA (29 uA at tt) |
+| load M7 | 480 uA (534 uA at tt) | 120 uA (148 uA at tt) |
 | Cc | Ca + Cb = 4 + 1.5 pF | Ca = 4 pF, Cb parked at VPARK |
 | Rz | 550 Ohm with Ca, 1.5 kOhm with Cb (about 400 Ohm for the pair) | 1.9 kOhm |
-| loop crossover at tt | 5.5 MHz | 2.1 MHz |
-| supply current at tt | 662 uA | 180 uA |
+| loop crossover at tt | 5.2 MHz | 2.1 MHz |
+| supply current at tt | 736 uA | 210 uA |
 
 Ca and its Rz are always in. In full mode an NMOS switch shorts part of Rz_a and a second one connects Cb through its own Rz_b. In LP mode Cb's inner node waits at VPARK, a diode at M6's current density, so that the change of mode moves little charge into n1. The switches are nfet_01v8_lvt because n1 sits near 0.8 V, where a regular transmission gate is off at ss_cold.
 
@@ -61,33 +61,35 @@ The locked rows and most of our own are judged by `signoff run signoff/parvane.t
 
 | row | limit | tt, full | tt, LP | worst over the corners | status |
 |---|---|---|---|---|---|
-| gain (open loop at 0.85 V out) | at least 65 dB | 76.8 | 70.2 | 68.2 at ff_hot, LP | met, extracted core |
-| settle_full (0.6 to 1.1 V, 1 mV) | at most 500 ns | 108.7 | | 158.6 at ss_hot | met, extracted core |
-| bandwidth_low (closed-loop -3 dB) | at least 0.8 MHz | | 2.41 | 1.83 at ss_hot | met, extracted core |
-| phase_margin (Tian's injection) | at least 55 deg | 71.9 | 79.9 | 68.9 at ff_cold, full | met, extracted core |
-| noise_full (100 kHz, source excluded) | at most 18 nV/rtHz | 11.5 | | 13.5 at ss_hot | met, extracted core |
-| offset (sigma, 30 samples) | at most 3 mV | 0.48 | 0.49 | (tt only) | met, extracted core |
-| power_full | at most 2.4 mW | 1.19 | | (tt only) | met, extracted core |
-| function_typical (worst ADC sample against 4 x input) | at most 6 mV | 0.52 | 0.90 | (tt only) | met, extracted core |
-| function | at most 6 mV | 0.52 | 0.90 | 1.01 at ss_hot, LP | met, extracted core |
-| startup (from the end of a 1 us supply ramp, reference on time and 2 us late) | at most 20 us | 2.68 | 2.59 | 2.93 at ss_hot, full | met, extracted core |
-| model_bandwidth (model against transistors, closed-loop -3 dB) | at most 15 % | 4.1 | 2.1 | 5.2 at ff_cold, full | met, extracted core and model |
-| power_low (stretch) | at most 0.65 mW | | 0.32 | (tt only) | met, extracted core |
-| noise_low (stretch) | at most 30 nV/rtHz | | 18.2 | 21.5 at ss_hot | met, extracted core |
+| gain (open loop at 0.85 V out) | at least 65 dB | 77.4 | 71.2 | 69.5 at ff_hot, LP | met, extracted core |
+| settle_full (0.6 to 1.1 V, 1 mV) | at most 500 ns | 107.7 | | 154.2 at ss_hot | met, extracted core |
+| bandwidth_low (closed-loop -3 dB) | at least 0.8 MHz | | 2.54 | 1.93 at ss_hot | met, extracted core |
+| phase_margin (Tian's injection) | at least 55 deg | 71.9 | 79.9 | 69.0 at ff_cold, full | met, extracted core |
+| noise_full (100 kHz, source excluded) | at most 18 nV/rtHz | 11.6 | | 13.5 at ss_hot | met, extracted core |
+| offset (sigma, 30 samples) | at most 3 mV | 0.65 | 0.72 | (tt only) | met, extracted core |
+| power_full | at most 2.4 mW | 1.32 | | (tt only) | met, extracted core |
+| function_typical (worst ADC sample against 4 x input) | at most 6 mV | 0.57 | 0.87 | (tt only) | met, extracted core |
+| function | at most 6 mV | 0.57 | 0.87 | 1.01 at ss_hot, LP | met, extracted core |
+| startup (from the end of a 1 us supply ramp, reference on time and 2 us late) | at most 20 us | 2.02 | 2.62 | 2.91 at ss_cold, LP | met, extracted core |
+| model_bandwidth (model against transistors, closed-loop -3 dB) | at most 15 % | 6.0 | 3.9 | 6.9 at ff_cold, full | met, extracted core and model |
+| power_low (stretch) | at most 0.65 mW | | 0.38 | (tt only) | met, extracted core |
+| noise_low (stretch) | at most 30 nV/rtHz | | 17.7 | 20.9 at ss_hot | met, extracted core |
 
 The model bench fits the model to the extracted core at each corner and mode and then compares the two closed loops. `doc/model.rst` has the model, its fit and every figure.
 
-The mean of the 30 offset samples, which holds the systematic part, is 0.06 mV in full mode and 0.02 mV in LP mode. In the start-up row the late reference sets the figure at every corner, and with the reference on time OUT holds within 1 mV 0.33 to 0.95 us after the ramp.
+The mean of the 30 offset samples, which holds the systematic part, is 0.07 mV in full mode and 0.01 mV in LP mode. The 30-sample sigma rose from 0.48 and 0.49 mV to 0.65 and 0.72 mV when M5 moved to its own line. A run of 300 samples (`signoff sim signoff/parvane.toml offset --corner tt --samples 300`) gives 0.51 and 0.56 mV, so most of that rise is the spread of a 30-sample estimate. In the start-up row the late reference sets the figure at every corner, and with the reference on time OUT holds within 1 mV 0.04 to 0.97 us after the ramp.
 
-`signoff/parvane_ota.toml` judges the drawn core on its own: DRC in KLayout's deck and Magic's full rules (no violation), LVS (32 devices and 9 ports match), the extraction (1,997 fF of wiring in all), and the phase margin of the whole circuit around the extracted core at tt, ss_hot and ff_cold, 68.9 degrees at the least (ff_cold, full mode). The core is 139 by 134 um. `doc/layout.rst` gives the floorplan and each net's wiring.
+`signoff/parvane_ota.toml` judges the drawn core on its own: DRC in KLayout's deck and Magic's full rules (no violation), LVS (25 devices after merging and 10 ports match), the extraction (2,292 fF of wiring in all), and the phase margin of the whole circuit around the extracted core at tt, ss_hot and ff_cold, 69.0 degrees at the least (ff_cold, full mode). The core is 156 by 134 um, 17 um wider than before M5 moved to its own line. `doc/layout.rst` gives the floorplan and each net's wiring.
 
 Rows of our own hold the design review's rules. These are in `signoff/parvane.toml`, with the extracted core:
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
-| closed_loop_gain, INP source to OUT at 1 kHz | 3.99 to 4.01 | 3.998 and 3.995 | 3.994 at ff_hot, LP | met |
-| slew_current_low, the model's slew current fitted in LP mode | 15 to 26 uA | 20.0 | 17.1 at ss_hot, 23.9 at ff_cold | met |
-| mode_recovery, OUT within 1 mV after LP toggles | at most 1000 ns | 103 and 489 | 831 at ss_hot, from full mode | met |
+| closed_loop_gain, INP source to OUT at 1 kHz | 3.99 to 4.01 | 3.998 and 3.996 | 3.995 at ff_hot, LP | met |
+| slew_current_low, the model's slew current fitted in LP mode | 15 to 26 uA | 21.3 | 18.0 at ss_hot, 25.8 at ff_cold | met |
+| mode_recovery, OUT within 1 mV after LP toggles | at most 1000 ns | 389 and 289 | 488 at ss_hot, from full mode | met |
+| overload_full, OUT within 1 mV after INP returns from 0.6 V or 0 V | at most 500 ns | 252 | 344 at ss_hot | met |
+| overload_low, the same in LP mode | at most 2500 ns | 567 | 648 at ss_hot | met |
 | resistor_noise, res_high_po against 4kTR | 0.95 to 1.05 | 1.000 | 1.000 | met |
 | function_samples | exactly 19 | 19 | 19 | met |
 
@@ -96,17 +98,17 @@ Where a row has two tt figures, they are full mode and then LP mode. The operati
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
 | reference_compliance, V(IREF) | at least 0.3 V | 1.20 | 0.86 at ss_cold | met |
-| tail_headroom, M5's VSD less Vdsat at 337.5 mV in | at least 50 mV | 269 | 27.0 at ss_cold | missed, open |
-| pair_headroom, INN-side VSD less 5 UT at 87.5 mV in | at least 0 mV | 286 | 160 at ss_hot | met |
-| load_headroom, M7's VSD less Vdsat at 1.35 V out | at least 0 mV | 301 | 109 at ss_hot | met |
-| rz_switch, Rz_a short | at most 55 Ohm | 8.8 | 25.7 at ss_hot | met |
-| cb_switch, Cb switch | at most 147 Ohm | 22.1 | 64.5 at ss_hot | met |
+| tail_headroom, M5's VSD less Vdsat at 337.5 mV in | at least 50 mV | 326 | 75.9 at ss_cold | met |
+| pair_headroom, INN-side VSD less 5 UT at 87.5 mV in | at least 0 mV | 287 | 160 at ss_hot | met |
+| load_headroom, M7's VSD less Vdsat at 1.35 V out | at least 0 mV | 249 | 54.0 at ss_hot | met |
+| rz_switch, Rz_a short | at most 55 Ohm | 8.9 | 26.4 at ss_hot | met |
+| cb_switch, Cb switch | at most 147 Ohm | 22.2 | 66.1 at ss_hot | met |
 | park_switch, Cb park switch in LP mode | at most 1500 Ohm | 287 | 639 at ss_hot | met |
 | adc_switch, ADC switch over 0.35 to 1.35 V | at most 2000 Ohm | 633 | 1723 at ss_cold | met |
 
-The crossings (mixed process corners at both temperatures and supplies, and the passives against the transistors) were run once outside CI on the schematic. Every locked bound holds there, and tail_headroom misses once more with 4.4 mV at fast NMOS, slow PMOS, 1.62 V and -20 C. `doc/crossings.rst` has the table.
+The crossings (mixed process corners at both temperatures and supplies, and the passives against the transistors) were run once outside CI by `make crossings`, with the extracted core and, for the operating-point rows, on the schematic. Every row holds there, tail_headroom with 52.3 mV at its least (fast NMOS, slow PMOS, 1.62 V and -20 C). `doc/crossings.rst` has the table.
 
-The linearity through the ADC's sampling, a full-scale sine of 0.96 V pp at OUT in full mode, was also run outside CI, at tt and ss_cold. At OUT, SNDR is 82.3 dB at 50.8 kHz and 58.8 dB at 394.5 kHz at tt, and 54.9 dB at 394.5 kHz at ss_cold, so the driver alone stays at 10-bit class (62 dB) up to 199.2 kHz. The second harmonic sets it. `doc/linearity.rst` has the table, the held samples' figures and the cause.
+The linearity through the ADC's sampling, a full-scale sine of 0.96 V pp at OUT in full mode, was also run outside CI by `make linearity`, at tt and ss_cold with the extracted core. At OUT, SNDR is 84.3 dB at 50.8 kHz and 69.3 dB at 394.5 kHz at tt, and 62.0 dB at 394.5 kHz at ss_cold, so the driver alone stays at 10-bit class (62 dB) up to 394.5 kHz, at ss_cold with no margin. Before M5 had its own line the same runs read 58.8 and 54.9 dB at 394.5 kHz. The second harmonic sets every figure. `doc/linearity.rst` has the tables, the held samples' figures and the one-change runs that found the cause.
 
 ## Getting started
 
@@ -131,7 +133,7 @@ make run
 make test
 ```
 
-While designing, `make sim BENCH=loop CORNER=ss_hot` runs one testbench at one corner. `signoff extract signoff/parvane_ota.toml parvane_ota` checks the drawn core against its schematic in seconds and writes `build/extracted/parvane_ota.spice`. `make crossings` runs the short testbenches at the crossings (`sweeps/crossings.toml`, outside CI) and prints their table, `make linearity` runs the linearity bench at tt and ss_cold (six runs of about 7 minutes, two at a time, outside CI), `make startup-plot` redraws the start-up waveforms in `doc/`, `make plots` runs the curve benches at tt and redraws the datasheet's curves, and `make layout-plot` redraws the picture of the core.
+While designing, `make sim BENCH=loop CORNER=ss_hot` runs one testbench at one corner. `signoff extract signoff/parvane_ota.toml parvane_ota` checks the drawn core against its schematic in seconds and writes `build/extracted/parvane_ota.spice`. `make crossings` runs the short testbenches at the crossings (`sweeps/crossings.toml` on the extracted core and `sweeps/crossings_headroom.toml` on the schematic, outside CI) and prints their tables, `make linearity` runs the linearity bench at tt and ss_cold (six runs of about 2.5 minutes, two at a time, outside CI), `make startup-plot` redraws the start-up waveforms in `doc/`, `make plots` runs the curve benches at tt and redraws the datasheet's curves, and `make layout-plot` redraws the picture of the core.
 
 ## Testbenches
 
@@ -149,7 +151,7 @@ The measurements that decks share are includes: Tian's loop-gain injection (`tia
 | power | power_mw | VDD times the mean supply current of a 4 us transient |
 | function | error_mv, samples, switch_mv | 87.5, 337.5 and 87.5 mV, then 16 seeded levels (`benches/function_levels.tcl`), one per ADC period (1 us full, 5 us LP), sampled with bottom-plate sampling 20 ns after the switch opens; switch_mv is the held sample against OUT 5 ns before the switch opens |
 | startup | start_us, start_together_us, start_late_us | VDD ramps in 1 us. Two copies of the top level, one with its reference rising with the supply and one with it 2 us late; the worse time from the end of the ramp |
-| headroom | iref_v, margins, switch resistances | operating points at 212.5, 337.5 and 87.5 mV in, and a sweep of the ADC switch |
+| headroom | iref_v, margins, switch resistances, tail and load currents | operating points at 212.5, 337.5 and 87.5 mV in, and a sweep of the ADC switch |
 | mode_change | recover_ns | the LP pin toggles away from mode lp at 2 us |
 | overload | recover_ns, recover_above_ns, recover_below_ns | two copies of the top level, INP driven for 10 us to 0.6 V in one and to 0 V in the other, then back to 337.5 and 87.5 mV with 1 ns edges; each time runs from the return until OUT stays within 1 mV of its final value, and recover_ns is the worse |
 | resistor | res_noise_ratio | one res_high_po unit against 4kTR |
@@ -158,10 +160,17 @@ The measurements that decks share are includes: Tian's loop-gain injection (`tia
 | psrr | psrr_db_100 to psrr_db_10m | AC from VDD and then from the input source, 100 Hz to 100 MHz; PSRR is their ratio in dB; run by hand for the datasheet |
 | noise_density | en_nv_1k, en_nv_100k, bw_mhz, out_noise_uv | `.noise` from 10 Hz to 100 MHz and the closed-loop response; out_noise_uv is OUT's noise integrated up to the -3 dB bandwidth; run by hand for the datasheet |
 | linearity | SNDR, THD, SFDR and harmonics 2 to 5 of OUT, of the held samples and of a reference ADC behind an ideal gain of 4 | a coherent sine at fin_k/256 MHz, 256 samples at 1 MS/s after four settling periods, 256-point DFT; no row uses it, so `make linearity` runs it |
+| linearity_diagnosis | the linearity bench's figures | command bench `sweeps/linearity_diagnosis.tcl`: the linearity deck with one change to the extracted core (`--at case=N`), such as M5's gate held by an ideal RC or an ideal tail current; diagnosis only, never the product, see `sweeps/linearity_diagnosis.rst` |
 
 ## Open items
 
-What is not met is listed in `signoff/pending`, which CI prints. Today that is the tail headroom row, which misses at ss_cold and at one crossing (fast NMOS, slow PMOS, -20 C, 1.62 V) after four recorded attempts, and one row on signoff itself, whose tables label the figures of `signoff/parvane.toml` as schematic although the core in those runs is the extraction. The driver's own SNDR near Nyquist is below 62 dB (see `doc/linearity.rst`), which no row of the specification bounds.
+What is not met or not built is listed in `signoff/pending`, which CI prints. Every row of the three configurations in `signoff/` is met. What stands there is:
+
+- the rows of the locked files for the bias, the divider, the mode driver and the macro, whose configurations come when those leaves are drawn and assembled, with the macro itself, its LEF and Verilog stub (key `macro`);
+- the shutdown pin EN with its rows, model weight and fault (key `shutdown`);
+- one row on signoff itself, whose tables label the figures of `signoff/parvane.toml` as schematic although the core in those runs is the extraction.
+
+Some margins are thin, and they are written down here rather than hidden. The driver's SNDR at ss_cold and 394.5 kHz meets the 62 dB target by 0.03 dB (no row of the specification bounds it), slew_current_low reads 25.8 uA at ff_cold against its 26 uA bound, and tail_headroom keeps 52.3 mV against 50 at the fast-NMOS, slow-PMOS crossing. M7 now runs at twice the unit density to leave room for M5, which took load_headroom from 109 to 54 mV at ss_hot.
 
 Three faults are planted, each a patch in `tests/faults/` that a sign-off run applies to a copy of the project:
 
@@ -177,7 +186,7 @@ Three faults are planted, each a patch in `tests/faults/` that a sign-off run ap
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/devices.rst`: the device data that the sizing rests on.
 - `doc/crossings.rst`: the short benches at the mixed corners and passive extremes, run outside CI.
-- `doc/linearity.rst`: SNDR, THD and SFDR through the ADC's sampling, run outside CI.
+- `doc/linearity.rst`: SNDR, THD and SFDR through the ADC's sampling, run outside CI, and the one-change runs that found the cause of the second harmonic (`sweeps/linearity_diagnosis.rst` has each case and run).
 - `doc/layout.rst`: the drawn core, its floorplan and its extracted wiring.
 - `doc/datasheet.rst`: the datasheet for users of the IP, with the error budget of the ADC sample, supply rejection, linearity, the model and curves.
 - `doc/model.rst`: the Verilog-A model, how the model bench fits it, and its figures against the transistors.
