@@ -1,5 +1,14 @@
 # Deck building for command benches, from the project's plain decks
 
+# A setting that signoff passes in the environment, which must be there
+proc setting {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $env($name)
+}
+
 # The lines of a deck under the project's root, with each include replaced by
 # the lines that map gives it, or else by the included file's own lines.
 proc expand {path map} {

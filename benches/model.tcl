@@ -5,14 +5,6 @@ source [file join $root benches measure.tcl]
 source [file join $root benches fit.tcl]
 source [file join $root benches decks.tcl]
 
-proc setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
 set header [setting SIGNOFF_HEADER]
 set netlist [setting SIGNOFF_NETLIST]
 set folder [setting SIGNOFF_DIR]

@@ -3,14 +3,6 @@
 set root [pwd]
 source [file join $root benches decks.tcl]
 
-proc setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
 proc read_lines {path} {
     set channel [open $path]
     set text [read $channel]
