@@ -75,7 +75,7 @@ In short, Parvane with this ADC reaches 10-bit class SNDR in the held samples at
 Where the second harmonic came from
 -----------------------------------
 
-As first drawn, the extracted core lost 8.2 dB (tt) and 5.2 dB (ss_cold) of SNDR at 394.5 kHz against its schematic, and the second harmonic at tt went from -67.5 to -58.9 dBc, while the phase margin moved by less than 0.2 degrees. A C-only extraction adds only linear capacitance, so it must carry the output into a node where a nonlinearity waits. The lead was VBP, which then fed the gates of both the tail M5 (10 fingers of 40/2) and the load M7 (48 fingers), with 104 fF from M7's drain columns to OUT on it. If VBP follows OUT, the tail current moves in phase with the signal while the pair carries the loop's error voltage, and their product is a second harmonic.
+As first drawn, the extracted core lost 8.2 dB (tt) and 5.2 dB (ss_cold) of SNDR at 394.5 kHz against its schematic, and the second harmonic at tt went from -67.5 to -58.9 dBc, while the phase margin moved by less than 0.2 degrees. A C-only extraction adds only linear capacitance, so it must carry the output into a node where a nonlinearity waits. The suspect was VBP, which then fed the gates of both the tail M5 (10 fingers of 40/2) and the load M7 (48 fingers), with 104 fF from M7's drain columns to OUT on it. If VBP follows OUT, the tail current moves in phase with the signal while the pair carries the loop's error voltage, and their product is a second harmonic.
 
 We reran the linearity bench with exactly one change to the extracted core per case, through the command bench ``linearity_diagnosis`` (``sweeps/linearity_diagnosis.tcl``, with its own notes beside it). Every case is in full mode at 394.5 kHz. The huge resistors and capacitors and the ideal current source exist only in those decks, never in the product.
 
