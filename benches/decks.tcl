@@ -31,3 +31,27 @@ proc expand {path map} {
     }
     return $result
 }
+
+# Runs ngspice in batch on a deck in the folder run, on one thread, and
+# returns its log, which is the deck's name with .log. ngspice can exit 0
+# after an error in a control block, so the log is read as well.
+proc run_ngspice {run deck {init {}}} {
+    set channel [open [file join $run .spiceinit] w]
+    puts $channel [join [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" \
+        "set ngbehavior=hsa" {*}$init] \n]
+    close $channel
+
+    set log [file rootname $deck].log
+    set saved [pwd]
+    cd $run
+    set status [catch {exec ngspice -b $deck >& $log}]
+    cd $saved
+
+    set channel [open [file join $run $log]]
+    set text [read $channel]
+    close $channel
+    if {$status || [regexp -line -nocase {^\s*(error|fatal)|aborted|failed!|timestep too small} $text]} {
+        error "ngspice failed on $deck, see [file join $run $log]"
+    }
+    return $text
+}

@@ -84,30 +84,12 @@ proc simulate {bench side {parameters {}}} {
     file mkdir $run
     write_deck $bench $side [file join $run deck.sp] $parameters
 
-    set init {
-        "set num_threads=1"
-        "set ng_nomodcheck"
-        "set norefvalue"
-        "set ngbehavior=hsa"
-    }
+    set init {}
     if {$side eq "model"} {
         lappend init "osdi '$osdi'"
     }
-    set channel [open [file join $run .spiceinit] w]
-    puts $channel [join $init \n]
-    close $channel
-
-    set saved [pwd]
-    cd $run
-    set status [catch {exec ngspice -b deck.sp >& ngspice.log}]
-    cd $saved
-
-    # ngspice may exit 0 after an error in a control block.
-    set channel [open [file join $run ngspice.log]]
-    set log [read $channel]
-    close $channel
-    if {$status || [regexp -line -nocase {^\s*(error|fatal)|aborted|failed!} $log]} {
-        error "ngspice failed on $side $bench, see [file join $run ngspice.log]"
+    if {[catch {run_ngspice $run deck.sp $init} message]} {
+        error "$side $bench: $message"
     }
     return $run
 }
@@ -121,11 +103,11 @@ proc column {run file name} {
 }
 
 proc printed {run name} {
-    set channel [open [file join $run ngspice.log]]
+    set channel [open [file join $run deck.log]]
     set log [read $channel]
     close $channel
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
-        error "[file join $run ngspice.log]: no figure $name"
+        error "[file join $run deck.log]: no figure $name"
     }
     return $value
 }

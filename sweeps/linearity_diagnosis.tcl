@@ -55,23 +55,9 @@ proc write_deck {path cells {control {}}} {
         ".include $header" {*}$kept .end]
 }
 
-# Runs ngspice in batch in the case's folder. ngspice can exit 0 after an
-# error in a control block, so its log is read as well.
 proc simulate {deck} {
     global folder
-    set log [file rootname $deck].log
-    write_lines [file join $folder .spiceinit] {
-        "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"
-    }
-    set saved [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $deck >& $log}]
-    cd $saved
-    set text [join [read_lines [file join $folder $log]] \n]
-    if {$status || [regexp -line -nocase {^\s*(error|fatal)|aborted|failed!|timestep too small} $text]} {
-        error "ngspice failed on $deck, see [file join $folder $log]"
-    }
-    return $text
+    return [run_ngspice $folder $deck {"set numdgt=10"}]
 }
 
 # Core edits

@@ -137,7 +137,7 @@ While designing, `make sim BENCH=loop CORNER=ss_hot` runs one testbench at one c
 
 ## Testbenches
 
-Each testbench is a plain ngspice deck in `benches/`. Every deck reaches the circuit through `benches/leaves.spice`, which includes each leaf and the top once, because signoff drops only the copies of the cells that a configuration lists. Most include `benches/harness.spice`, which places the top level with its supply, its reference sink and its 1 kOhm source resistors, and the loop and offset benches include `benches/harness_open.spice`, which builds it from the leaves with the loop open between FB and INN and places the bias and the core through `benches/amplifier.spice`. The reference sink and the ADC's input are in `benches/fixture.spice`.
+Each testbench is a plain ngspice deck in `benches/`. Every deck reaches the circuit through `benches/leaves.spice`, which includes each leaf and the top once, because signoff drops only the copies of the cells that a configuration lists. Most include `benches/harness.spice`, which places the top level with its supply, its reference sink and its 1 kOhm source resistors, and the loop and offset benches include `benches/harness_open.spice`, which builds it from the leaves with the loop open between FB and INN and places the bias and the core through `benches/amplifier.spice`. The reference sink and the ADC's input are in `benches/fixture.spice`, and so is `bench_parvane`, the top level with its sink, source resistors and ADC load, for the decks that hold two copies (startup and overload).
 
 The measurements that decks share are includes: Tian's loop-gain injection (`tian.spice`), the input-referred noise (`input_noise.spice`), the input offset (`input_offset.spice`), the supply power (`supply_power.spice`), the switch resistance sweep (`switch_resistance.spice`), the supply rejection (`supply_rejection.spice`), the noise sweep (`noise_sweep.spice`), and the SAR clocks with the ADC's input that the function and linearity benches share (`sar_clocks.spice`). Decks that write tables leave their figures to `benches/post.tcl`, which uses the procedures in `benches/measure.tcl`. Each measurement and each fit of the model has known-answer tests in `tests/measure.test`, on small ideal decks in `tests/cases/`, including inputs that must fail. The model itself is tested there too, in an ideal gain-of-4 loop, which needs `make model` first. The headroom bench's margins are differences of operating-point values and have no test of their own.
 
