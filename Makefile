@@ -20,11 +20,13 @@ levels:
 # drawn core, from the kit's device generators in batch Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/gds/parvane_ota.gds
+LEAVES := ota
 
-build/gds/parvane_ota.gds: layout/ota.tcl
-	mkdir -p build/layout build/gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl </dev/null
+layout: $(LEAVES:%=build/gds/parvane_%.gds)
+
+build/gds/parvane_%.gds: layout/%.tcl layout/draw.tcl
+	mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null
 	test -s $@
 
 # amplifier model for the model bench
