@@ -29,6 +29,12 @@ build/gds/parvane_%.gds: layout/%.tcl layout/draw.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null
 	test -s $@
 
+# the macro from the leaves' GDS, with its LEF abstract
+build/gds/parvane.gds: layout/parvane.tcl layout/draw.tcl $(LEAVES:%=build/gds/parvane_%.gds)
+	mkdir -p build/layout/parvane build/gds build/lef
+	cd build/layout/parvane && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/parvane.tcl </dev/null
+	test -s $@ && test -s build/lef/parvane.lef
+
 # amplifier model for the model bench
 model: build/model/parvane_amp.osdi
 
@@ -39,6 +45,7 @@ build/model/parvane_amp.osdi: model/parvane_amp.va
 # picture of the drawn core for the layout notes
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/parvane_ota.gds doc/layout.png 900
+	$(PYTHON_EXE) layout/plot.py build/gds/parvane.gds doc/macro.png 900
 
 # tools and kit
 setup:

@@ -1,4 +1,4 @@
-"""Writes a PNG of the drawn core: python plot.py GDS PNG [WIDTH_PX]."""
+"""Writes a PNG of a drawn cell: python plot.py GDS PNG [WIDTH_PX]."""
 
 import os
 import sys
