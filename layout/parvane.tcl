@@ -73,6 +73,71 @@ foreach x {66 90 114} {
     to_ring VSS bottom 38.0 $x
 }
 
+# leaf supplies out to the rings
+foreach y {8.25 14.25} {
+    to_ring VSS left 5.5 $y 2.5
+}
+foreach y {51.0 85.0} {
+    to_ring VDD left 5.5 $y 3.0
+}
+to_ring VSS bottom 20.0 48.5 6.0
+to_ring VDD right 193.8 50.4 2.0
+to_ring VSS right 193.8 42.8 2.0
+
+# VBT: one metal1 bridge onto the load's strap
+rect metal1 37.9 120.0 38.7 121.0
+
+# VBP across the load on met3, down onto its strap between the OUT and VDD
+# bands
+rect metal3 37.0 159.5 129.5 160.5
+rect metal2 128.1 159.3 129.5 160.7
+via via2 128.2 159.5 129.4 160.5
+via via1 128.3 159.5 129.3 160.5
+
+# OUT along the mirror's bottom edge on met4 to the divider
+rect metal4 58.0 40.5 137.7 42.5
+
+# FB from the divider's tap up the core's left side to INN
+rect metal2 42.83 63.8 43.33 88.6
+rect metal2 42.83 88.2 47.7 88.6
+
+# LP, LPB and VPARK leave the bias on met4, over the divider
+foreach {net y right} {LP 25.4 134.8 LPB 27.4 140.8 VPARK 30.0 133.6} {
+    via via3 37.1 [expr {$y - 0.4}] 37.9 [expr {$y + 0.4}]
+    rect metal4 37.0 [expr {$y - 0.5}] $right [expr {$y + 0.5}]
+    set bus($net) $y
+}
+
+# LP: from the mode driver's left edge and the bias to the core's pin
+via via3 134.3 [expr {$bus(LP) - 0.4}] 134.7 [expr {$bus(LP) + 0.4}]
+rect metal3 134.2 [expr {$bus(LP) - 0.5}] 134.8 63.7
+rect metal3 134.2 45.55 157.6 46.35
+rect metal3 134.2 63.1 138.5 63.7
+rect metal2 137.7 62.9 138.8 63.9
+via via2 137.8 63.0 138.4 63.8
+via via1 137.8 63.0 138.4 63.8
+rect metal1 137.7 62.9 138.8 63.9
+
+# LPB: up on met4 beside the OUT trunk, then over the mode driver to its
+# LPB line, which joins the core's pin above it
+via via3 140.1 [expr {$bus(LPB) - 0.4}] 140.7 [expr {$bus(LPB) + 0.4}]
+rect metal4 140.0 [expr {$bus(LPB) - 0.5}] 140.8 56.0
+via via3 140.1 55.1 140.7 55.9
+rect metal3 140.0 55.0 179.0 56.0
+via via2 178.45 55.1 178.95 55.9
+rect metal2 178.45 59.5 178.95 60.6
+
+# VPARK up to the core's pin
+via via3 133.1 [expr {$bus(VPARK) - 0.4}] 133.5 [expr {$bus(VPARK) + 0.4}]
+rect metal3 133.0 [expr {$bus(VPARK) - 0.5}] 133.6 65.3
+rect metal3 133.0 64.7 138.5 65.3
+rect metal2 137.7 64.45 138.8 65.55
+via via2 137.8 64.6 138.4 65.4
+
+# IREF and LP down to the bottom edge
+rect metal3 8.0 0 9.0 6.0
+rect metal3 174.25 0 175.25 41.0
+
 # INP from the core's pin straight down to the bottom edge
 rect metal2 126.17 87.4 127.17 88.6
 via via2 126.27 87.5 127.07 88.5
@@ -87,6 +152,8 @@ pin VDD metal3 10.0 [expr {$height - 1.0}] 14.0 $height
 pin VSS metal4 95.0 0 105.0 2.0
 pin INP metal3 126.2 0 127.2 1.0
 pin OUT metal3 136.0 [expr {$height - 1.0}] 140.0 $height
+pin IREF metal3 8.0 0 9.0 1.0
+pin LP metal3 174.25 0 175.25 1.0
 
 select top cell
 file mkdir [file join $root build gds] [file join $root build lef]
