@@ -44,14 +44,9 @@ proc tap {kind x0 y0 x1 y1 {metal 1} {inset 0.5}} {
 }
 
 # One via1 and one via2 stacked on a point
-proc stack {x y {top via2}} {
+proc stack {x y} {
     via_at via1 $x $y
-    if {$top ne "via1"} {
-        via_at via2 $x $y
-    }
-    if {$top eq "via3"} {
-        via_at via3 $x $y
-    }
+    via_at via2 $x $y
 }
 
 # root row
@@ -66,7 +61,6 @@ for {set k 0} {$k < 9} {incr k} {
     set column($k) [expr {8.0 + $pitch * $k}]
 }
 set root_bottom 48.0
-set root_top 88.0
 set pad_bottom 88.205
 set pad_top 88.435
 
@@ -161,6 +155,7 @@ foreach {k name gate drain_net} {
     tap n [expr {$c - 0.54}] 43.34 [expr {$c + 0.54}] 43.51 0 0.2
     tap n [expr {$c - 0.54}] 22.0 [expr {$c + 0.54}] 22.17 0 0.2
     rect viali [expr {$c + 0.31}] 43.34 [expr {$c + 0.48}] 43.51
+    rect metal1 [expr {$c + 0.28}] 43.0 [expr {$c + 0.51}] 43.6
 
     # drain: IREF, or nt for the line unit's cascode
     if {$drain_net eq "nt"} {
@@ -281,7 +276,7 @@ rect metal3 [expr {$nt_x - 0.25}] 18.2 [expr {$nt_x + 0.25}] 24.05
 
 # VBT and VBP leave the mirror on met3
 stack $east(xnt) 12.0
-stack $east(xnl) 12.0 via1
+via_at via1 $east(xnl) 12.0
 rect metal2 [expr {$east(xnl) - 0.15}] 11.8 34.6 12.2
 via_at via2 34.4 12.0
 
