@@ -20,7 +20,7 @@ levels:
 # drawn core, from the kit's device generators in batch Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LEAVES := ota
+LEAVES := ota divider mode
 
 layout: $(LEAVES:%=build/gds/parvane_%.gds)
 
