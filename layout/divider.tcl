@@ -26,10 +26,6 @@ for {set k 0} {$k < 10} {incr k} {
     place $body([lindex $order $k]) half_$k $x($k) $middle
 }
 
-# Contact pads run 4.705 to 6.81 um either side of the middle
-set top_pad [expr {$middle + 4.705}]
-set bottom_pad [expr {$middle - 6.81}]
-
 # substrate ring on VSS, 0.48 um clear of the bodies
 set ring_x0 [expr {$x(0) - 1.355}]
 set ring_x1 [expr {$x(9) + 1.355}]
