@@ -20,9 +20,9 @@ levels:
 # drawn core, from the kit's device generators in batch Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LEAVES := ota bias
+LEAVES := ota bias divider mode
 
-layout: $(LEAVES:%=build/gds/parvane_%.gds)
+layout: $(LEAVES:%=build/gds/parvane_%.gds) build/gds/parvane.gds
 
 build/gds/parvane_%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout/$* build/gds
