@@ -148,6 +148,7 @@ rect metal3 136.0 158.0 140.0 $height
 
 # ports, in the order of the top level's subcircuit
 to_ring VDD top [expr {$height - 4.5}] 12.0 4.0
+rect metal3 10.0 [expr {$height - 2.5}] 14.0 $height
 pin VDD metal3 10.0 [expr {$height - 1.0}] 14.0 $height
 pin VSS metal4 95.0 0 105.0 2.0
 pin INP metal3 126.2 0 127.2 1.0
