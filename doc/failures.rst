@@ -158,3 +158,14 @@ At ss_cold the target is 62 dB of SNDR at OUT at 394.5 kHz on the extracted core
      - 62.0
 
 Attempt 2 halves M7's area so that M5's larger area fits the core's footprint, at the cost of load_headroom, which keeps 54 mV at ss_hot instead of 109. A shorter pair (L = 0.75 um at the same W/L, on top of attempt 2) gave 61.25 dB at ss_cold on the schematic, 0.2 dB for a smaller, noisier pair, and was not kept. The last line came with the start-up fix in Distortion through VBP, whose stiffer VBT took the extracted ss_cold figure from 61.8 to 62.03 dB. That meets the target by 0.03 dB, which is no margin. Each further decibel at ss_cold needs about a quarter more M5 area at the same density, or a longer M5 at a higher density, which the crossing's tail_headroom (52.5 mV against 50) does not leave room for.
+
+Drawing the bias, the divider, the mode driver and the macro
+------------------------------------------------------------
+
+- The divider was first drawn as eight halves of 10.07 um against a schematic of four 20.14 um units. Netgen merges series resistors and then compares their summed length, and each half carries its own contact head of about 255 Ohm, so the halves were drawn at 9.52 um to keep 4.89 kOhm a unit. LVS then refused 19.04 against 20.14 um for R4. The schematic now lists the eight halves at 9.52 um, which is what the layout holds.
+- In the bias, tap strips that overlapped at the corners of their rings erased the contacts beneath them (licon.2 and mcon.2 in Magic's rules). The strips of each ring now abut.
+- Each cascode's well in the bias had a tap only above its 20 um finger, which left the finger's far end more than 15 um from a tap (LU.3). A second tap strip was added below each cascode.
+- The first planted copy of the root-unit fault failed DRC and LVS, because the cascode's body contact had leaned on the root drain's metal1, which the fault turns into a dummy. Each cascode's tap now has its own metal1 to its source.
+- A via2 landing in the bias's VBR stack was below the met3 minimum area, and now has its own pad.
+- The macro's first LVS merged the LP pin with the mode driver's output. The top level named that output ``lp`` beside the pin ``LP``, and SPICE names are not case-sensitive, so in every earlier simulation the second inverter's output was the pin itself, driven through the bench's 1 kOhm, and LVS of the macro found one net where the layout had two. The outputs are now ``lp_gate`` and ``lpb_gate``. The leaves' own schematics had no such clash.
+- The same LVS found VDD in two pieces, because the VDD pin's met3 stub stopped 1.5 um short of the ring's via. The stub now runs from the ring to the edge.

@@ -1,14 +1,125 @@
-Layout of the core
-==================
+Layout
+======
 
-The core ``parvane_ota`` is drawn by one Magic Tcl script, ``layout/ota.tcl``, from the kit's device generators. ``make layout`` runs it in batch Magic and writes ``build/gds/parvane_ota.gds``, which is never committed, so CI draws the core from source on every run. Every device is placed by coordinates and wired by short hand-written paths. There is no router.
+Parvane is drawn as one macro, ``parvane``, of four leaves, each drawn by its own Magic Tcl script from the kit's device generators: ``layout/ota.tcl`` (the core), ``layout/bias.tcl``, ``layout/divider.tcl`` and ``layout/mode.tcl``. The drawing procedures that every script uses (a rectangle, a via array, a generator call and its placement, a labelled pin, a tap ring) are in ``layout/draw.tcl``. ``layout/parvane.tcl`` reads the four leaves' GDS, places them, joins their supplies to two rings, wires the nets between them by hand and labels the six pins. ``make layout`` runs every script in batch Magic and writes ``build/gds/`` and the LEF abstract ``build/lef/parvane.lef``, none of which is committed, so CI draws the macro from source on every run. Every device is placed by coordinates and every wire is a hand-written path. There is no router.
+
+.. figure:: macro.png
+
+   The macro, generated from ``build/gds/parvane.gds`` by ``make layout-plot`` (``layout/plot.py``, KLayout in batch with the kit's layer colours). The core fills the upper right, with its load array at the top and the MIM array of its compensation at the right. The bias stands in the left column, the divider sits in the pocket left of the core's mirror, and the mode driver in the pocket below the compensation cell's switches. The bottom strip carries LP, LPB and VPARK from the bias, and the pins INP, IREF and LP leave through it.
+
+The macro
+---------
+
+The macro is 200 by 180 um (36,000 um2, the ``parvane.area_um2`` figure of ``signoff run signoff/parvane_macro.toml``), the size the plan allows. The bias, the divider and the mode driver are drawn in the macro's own coordinates and placed at its origin, and the core is placed with its origin at (87.2, 51.0) um. The core takes 58% of the area. The bottom strip below the core is mostly wiring, so a later round could take about 25 um off the height by moving the bias's mirror and switches up beside its root row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Item
+     - Placement
+     - Why
+   * - core parvane_ota
+     - Upper right, x 38.5 to 194.3 and y 40.0 to 174.0 um
+     - The other leaves go where the core's pins face: VBT at the load array's left edge, INN at the pair's left end, LP and LPB under the compensation switches.
+   * - bias parvane_bias
+     - Left column, x 5.5 to 38.0 um, over the full height
+     - Its VBT diode stands level with M5's two rows, so VBT joins the load's strap by one metal1 bridge. VBP leaves at the top.
+   * - divider parvane_divider
+     - In the pocket left of the mirror, x 38.9 to 59.0 and y 20.0 to 63.8 um
+     - FB runs 25 um up the core's left side to INN.
+   * - mode parvane_mode
+     - In the pocket below the compensation cell, x 157.5 to 193.8 and y 40.5 to 60.0 um
+     - LPB meets the core's LPB pin straight above it.
+   * - supplies
+     - A VSS ring (outside) and a VDD ring (inside) on met4, 2 um wide. Each leaf brings its supplies to met3 pieces at its edge, and short met3 straps with via3 join them to the rings. The core joins VDD through six straps from its load array's top band and VSS through three from its mirror's VSS line.
+     - Met4 rings leave met3 free to carry the signals out under them.
+   * - pins
+     - VDD, VSS, INP, OUT, IREF and LP, labelled in the top cell in that order, which is the order of ``circuits/parvane.spice``. VSS is a 10 um piece of the outer ring on met4 at the bottom edge. The others are met3 at the edges: VDD (4 um wide) and OUT (4 um) at the top, INP, IREF and LP (1 um) at the bottom.
+     - A chip team reaches them on met3 or met4 from outside the rings.
+
+The wiring between the leaves is:
+
+- VBT: one metal1 bridge from the bias's VBT strap onto the load's, at y 120 um.
+- VBP: met3 across the top of the load array at y 160 um, down through via2 and via1 onto the load's VBP strap where neither OUT's nor VDD's met2 bands cross it.
+- OUT: met4 from the foot of the core's OUT trunk along the mirror's bottom edge to the divider, and met3 from the compensation cell's OUT band straight up to the pin.
+- FB: metal2 from the divider's tap up the gap between the bias and the pair to INN.
+- LP, LPB and VPARK: met4 buses from the bias's right edge over the divider into the bottom strip. LP and VPARK climb on met3 beside the OUT trunk to the core's pins, and LP meets the mode driver's output on met3. LPB climbs on met4 and crosses over the mode driver on met3 to its LPB line.
+- INP: met3 from the core's pin straight down to the bottom edge. IREF and LP leave the bias and the mode driver on met3 to the bottom edge.
+
+Wiring outside the leaves
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each figure is a net's capacitance in the macro's extraction less its capacitance in the leaves' own extractions, from ``signoff extract`` of each configuration and the ``awk`` sum given under The core, Extracted wiring (C only). The budgets are the plan's. FB's budget keeps the tap's pole above 1 GHz with its 3.75 kOhm, and OUT's costs 1 to 2 degrees of phase margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 17 17 51
+
+   * - Net
+     - Outside the leaves (fF)
+     - Budget (fF)
+     - Note
+   * - fb
+     - 2.6
+     - 30
+     - 50.2 fF in all, 44.1 of it INN inside the core
+   * - OUT
+     - 18.9
+     - 150
+     - 472.5 fF in all, 450.8 of it inside the core. The met4 run to the divider adds 9.7 fF to VSS over the mirror's VSS line.
+   * - vbp
+     - 13.0
+     -
+     - mostly the met3 run across the load array, to VDD
+   * - vbt
+     - 3.7
+     -
+     -
+   * - vpark
+     - 17.6
+     -
+     -
+   * - lp_gate, lpb_gate
+     - 23.2, 21.7
+     -
+     - static
+   * - INP
+     - 11.8
+     -
+     - the met3 run from the pair to the bottom edge
+
+n1 and d1 stay inside the core. The macro's function row (below) is the run that holds the wiring between the leaves at every corner, ff_cold among them, where the phase margin is least.
+
+The leaves
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Leaf
+     - Placement and wiring
+     - Why
+   * - bias
+     - The seven 40/2 lvt units form one row of single fingers at a 2.9 um pitch in one VDD well, vertical as M5's and M7's are: dummy, xb1, xr1, xr0, xb2, xr2, xr3, xdl, dummy. Each unit's drain runs straight down on metal1 into its cascode, and the five cascodes stand below their units, each in its own well on its source. The VBPC diode xbc shares the row's well. The nine unit switches form one row at the lower right, the three NMOS first and then the six PMOS in their own well, over four met2 gate lines. A VSS ring at the bottom holds xnm1 and xnp and then the mirror xnr, xnt and xnl, all in one orientation with their diffusion tops level. The VBT diode xdt is two rows of six 40/2.5 fingers level with the load's rows, and the filter resistor xrf stands in the left column. The two MIM units lie over xdt with their bottom plates on VDD.
+     - The root centroid sits on the line unit xb2, so the root, the replica and the line unit see the same gradient. xdt matches M5's finger, orientation and rows.
+   * - divider
+     - The eight halves and two dummies form one row of vertical res_high_po_1p41 bodies, 9.52 um long at a 1.89 um pitch: D 4b 3b 2b 1b 1a 2a 3a 4a D. A VSS ring encloses the row and the dummies are tied to it. Each unit's halves meet at their bottom ends through nested metal2 brackets, and FB, d1 and d2 join neighbouring tops on metal1.
+     - Every unit is symmetric about the row's centre, so a linear gradient leaves the 3R:R ratio alone.
+   * - mode
+     - The two minimum inverters side by side in one substrate ring, the PMOS in one n-well with one tap strip.
+     -
+
+The core
+--------
 
 .. figure:: layout.png
 
    The drawn core, generated from ``build/gds/parvane_ota.gds`` by ``make layout-plot`` (``layout/plot.py``, KLayout in batch with the kit's layer colours). The load array is at the top left, with M5's two blocks on its left and M7's block on its right, the input pair below it, the mirror with M6 at the bottom, and the compensation array on the right.
 
 Floorplan
----------
+~~~~~~~~~
 
 The core is 156 by 134 um (20,852 um2, the ``parvane_ota.area_um2`` figure of ``signoff run signoff/parvane_ota.toml``). It was 139 by 134 um before M5 moved to a line of its own at a third of the unit density, which took its area from 800 to 4,000 um2 of gate. M7 went to twice the unit density at the same time, which halved its area and kept the growth to 17 um of width.
 
@@ -34,13 +145,8 @@ The core is 156 by 134 um (20,852 um2, the ``parvane_ota.area_um2`` figure of ``
 
 tail runs straight up from the pair on two met3 straps into the tail bands of both rows. n1 runs on met2 from the mirror to the compensation cell's bottom edge, away from OUT, and OUT climbs a 2 um met4 trunk between the amplifier and the MIM array. INP and INN leave the pair as mirror images of each other. Every port is labelled on metal in the top cell, and so are tail, d1 and n1.
 
-Checks
-------
-
-``signoff run signoff/parvane_ota.toml`` runs KLayout's DRC deck and Magic's full rules (zero errors), extracts the core with Magic (capacitance only), matches it with Netgen against ``circuits/ota.spice`` (25 devices after merging and 10 ports), and runs the loop bench on the extraction at tt, ss_hot and ff_cold in both modes. The whole circuit's configuration, ``signoff/parvane.toml``, gives parvane_ota the same layout, so every locked row of the specification is simulated with the extracted core at all five corners. The figures are in the README.
-
 Extracted wiring
-----------------
+~~~~~~~~~~~~~~~~
 
 The schematic used to carry estimated wire loads of 15 to 20 fF on n1, d1, tail and OUT. They were removed when the core was drawn, because the extraction now supplies them. The table gives each net's extracted capacitance to every other net, from ``signoff extract signoff/parvane_ota.toml parvane_ota``, summed over the capacitors of ``build/extracted/parvane_ota.spice`` with::
 
@@ -100,7 +206,57 @@ OUT's pull on VBP does no harm now, because VBP feeds M7 alone and the bias feed
 
 Against the 2 pF sampling capacitor and the divider, the real part adds about 9% to the output load. With the extraction, the full-mode crossover at ss_hot falls from 4.20 to 4.02 MHz and the phase margin from 74.4 to 74.3 degrees (``signoff sim signoff/parvane.toml loop --corner ss_hot``, with and without ``--schematic``), so we took no further step. The extraction holds no wire resistance (``parasitics = "c"``).
 
-Planted fault
--------------
+Checks
+------
 
-``tests/faults/mirror_diode_strap.patch`` removes the metal1 strap that makes M3 a diode, as a slip in the script would. The run of ``signoff/parvane_ota.toml`` plants it in a copy, redraws the core with ``make -B layout``, and LVS must fail there.
+Each leaf has a configuration of its own that lists it alone, with its layout and schematic, and signoff runs KLayout's DRC deck and Magic's full rules on it (zero errors), extracts it with Magic (capacitance only), matches it with Netgen and simulates its own row on the extraction, with the other leaves from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 54
+
+   * - Configuration
+     - Area (um2)
+     - Row on the extraction
+   * - ``signoff/parvane_ota.toml``
+     - 20,852
+     - phase_margin at tt, ss_hot and ff_cold, both modes (25 devices and 10 ports after merging)
+   * - ``signoff/parvane_bias.toml``
+     - 5,463
+     - startup at tt, ss_cold and ff_hot, both modes (31 devices and 8 ports)
+   * - ``signoff/parvane_divider.toml``
+     - 886
+     - noise_full at tt, ss_hot and ff_cold, and our own closed_loop_gain in both modes, which LVS cannot stand in for because it does not compare resistor bodies
+   * - ``signoff/parvane_mode.toml``
+     - 708
+     - bandwidth_low at tt, ss_hot and ff_cold
+   * - ``signoff/parvane_macro.toml``
+     - 36,000
+     - function at all five corners in both modes, on one extraction of the whole macro through the harness. It also checks the LEF abstract against the layout.
+
+The whole circuit's configuration, ``signoff/parvane.toml``, gives every leaf its layout, so every locked row of the specification is simulated with all four leaves extracted at all five corners. The loop bench opens the loop between the leaves and never places the top, so the wiring between the leaves reaches the phase margin only through the budgets above. The figures are in the README.
+
+Planted faults
+--------------
+
+Each fault is a patch that signoff applies to a copy of the project, which then redraws the layout with ``make -B layout``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 50 26
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``mirror_diode_strap``
+     - The metal1 strap that makes M3 a diode is left out of ``layout/ota.tcl``.
+     - LVS of ``signoff/parvane_ota.toml``
+   * - ``bias_root_unit``
+     - The fourth root unit is left out, in ``circuits/bias.spice`` and as a dummy in ``layout/bias.tcl`` alike, so LVS still matches and the extraction holds the slip.
+     - slew_current_low in ``signoff/parvane.toml``
+   * - ``divider_unit_width``
+     - Both halves of the bottom unit take the 0.69 um cell at the length for 1.41 um, in the schematic and the script alike.
+     - closed_loop_gain in ``signoff/parvane.toml``
+   * - ``bias_mode_buses``
+     - The heights of the LP and LPB buses that leave the bias are written the wrong way round in ``layout/parvane.tcl``, so the bias selects its units for the wrong mode.
+     - LVS of ``signoff/parvane_macro.toml``
