@@ -10,9 +10,9 @@ The table below was printed by::
 
     make crossings
 
-which runs ``signoff run sweeps/crossings.toml -j 2`` and ``signoff run sweeps/crossings_headroom.toml -j 2`` (two ngspice runs at a time) and formats each run's ``spec/values.csv`` with ``sweeps/crossings_table.tcl``. Both configurations live outside signoff/ with their own limits files, which share the corners of ``sweeps/crossings.corners.toml``, so CI runs neither. ``sweeps/crossings.toml`` simulates parvane_ota as extracted from its layout, as CI does, with the other blocks from their schematics. The headroom bench reads devices of the core by ``@m``, which the extraction renumbers, so ``sweeps/crossings_headroom.toml`` runs it with every block from its schematic. A C-only extraction moves no operating point.
+which runs ``signoff run sweeps/crossings.toml -j 2`` and ``signoff run sweeps/crossings_headroom.toml -j 2`` (two ngspice runs at a time) and formats each run's ``spec/values.csv`` with ``sweeps/crossings_table.tcl``. Both configurations live outside signoff/ with their own limits files, which share the corners of ``sweeps/crossings.corners.toml``, so CI runs neither. ``sweeps/crossings.toml`` simulates all four leaves as extracted from their layouts, as CI does. The headroom bench reads devices of the core by ``@m``, which the extraction renumbers, so ``sweeps/crossings_headroom.toml`` runs it with every block from its schematic. A C-only extraction moves no operating point.
 
-The benches are loop, closed_loop, settle, startup, mode_change and overload on the extracted core, and headroom on the schematic. The crossing configurations hold the specification's bounds on gain, settle_full, bandwidth_low, phase_margin and startup, and the project's own headroom, switch, mode_recovery and overload rows, all copied unchanged.
+The benches are loop, closed_loop, settle, startup, mode_change and overload on the extracted leaves, and headroom on the schematic. The crossing configurations hold the specification's bounds on gain, settle_full, bandwidth_low, phase_margin and startup, and the project's own headroom, switch, mode_recovery and overload rows, all copied unchanged.
 
 Corners
 -------
@@ -40,60 +40,60 @@ ff_hot_1v62 keeps ff_hot's low passives, so only the supply differs from the CI 
 Results
 -------
 
-Units are those of the rows: dB, ns, MHz, degrees and us in the first table, ns in the second, and V, mV and Ohm in the third. Every row is met at every crossing, and both runs ended in SIGNOFF PASS. A miss would be in bold.
+Units are those of the rows: dB, ns, MHz, degrees and us in the first table, ns in the second, and V, mV and Ohm in the third. Every row is met at every crossing, and both runs ended in SIGNOFF PASS. A miss would be in bold. The tables are from the run with all four leaves drawn. Against the earlier run, with only the core extracted and the mode driver's output joined to the LP pin by a naming clash (Design failures, Drawing the bias, the divider, the mode driver and the macro), most figures moved by less than 1%. Two moved by more, both toward more margin: settle_full at sn_fp_cold_1v62 went from 121.3 to 96.9 ns, and mode_recovery in LP mode at fn_sp_hot_1v62 from 293.5 to 213.5 ns. We did not trace either one.
 
 ===============  =========  =========  ================  ==================  =================  =================  ============  ============
 crossing         gain lp=0  gain lp=1  settle_full lp=0  bandwidth_low lp=1  phase_margin lp=0  phase_margin lp=1  startup lp=0  startup lp=1
 ===============  =========  =========  ================  ==================  =================  =================  ============  ============
 limit            >=65       >=65       <=500             >=0.8               >=55               >=55               <=20          <=20
-fn_sp_cold_1v62  79.61      71.73      107.8             2.573               71.92              79.74              2.178         3.019
-fn_sp_cold_1v98  78.95      72.43      124.7             2.856               71.29              79.7               2.147         2.928
-fn_sp_hot_1v62   76.28      69.98      129.5             2.153               72.76              79.96              2.086         2.775
-fn_sp_hot_1v98   76.56      70.53      118.9             2.315               72.29              79.91              2.061         2.709
-sn_fp_cold_1v62  78.37      72.04      121.3             2.89                71.46              79.74              1.966         2.497
-sn_fp_cold_1v98  78.3       72.65      123.6             3.166               70.74              79.7               1.94          2.43
-sn_fp_hot_1v62   75.24      69.86      130.8             2.401               72.87              79.96              2.108         2.22
-sn_fp_hot_1v98   75.85      70.34      120.4             2.563               72.35              79.91              2.097         2.185
-ff_hot_1v62      75.68      68.94      155.5             2.65                70.97              77.96              2.048         2.293
-ss_cold_rc_low   78.1       70.39      129.3             3.104               69.94              77.46              2.097         2.846
-ff_hot_rc_high   77.3       71.57      144.3             2.136               73.93              81.93              2.122         2.299
+fn_sp_cold_1v62  79.67      71.79      107.4             2.582               71.92              79.77              2.19          3.032
+fn_sp_cold_1v98  79         72.49      124.4             2.865               71.29              79.73              2.158         2.94
+fn_sp_hot_1v62   76.34      70.02      129.3             2.158               72.77              79.99              2.096         2.784
+fn_sp_hot_1v98   76.62      70.57      118.7             2.32                72.3               79.94              2.07          2.716
+sn_fp_cold_1v62  78.36      72.06      96.88             2.875               71.53              79.8               1.973         2.506
+sn_fp_cold_1v98  78.29      72.67      123.5             3.149               70.81              79.76              1.946         2.435
+sn_fp_hot_1v62   75.17      69.87      131.6             2.39                72.94              80.04              2.113         2.219
+sn_fp_hot_1v98   75.78      70.35      121.2             2.551               72.42              79.98              2.101         2.184
+ff_hot_1v62      75.67      68.97      155.5             2.641               71.02              78.02              2.05          2.3
+ss_cold_rc_low   78.14      70.46      129.1             3.108               69.94              77.49              2.109         2.859
+ff_hot_rc_high   77.27      71.58      145.1             2.129               73.99              81.99              2.126         2.303
 ===============  =========  =========  ================  ==================  =================  =================  ============  ============
 
 ===============  ==================  ==================  ==================  =================
 crossing         mode_recovery lp=0  mode_recovery lp=1  overload_full lp=0  overload_low lp=1
 ===============  ==================  ==================  ==================  =================
 limit            <=1000              <=1000              <=500               <=2500
-fn_sp_cold_1v62  303                 141.6               254.4               494.1
-fn_sp_cold_1v98  274.8               119.6               207.7               582.3
-fn_sp_hot_1v62   402.2               293.5               314.3               555.7
-fn_sp_hot_1v98   376.6               292                 259.4               653.2
-sn_fp_cold_1v62  402.4               285.3               263.9               459.9
-sn_fp_cold_1v98  381.8               279.8               215.6               601
-sn_fp_hot_1v62   490.9               370                 353.1               527.4
-sn_fp_hot_1v98   471.2               364.3               290.4               655.6
-ff_hot_1v62      423.4               316.3               307.2               459
-ss_cold_rc_low   283.6               161.5               236.2               423.2
-ff_hot_rc_high   503                 374.7               296                 725.4
+fn_sp_cold_1v62  302.5               148.2               254                 491.6
+fn_sp_cold_1v98  273.8               130.8               207.3               588
+fn_sp_hot_1v62   400.9               213.5               314.1               553.4
+fn_sp_hot_1v98   374.8               286.9               259.3               658.2
+sn_fp_cold_1v62  403.2               290.9               264.7               462.4
+sn_fp_cold_1v98  382.9               285.7               216.5               605.2
+sn_fp_hot_1v62   492                 376.7               354                 530.1
+sn_fp_hot_1v98   472.2               370.3               291.4               662
+ff_hot_1v62      421.3               319.3               307.8               460.6
+ss_cold_rc_low   281.4               166                 236                 422.7
+ff_hot_rc_high   504.7               381.9               296.7               732.1
 ===============  ==================  ==================  ==================  =================
 
 ===============  ====================  =============  =============  =============  =========  =========  ===========  ==========
 crossing         reference_compliance  tail_headroom  pair_headroom  load_headroom  rz_switch  cb_switch  park_switch  adc_switch
 ===============  ====================  =============  =============  =============  =========  =========  ===========  ==========
 limit            >=0.3                 >=50           >=0            >=0            <=55       <=147      <=1500       <=2000
-fn_sp_cold_1v62  0.8061                52.3           461            110            9.832      24.58      311.2        1252
-fn_sp_cold_1v98  1.165                 404.3          455.2          467.6          4.611      11.53      166          546.3
-fn_sp_hot_1v62   0.9821                199.2          238.8          61.74          13.45      33.63      384          918.7
+fn_sp_cold_1v62  0.8061                52.3           461            110            9.834      24.58      311.2        1252
+fn_sp_cold_1v98  1.165                 404.3          455.2          467.6          4.612      11.53      166          546.3
+fn_sp_hot_1v62   0.9821                199.2          238.8          61.74          13.46      33.64      384          918.7
 fn_sp_hot_1v98   1.341                 553.7          232.9          419.4          7.002      17.51      232          558.8
-sn_fp_cold_1v62  1.075                 113            318.5          71.16          28.99      72.68      673.8        849.7
-sn_fp_cold_1v98  1.433                 467.3          313.2          428.4          6.206      15.53      220.9        444.2
-sn_fp_hot_1v62   1.259                 269.6          102.4          29.82          26.28      65.82      633.7        782.7
-sn_fp_hot_1v98   1.618                 624.5          96.95          387.1          8.893      22.25      295.5        493.7
-ff_hot_1v62      1.197                 241.1          175.8          35.33          13         32.49      362.8        662.9
-ss_cold_rc_low   0.8587                75.9           383.6          102.6          24.63      61.74      638.2        1723
+sn_fp_cold_1v62  1.075                 113            318.5          71.16          29.01      72.73      673.8        849.7
+sn_fp_cold_1v98  1.433                 467.3          313.2          428.4          6.207      15.53      220.9        444.2
+sn_fp_hot_1v62   1.259                 269.6          102.4          29.82          26.29      65.84      633.7        782.7
+sn_fp_hot_1v98   1.618                 624.5          96.95          387.1          8.894      22.25      295.5        493.7
+ff_hot_1v62      1.197                 241.1          175.8          35.33          13.01      32.5       362.8        662.9
+ss_cold_rc_low   0.8587                75.9           383.6          102.6          24.66      61.79      638.2        1723
 ff_hot_rc_high   1.556                 596            170.3          392.6          6.694      16.73      215.6        438.9
 ===============  ====================  =============  =============  =============  =========  =========  ===========  ==========
 
-The smallest margins are the LP gain of 68.9 dB at ff_hot_1v62, the full-mode phase margin of 69.9 degrees at ss_cold_rc_low, the LP bandwidth of 2.14 MHz at ff_hot_rc_high, and the overload recovery of 353 ns in full mode at sn_fp_hot_1v62.
+The smallest margins are the LP gain of 69.0 dB at ff_hot_1v62, the full-mode phase margin of 69.9 degrees at ss_cold_rc_low, the LP bandwidth of 2.13 MHz at ff_hot_rc_high, and the overload recovery of 354 ns in full mode at sn_fp_hot_1v62.
 
 The tail's headroom
 -------------------

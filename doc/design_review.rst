@@ -158,7 +158,7 @@ Before the core was drawn, the layout, model, testbench and corner parts of the 
      - M5 on a line of its own, VBT, at a third of the unit density and L = 2.5 (see M2). It keeps 52.3 mV at that crossing and 76 mV at ss_cold. The four earlier single moves are in the failure notes.
      - Row ``tail_headroom`` in ``signoff/parvane_headroom.toml`` at the five corners, and ``make crossings`` at the crossings.
 
-The third reading covered the plan for the drawn macro, the shutdown pin and the repair of the bias line, before any leaf beyond the core was drawn. It found seven more cases. M2 belongs to the repair of the bias line and is done. M1, M3, M4, M5 and M7 are rules for drawing the other leaves and the macro, and M6 for the shutdown pin. Until those parts exist, their rows stand in signoff/pending.
+The third reading covered the plan for the drawn macro, the shutdown pin and the repair of the bias line, before any leaf beyond the core was drawn. It found seven more cases. M2 belonged to the repair of the bias line, and M1, M3, M4, M5 and M7 to drawing the other leaves and the macro. All six are done. M6 is a rule for the shutdown pin, which is not built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -172,8 +172,8 @@ The third reading covered the plan for the drawn macro, the shutdown pin and the
    * - M1
      - Once the bias and the divider are drawn, ``bias_root_unit.patch`` and ``divider_unit_width.patch`` still edit only their schematics. The runs simulate the extractions of the unchanged scripts, so both faults are missed, or LVS refuses the mismatch and the run is void.
      - serious
-     - Rule for the drawing step: each circuit fault carries the same slip in the schematic and in the leaf's script, with ``build = "make -B layout"``. Not needed yet, because both leaves are still simulated from their schematics, where the patches act today.
-     - The faults check of ``signoff/parvane.toml``, which today catches both faults on the schematics.
+     - Done. Each circuit fault carries the same slip in the schematic and in the leaf's script, with ``build = "make -B layout"``: the root unit r3 left out of ``circuits/bias.spice`` and drawn as a dummy in ``layout/bias.tcl``, and both halves of R4 on the 0.69 um cell in ``circuits/divider.spice`` and ``layout/divider.tcl``. Each planted copy passes LVS.
+     - The faults check of ``signoff/parvane.toml`` with every leaf extracted: slew_current_low reads 34.5 uA at ff_cold under ``bias_root_unit``, and closed_loop_gain 2.47 to 2.49 under ``divider_unit_width``.
    * - M2
      - M5 needed 23 mV more at ss_cold and 46 mV more at the crossing. On VBP, which M5 shared with the root and M7, density alone needed 1.9 to 3.6 times the lvt width on VBP, which no longer fits the macro and multiplies VBP's charge. A held-out run showed the drawn core losing 8.2 dB of SNDR at 394.5 kHz through OUT's coupling into VBP.
      - serious
@@ -182,18 +182,18 @@ The third reading covered the plan for the drawn macro, the shutdown pin and the
    * - M3
      - With the divider's bottom unit second or third in one row, a linear gradient leaves two thirds of a unit's gradient in the 3R:R ratio.
      - minor
-     - Rule for the drawing step: split units in common centroid, or accept two thirds, which the 3.99 to 4.01 gain window holds.
-     - Row ``closed_loop_gain``, once the divider is drawn.
+     - Done. Each unit is split into two halves, drawn in one row D 4b 3b 2b 1b 1a 2a 3a 4a D, so every unit is symmetric about the row's centre. The schematic lists the halves, because LVS compares the summed length of series resistors.
+     - Row ``closed_loop_gain`` on the extracted divider, in ``signoff/parvane_divider.toml`` and ``signoff/parvane.toml``.
    * - M4
      - A divider drawn at twice R4's length still meets the divider's locked noise row at ss_hot, and LVS does not compare resistor bodies.
      - minor
-     - Rule for the drawing step: the divider's configuration also carries our own ``closed_loop_gain`` row.
-     - That row, once ``signoff/parvane_divider.toml`` exists. Its locked row stands in signoff/pending until then.
+     - Done. ``signoff/parvane_divider.toml`` carries our own ``closed_loop_gain`` beside its locked noise_full row.
+     - That row on the extracted divider at tt, ss_hot and ff_cold in both modes, and the ``divider_unit_width`` fault, which it catches in ``signoff/parvane.toml``.
    * - M5
      - The macro's function row was planned at four corners without ff_cold, where the phase margin is least, and the loop bench never places the top.
      - minor
-     - Rule for the drawing step: the macro's locked file runs function at all five corners, and the layout notes report the wiring of FB, VBP, VBT and OUT outside the core against their budgets.
-     - The macro's function row, once ``signoff/parvane_macro.toml`` exists. It stands in signoff/pending until then.
+     - Done. ``signoff/parvane_macro.toml`` runs function on one extraction of the whole macro at all five corners in both modes, and the layout notes report the wiring outside the leaves: 2.6 fF on FB against 30 and 18.9 fF on OUT against 150.
+     - The macro's function row at ff_cold, and the table of wiring outside the leaves in the layout notes.
    * - M6
      - At ss_cold the IREF pin sits at 0.86 V, below the PMOS threshold, so a PMOS or transmission-gate series switch for the shutdown pin is off there.
      - minor
@@ -202,5 +202,5 @@ The third reading covered the plan for the drawn macro, the shutdown pin and the
    * - M7
      - The four new locked files stand in the lock before their configurations, and a configuration whose cell has no layout ends in SIGNOFF FAIL.
      - minor
-     - The locked files are copied in, and each new configuration's row is listed in signoff/pending until its leaf is drawn.
-     - The lock check and the pending list that CI prints.
+     - Done. The locked files were copied in first, and each configuration's row stood in signoff/pending until its leaf was drawn. All four configurations now exist and their rows have left the list.
+     - The lock check of each configuration in CI.
