@@ -2,7 +2,7 @@
 .subckt parvane_divider OUT FB VSS
 
 * Four equal units keep the ratio free of head resistance, so the tap sees
-* 3.75 kOhm. Each unit is two halves in series, drawn in common centroid.
+* 3.67 kOhm. Each unit is two halves in series, drawn in common centroid.
 * A half of 9.52 um is 2.19 kOhm of body (230 Ohm/um) plus its own 255 Ohm
 * head, so a unit is 4.89 kOhm, as one 20.14 um body was.
 xr1a OUT mid1 VSS sky130_fd_pr__res_high_po_1p41 l=9.52

@@ -2,7 +2,7 @@
 
 Parvane is a low-noise, two-speed ADC driver IP for SKY130. It is a non-inverting amplifier with a gain of exactly 4 that drives the 2 pF sampling capacitor of a 10-bit, 1 MS/s SAR ADC, so an input of 87.5 to 337.5 mV becomes 0.35 to 1.35 V at the ADC. Inside is a two-stage Miller amplifier with a pfet_01v8 input pair, closed by a res_high_po divider. A static pin (LP) quarters every bias current for slow, duty-cycled readings and, in the same step, reselects the compensation capacitor Cc and the nulling resistor Rz, so each mode is compensated for its own gm1, gm6 and mirror pole.
 
-The core amplifier is drawn (`layout/ota.tcl`), clean in DRC and LVS, and extracted. Every locked row of the specification runs with the extracted core and the other blocks' schematics, and is met at all five corners. The tail M5 and the load M7 hang on bias lines of their own, VBT and VBP, which the bias feeds one way, so the output's pull on M7's gates never reaches the tail current. That keeps the driver's own SNDR at 10-bit class up to 394.5 kHz. A Verilog-A model of the core and its bias (`model/parvane_amp.va`) is fitted to the transistors at each corner and matches their closed-loop bandwidth within 6.9% in both modes. `signoff/parvane.toml`, `signoff/parvane_ota.toml` and `signoff/parvane_headroom.toml` end in SIGNOFF PASS.
+Every block is drawn, and the four leaves are assembled into one macro, `parvane`, of 200 by 180 um with its pins on met3 and met4 at the boundary, a LEF abstract and a blackbox Verilog stub. Each leaf and the macro are clean in DRC and LVS and extracted. Every locked row of the specification runs with all four leaves extracted and is met at all five corners, and the main function row also runs on one extraction of the whole macro, wiring between the leaves included. The tail M5 and the load M7 hang on bias lines of their own, VBT and VBP, which the bias feeds one way, so the output's pull on M7's gates never reaches the tail current. That keeps the driver's own SNDR at 10-bit class up to 394.5 kHz. A Verilog-A model of the core and its bias (`model/parvane_amp.va`) is fitted to the transistors at each corner and matches their closed-loop bandwidth within 6.9% in both modes. All seven configurations in `signoff/` end in SIGNOFF PASS.
 
 ## Block diagram
 
@@ -23,15 +23,15 @@ The core amplifier is drawn (`layout/ota.tcl`), clean in DRC and LVS, and extrac
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit. The top level `parvane` only wires the leaves.
+Each block is one hand-written SPICE subcircuit and one Magic Tcl script that draws it from the kit's device generators. The top level `parvane` only wires the leaves, in the schematic and in its layout script.
 
-| block | file | ports | content |
+| block | files | ports | content |
 |---|---|---|---|
-| parvane_bias | circuits/bias.spice | VDD VSS IREF LP LPB VBP VBT VPARK | lvt PMOS root at the pin, one unit in full mode and four in LP mode, each with its own switched cascode; reference filter; VPARK replica of n1; a long NMOS mirror that feeds the diodes of VBP (M7's line) and VBT (M5's line) one way |
-| parvane_ota | circuits/ota.spice, drawn by layout/ota.tcl | VDD VSS INP INN OUT VBP VBT VPARK LP LPB | tail M5 (40 fingers of 40/2.5 on VBT), pair M1/M2 (four fingers a side), lvt mirror M3/M4, M6, M7 (24 fingers of 40/2 on VBP), and the two Cc/Rz branches with their switches |
-| parvane_divider | circuits/divider.spice | OUT FB VSS | four equal 5 kOhm res_high_po units, three above the tap |
-| parvane_mode | circuits/mode.spice | VDD VSS LP_IN LP LPB | two inverters |
-| parvane | circuits/parvane.spice | VDD VSS INP OUT IREF LP | top level |
+| parvane_bias | circuits/bias.spice, layout/bias.tcl | VDD VSS IREF LP LPB VBP VBT VPARK | lvt PMOS root at the pin, one unit in full mode and four in LP mode, each with its own switched cascode; reference filter; VPARK replica of n1; a long NMOS mirror that feeds the diodes of VBP (M7's line) and VBT (M5's line) one way |
+| parvane_ota | circuits/ota.spice, layout/ota.tcl | VDD VSS INP INN OUT VBP VBT VPARK LP LPB | tail M5 (40 fingers of 40/2.5 on VBT), pair M1/M2 (four fingers a side), lvt mirror M3/M4, M6, M7 (24 fingers of 40/2 on VBP), and the two Cc/Rz branches with their switches |
+| parvane_divider | circuits/divider.spice, layout/divider.tcl | OUT FB VSS | four equal 4.9 kOhm res_high_po units, three above the tap, each drawn as two halves in common centroid |
+| parvane_mode | circuits/mode.spice, layout/mode.tcl | VDD VSS LP_IN LP LPB | two inverters |
+| parvane | circuits/parvane.spice, layout/parvane.tcl, circuits/parvane.v | VDD VSS INP OUT IREF LP | top level: the macro of 200 by 180 um with its supply rings and pins, its LEF abstract (`build/lef/parvane.lef`, from Magic's `lef write`) and its blackbox Verilog stub with power pins |
 
 | port | range | note |
 |---|---|---|
@@ -57,39 +57,50 @@ Ca and its Rz are always in. In full mode an NMOS switch shorts part of Rz_a and
 
 ## Results
 
-The locked rows and most of our own are judged by `signoff run signoff/parvane.toml`, the run that CI makes. It simulates parvane_ota as extracted from its layout (capacitance only) and the bias, the divider and the mode driver from their schematics, with junction areas and the divider's estimated wire load. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ss_hot (1.62 V, 85 C) with high resistance and capacitance, and ff_cold and ff_hot (1.98 V, -20 and 85 C) with low resistance and capacitance. Offset is the sigma of 30 fixed-seed mismatch samples at tt. Noise comes from `.noise`. Every figure below is from one CI run (`.ci/run`) of these circuits, testbenches and layout on a clean clone.
+The locked rows and most of our own are judged by `signoff run signoff/parvane.toml`, the run that CI makes. It simulates all four leaves as extracted from their layouts (capacitance only), each from its own configuration's layout key, with the top level and the benches wiring them. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ss_hot (1.62 V, 85 C) with high resistance and capacitance, and ff_cold and ff_hot (1.98 V, -20 and 85 C) with low resistance and capacitance. Offset is the sigma of 30 fixed-seed mismatch samples at tt. Noise comes from `.noise`. signoff's tables mark these figures "configured", which means the layouts that the configuration lists. Every figure below is from one CI run (`.ci/run`) of these circuits, testbenches and layouts on a clean clone.
 
 | row | limit | tt, full | tt, LP | worst over the corners | status |
 |---|---|---|---|---|---|
-| gain (open loop at 0.85 V out) | at least 65 dB | 77.4 | 71.2 | 69.5 at ff_hot, LP | met, extracted core |
-| settle_full (0.6 to 1.1 V, 1 mV) | at most 500 ns | 107.7 | | 154.2 at ss_hot | met, extracted core |
-| bandwidth_low (closed-loop -3 dB) | at least 0.8 MHz | | 2.54 | 1.93 at ss_hot | met, extracted core |
-| phase_margin (Tian's injection) | at least 55 deg | 71.9 | 79.9 | 69.0 at ff_cold, full | met, extracted core |
-| noise_full (100 kHz, source excluded) | at most 18 nV/rtHz | 11.6 | | 13.5 at ss_hot | met, extracted core |
-| offset (sigma, 30 samples) | at most 3 mV | 0.65 | 0.72 | (tt only) | met, extracted core |
-| power_full | at most 2.4 mW | 1.32 | | (tt only) | met, extracted core |
-| function_typical (worst ADC sample against 4 x input) | at most 6 mV | 0.57 | 0.87 | (tt only) | met, extracted core |
-| function | at most 6 mV | 0.57 | 0.87 | 1.01 at ss_hot, LP | met, extracted core |
-| startup (from the end of a 1 us supply ramp, reference on time and 2 us late) | at most 20 us | 2.02 | 2.62 | 2.91 at ss_cold, LP | met, extracted core |
-| model_bandwidth (model against transistors, closed-loop -3 dB) | at most 15 % | 6.0 | 3.9 | 6.9 at ff_cold, full | met, extracted core and model |
-| power_low (stretch) | at most 0.65 mW | | 0.38 | (tt only) | met, extracted core |
-| noise_low (stretch) | at most 30 nV/rtHz | | 17.7 | 20.9 at ss_hot | met, extracted core |
+| gain (open loop at 0.85 V out) | at least 65 dB | 77.4 | 71.3 | 69.5 at ff_hot, LP | met, extracted leaves |
+| settle_full (0.6 to 1.1 V, 1 mV) | at most 500 ns | 107.9 | | 154.2 at ss_hot | met, extracted leaves |
+| bandwidth_low (closed-loop -3 dB) | at least 0.8 MHz | | 2.53 | 1.93 at ss_hot | met, extracted leaves |
+| phase_margin (Tian's injection) | at least 55 deg | 72.0 | 80.0 | 69.1 at ff_cold, full | met, extracted leaves |
+| noise_full (100 kHz, source excluded) | at most 18 nV/rtHz | 11.6 | | 13.5 at ss_hot | met, extracted leaves |
+| offset (sigma, 30 samples) | at most 3 mV | 0.55 | 0.59 | (tt only) | met, extracted leaves |
+| power_full | at most 2.4 mW | 1.32 | | (tt only) | met, extracted leaves |
+| function_typical (worst ADC sample against 4 x input) | at most 6 mV | 0.57 | 0.87 | (tt only) | met, extracted leaves |
+| function | at most 6 mV | 0.57 | 0.87 | 1.00 at ss_hot, LP | met, extracted leaves |
+| function on the whole macro (`signoff/parvane_macro.toml`) | at most 6 mV | 0.57 | 0.87 | 1.01 at ss_hot, LP | met, extracted macro |
+| startup (from the end of a 1 us supply ramp, reference on time and 2 us late) | at most 20 us | 2.03 | 2.63 | 2.92 at ss_cold, LP | met, extracted leaves |
+| model_bandwidth (model against transistors, closed-loop -3 dB) | at most 15 % | 6.0 | 3.9 | 6.9 at ff_cold, full | met, extracted leaves and model |
+| power_low (stretch) | at most 0.65 mW | | 0.38 | (tt only) | met, extracted leaves |
+| noise_low (stretch) | at most 30 nV/rtHz | | 17.7 | 20.9 at ss_hot | met, extracted leaves |
 
-The model bench fits the model to the extracted core at each corner and mode and then compares the two closed loops. `doc/model.rst` has the model, its fit and every figure.
+The row on the whole macro runs the function bench on one extraction of `parvane`, so it holds the wiring between the leaves (FB, OUT, VBP, VBT, VPARK, LP and LPB) as drawn, at all five corners, ff_cold among them. The leaves' own rows run in their own configurations with that leaf extracted and the others from their schematics:
 
-The mean of the 30 offset samples, which holds the systematic part, is 0.07 mV in full mode and 0.01 mV in LP mode. The 30-sample sigma rose from 0.48 and 0.49 mV to 0.65 and 0.72 mV when M5 moved to its own line. A run of 300 samples (`signoff sim signoff/parvane.toml offset --corner tt --samples 300`) gives 0.51 and 0.56 mV, so most of that rise is the spread of a 30-sample estimate. In the start-up row the late reference sets the figure at every corner, and with the reference on time OUT holds within 1 mV 0.04 to 0.97 us after the ramp.
+| configuration | row | worst | status |
+|---|---|---|---|
+| signoff/parvane_ota.toml | phase_margin at tt, ss_hot and ff_cold | PHASE_OTA | met |
+| signoff/parvane_bias.toml | startup at tt, ss_cold and ff_hot | STARTUP_BIAS | met |
+| signoff/parvane_divider.toml | noise_full at tt, ss_hot and ff_cold | NOISE_DIV | met |
+| signoff/parvane_divider.toml | closed_loop_gain (our own), both modes | CLG_DIV | met |
+| signoff/parvane_mode.toml | bandwidth_low at tt, ss_hot and ff_cold | BW_MODE | met |
 
-`signoff/parvane_ota.toml` judges the drawn core on its own: DRC in KLayout's deck and Magic's full rules (no violation), LVS (25 devices after merging and 10 ports match), the extraction (2,292 fF of wiring in all), and the phase margin of the whole circuit around the extracted core at tt, ss_hot and ff_cold, 69.0 degrees at the least (ff_cold, full mode). The core is 156 by 134 um, 17 um wider than before M5 moved to its own line. `doc/layout.rst` gives the floorplan and each net's wiring.
+The model bench fits the model to the extracted leaves at each corner and mode and then compares the two closed loops. `doc/model.rst` has the model, its fit and every figure.
 
-Rows of our own hold the design review's rules. These are in `signoff/parvane.toml`, with the extracted core:
+The mean of the 30 offset samples, which holds the systematic part, is -0.11 mV in full mode and -0.17 mV in LP mode. The 30-sample sigma was 0.65 and 0.72 mV with the core alone extracted and is 0.55 and 0.59 mV with every leaf extracted, because the draws change whenever the set of devices under mismatch changes (here the drawn bias and the divider's eight halves). A run of 300 samples with the core alone extracted (`signoff sim signoff/parvane.toml offset --corner tt --samples 300`) gave 0.51 and 0.56 mV, so these moves are the spread of a 30-sample estimate. In the start-up row the late reference sets the figure at every corner, and with the reference on time OUT holds within 1 mV 0.04 to 0.97 us after the ramp.
+
+Each leaf's configuration and the macro's also judge the drawing: DRC in KLayout's deck and Magic's full rules (no violation), LVS against the leaf's or the top's schematic, and the extraction. The macro's configuration checks its LEF abstract against the layout too (size, six pins on their own nets' metal, every other piece of metal under an obstruction). The macro is 200 by 180 um, of which the core takes 156 by 134. Its wiring outside the leaves adds 2.6 fF to FB (budget 30) and 18.9 fF to OUT (budget 150). `doc/layout.rst` gives the floorplan of the macro and of each leaf, and each net's wiring.
+
+Rows of our own hold the design review's rules. These are in `signoff/parvane.toml`, with every leaf extracted:
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
 | closed_loop_gain, INP source to OUT at 1 kHz | 3.99 to 4.01 | 3.998 and 3.996 | 3.995 at ff_hot, LP | met |
-| slew_current_low, the model's slew current fitted in LP mode | 15 to 26 uA | 21.3 | 18.0 at ss_hot, 25.8 at ff_cold | met |
-| mode_recovery, OUT within 1 mV after LP toggles | at most 1000 ns | 389 and 289 | 488 at ss_hot, from full mode | met |
+| slew_current_low, the model's slew current fitted in LP mode | 15 to 26 uA | 21.4 | 18.2 at ss_hot, 25.9 at ff_cold | met |
+| mode_recovery, OUT within 1 mV after LP toggles | at most 1000 ns | 389 and 295 | 489 at ss_hot, from full mode | met |
 | overload_full, OUT within 1 mV after INP returns from 0.6 V or 0 V | at most 500 ns | 252 | 344 at ss_hot | met |
-| overload_low, the same in LP mode | at most 2500 ns | 567 | 648 at ss_hot | met |
+| overload_low, the same in LP mode | at most 2500 ns | 570 | 646 at ss_hot | met |
 | resistor_noise, res_high_po against 4kTR | 0.95 to 1.05 | 1.000 | 1.000 | met |
 | function_samples | exactly 19 | 19 | 19 | met |
 
@@ -106,7 +117,7 @@ Where a row has two tt figures, they are full mode and then LP mode. The operati
 | park_switch, Cb park switch in LP mode | at most 1500 Ohm | 287 | 639 at ss_hot | met |
 | adc_switch, ADC switch over 0.35 to 1.35 V | at most 2000 Ohm | 633 | 1723 at ss_cold | met |
 
-The crossings (mixed process corners at both temperatures and supplies, and the passives against the transistors) were run once outside CI by `make crossings`, with the extracted core and, for the operating-point rows, on the schematic. Every row holds there, tail_headroom with 52.3 mV at its least (fast NMOS, slow PMOS, 1.62 V and -20 C). `doc/crossings.rst` has the table.
+The crossings (mixed process corners at both temperatures and supplies, and the passives against the transistors) were run once outside CI by `make crossings`, with every leaf extracted and, for the operating-point rows, on the schematic. Every row holds there, tail_headroom with 52.3 mV at its least (fast NMOS, slow PMOS, 1.62 V and -20 C). `doc/crossings.rst` has the table.
 
 The linearity through the ADC's sampling, a full-scale sine of 0.96 V pp at OUT in full mode, was also run outside CI by `make linearity`, at tt and ss_cold with the extracted core. At OUT, SNDR is 84.3 dB at 50.8 kHz and 69.3 dB at 394.5 kHz at tt, and 62.0 dB at 394.5 kHz at ss_cold, so the driver alone stays at 10-bit class (62 dB) up to 394.5 kHz, at ss_cold with no margin. Before M5 had its own line the same runs read 58.8 and 54.9 dB at 394.5 kHz. The second harmonic sets every figure. `doc/linearity.rst` has the tables, the held samples' figures and the one-change runs that found the cause.
 
@@ -121,19 +132,23 @@ make setup
 make run
 ```
 
-`make all` draws the core from `layout/ota.tcl` into `build/gds/parvane_ota.gds`, compiles the model into `build/model/parvane_amp.osdi` (`make model`) and writes the generated function levels under `build/`. The test command runs the measurement tests, prints the open items and makes a whole sign-off run of every configuration in `signoff/`, printing each verdict. The run of `signoff/parvane.toml` also compares each generated file with the fresh copy. CI (`.ci/run`) calls it after `make setup` and `make all`.
+`make all` draws every leaf from its script in `layout/` into `build/gds/`, assembles the macro into `build/gds/parvane.gds` with its LEF abstract in `build/lef/parvane.lef`, compiles the model into `build/model/parvane_amp.osdi` (`make model`) and writes the generated function levels under `build/`. The test command runs the measurement tests, prints the open items and makes a whole sign-off run of every configuration in `signoff/`, printing each verdict. The run of `signoff/parvane.toml` also compares each generated file with the fresh copy. CI (`.ci/run`) calls it after `make setup` and `make all`.
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/parvane.toml | models | every locked row of the whole circuit, with the extracted core, and our own rows that need no device by name |
-| signoff/parvane_ota.toml | analog | the drawn core: DRC, LVS, the extraction, and its locked phase-margin row |
+| signoff/parvane.toml | models | every locked row of the whole circuit, with all four leaves extracted, our own rows that need no device by name, and the two circuit faults |
+| signoff/parvane_ota.toml | analog | the drawn core: DRC, LVS, the extraction, its locked phase-margin row, and a fault in its script |
+| signoff/parvane_bias.toml | analog | the drawn bias and its locked start-up row |
+| signoff/parvane_divider.toml | analog | the drawn divider, its locked noise row and our own closed-loop gain row |
+| signoff/parvane_mode.toml | analog | the drawn mode driver and its locked LP bandwidth row |
+| signoff/parvane_macro.toml | analog | the whole macro: DRC, LVS against the top and every leaf, the extraction, the LEF abstract, the locked function row at every corner, and a fault in its script |
 | signoff/parvane_headroom.toml | models | the operating-point rows, on the schematic |
 
 ```
 make test
 ```
 
-While designing, `make sim BENCH=loop CORNER=ss_hot` runs one testbench at one corner. `signoff extract signoff/parvane_ota.toml parvane_ota` checks the drawn core against its schematic in seconds and writes `build/extracted/parvane_ota.spice`. `make crossings` runs the short testbenches at the crossings (`sweeps/crossings.toml` on the extracted core and `sweeps/crossings_headroom.toml` on the schematic, outside CI) and prints their tables, `make linearity` runs the linearity bench at tt and ss_cold (six runs of about 2.5 minutes, two at a time, outside CI), `make startup-plot` redraws the start-up waveforms in `doc/`, `make plots` runs the curve benches at tt and redraws the datasheet's curves, and `make layout-plot` redraws the picture of the core.
+While designing, `make sim BENCH=loop CORNER=ss_hot` runs one testbench at one corner. `signoff extract signoff/parvane_bias.toml parvane_bias` checks a drawn leaf against its schematic in seconds and writes `build/extracted/parvane_bias.spice`, and likewise for the other leaves and for the macro (`signoff extract signoff/parvane_macro.toml parvane`). `make crossings` runs the short testbenches at the crossings (`sweeps/crossings.toml` on the extracted leaves and `sweeps/crossings_headroom.toml` on the schematic, outside CI) and prints their tables, `make linearity` runs the linearity bench at tt and ss_cold (six runs of about 2.5 minutes, two at a time, outside CI), `make startup-plot` redraws the start-up waveforms in `doc/`, `make plots` runs the curve benches at tt and redraws the datasheet's curves, and `make layout-plot` redraws the pictures of the core and of the macro.
 
 ## Testbenches
 
@@ -164,21 +179,18 @@ The measurements that decks share are includes: Tian's loop-gain injection (`tia
 
 ## Open items
 
-What is not met or not built is listed in `signoff/pending`, which CI prints. Every row of the three configurations in `signoff/` is met. What stands there is:
+What is not met or not built is listed in `signoff/pending`, which CI prints. Every row of the seven configurations in `signoff/` is met. What stands there is the shutdown pin EN with its rows, model weight and fault (key `shutdown`).
 
-- the rows of the locked files for the bias, the divider, the mode driver and the macro, whose configurations come when those leaves are drawn and assembled, with the macro itself, its LEF and Verilog stub (key `macro`);
-- the shutdown pin EN with its rows, model weight and fault (key `shutdown`);
-- one row on signoff itself, whose tables label the figures of `signoff/parvane.toml` as schematic although the core in those runs is the extraction.
+Some margins are thin, and they are written down here rather than hidden. The driver's SNDR at ss_cold and 394.5 kHz meets the 62 dB target by 0.03 dB (no row of the specification bounds it), slew_current_low reads 25.9 uA at ff_cold against its 26 uA bound, and tail_headroom keeps 52.3 mV against 50 at the fast-NMOS, slow-PMOS crossing. M7 now runs at twice the unit density to leave room for M5, which took load_headroom from 109 to 54 mV at ss_hot.
 
-Some margins are thin, and they are written down here rather than hidden. The driver's SNDR at ss_cold and 394.5 kHz meets the 62 dB target by 0.03 dB (no row of the specification bounds it), slew_current_low reads 25.8 uA at ff_cold against its 26 uA bound, and tail_headroom keeps 52.3 mV against 50 at the fast-NMOS, slow-PMOS crossing. M7 now runs at twice the unit density to leave room for M5, which took load_headroom from 109 to 54 mV at ss_hot.
-
-Three faults are planted, each a patch in `tests/faults/` that a sign-off run applies to a copy of the project:
+Four faults are planted, each a patch in `tests/faults/` that a sign-off run applies to a copy of the project. Each redraws the layout in its copy, so a slip in a circuit is carried in the leaf's schematic and its script alike, LVS still matches, and the extraction holds the slip.
 
 | fault | slip | caught by |
 |---|---|---|
-| divider_unit_width | the divider's bottom unit drawn as the 0.69 um resistor cell with the length meant for 1.41 um | row closed_loop_gain |
-| bias_root_unit | the fourth root unit of the bias left out, so LP mode runs at a third of the full bias instead of a quarter | row slew_current_low, on the model's fitted slew current |
+| divider_unit_width | both halves of the divider's bottom unit on the 0.69 um resistor cell with the length meant for 1.41 um, in `circuits/divider.spice` and `layout/divider.tcl` | row closed_loop_gain |
+| bias_root_unit | the fourth root unit of the bias left out of `circuits/bias.spice` and drawn as a dummy in `layout/bias.tcl`, so LP mode runs at a third of the full bias instead of a quarter | row slew_current_low, on the model's fitted slew current |
 | mirror_diode_strap | the strap that makes M3 a diode left out of `layout/ota.tcl` | LVS of the drawn core |
+| bias_mode_buses | the heights of the LP and LPB buses that leave the bias written the wrong way round in `layout/parvane.tcl` | LVS of the macro |
 
 ## Documents
 
@@ -187,7 +199,7 @@ Three faults are planted, each a patch in `tests/faults/` that a sign-off run ap
 - `doc/devices.rst`: the device data that the sizing rests on.
 - `doc/crossings.rst`: the short benches at the mixed corners and passive extremes, run outside CI.
 - `doc/linearity.rst`: SNDR, THD and SFDR through the ADC's sampling, run outside CI, and the one-change runs that found the cause of the second harmonic (`sweeps/linearity_diagnosis.rst` has each case and run).
-- `doc/layout.rst`: the drawn core, its floorplan and its extracted wiring.
+- `doc/layout.rst`: the macro and its leaves as drawn, their floorplans, the wiring between the leaves against its budgets, and the core's extracted wiring.
 - `doc/datasheet.rst`: the datasheet for users of the IP, with the error budget of the ADC sample, supply rejection, linearity, the model and curves.
 - `doc/model.rst`: the Verilog-A model, how the model bench fits it, and its figures against the transistors.
 
