@@ -1,7 +1,7 @@
 Layout
 ======
 
-Parvane is drawn as one macro, ``parvane``, of four leaves, each drawn by its own Magic Tcl script from the kit's device generators: ``layout/ota.tcl`` (the core), ``layout/bias.tcl``, ``layout/divider.tcl`` and ``layout/mode.tcl``. The drawing procedures that every script uses (a rectangle, a via array, a generator call and its placement, a labelled pin, a tap ring) are in ``layout/draw.tcl``. ``layout/parvane.tcl`` reads the four leaves' GDS, places them, joins their supplies to two rings, wires the nets between them by hand and labels the six pins. ``make layout`` runs every script in batch Magic and writes ``build/gds/`` and the LEF abstract ``build/lef/parvane.lef``, none of which is committed, so CI draws the macro from source on every run. Every device is placed by coordinates and every wire is a hand-written path. There is no router.
+Parvane is drawn as one macro, ``parvane``, of four leaves, each drawn by its own Magic Tcl script from the kit's device generators: ``layout/ota.tcl`` (the core), ``layout/bias.tcl``, ``layout/divider.tcl`` and ``layout/mode.tcl``. The drawing procedures that every script uses (a rectangle, a via array, a generator call and its placement, a labelled pin, a tap ring, and the tap columns and met2 band vias of a row of 40 um fingers, which the core's load array and the bias's VBT diode share) are in ``layout/draw.tcl``. ``layout/parvane.tcl`` reads the four leaves' GDS, places them, joins their supplies to two rings, wires the nets between them by hand and labels the six pins. ``make layout`` runs every script in batch Magic and writes ``build/gds/`` and the LEF abstract ``build/lef/parvane.lef``, none of which is committed, so CI draws the macro from source on every run. Every device is placed by coordinates and every wire is a hand-written path. There is no router.
 
 .. figure:: macro.png
 

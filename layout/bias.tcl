@@ -301,25 +301,13 @@ for {set row 0} {$row < 2} {incr row} {
     set base [expr {91.0 + 41.5 * $row}]
     generate sky130_fd_pr__pfet_01v8_lvt xdt_$row $x $base w 40 l 2.5 nf 6 guard 0
     foreach tap [list $left_tap $right_tap] {
-        rect nsd $tap [expr {$base + 0.5}] [expr {$tap + 0.17}] [expr {$base + 40.5}]
-        rect nsc $tap [expr {$base + 0.8}] [expr {$tap + 0.17}] [expr {$base + 40.2}]
-        rect mcon $tap [expr {$base + 0.56}] [expr {$tap + 0.17}] [expr {$base + 40.44}]
-        rect m1 [expr {$tap - 0.03}] [expr {$base + 0.5}] [expr {$tap + 0.2}] [expr {$base + 40.5}]
+        tap_column $tap $base
     }
     set columns [list [expr {$left_tap + 0.085}] VDD [expr {$right_tap + 0.085}] VDD]
     for {set k 0} {$k <= 6} {incr k} {
         lappend columns [expr {$x + 0.325 + 2.79 * $k}] [expr {$k % 2 ? "VBT" : "VDD"}]
     }
-    foreach {center net} $columns {
-        foreach span $bands($net) {
-            lassign $span low high
-            if {$row == 1} {
-                lassign [list [expr {41.0 - $high}] [expr {41.0 - $low}]] low high
-            }
-            via via1 [expr {$center - 0.13}] [expr {$base + $low}] \
-                [expr {$center + 0.13}] [expr {$base + $high}]
-        }
-    }
+    band_vias $columns [array get bands] $base [expr {$row == 1}]
     foreach y [list [expr {$base + 0.065}] [expr {$base + 40.705}]] {
         rect m1 $x $y 38.0 [expr {$y + 0.23}]
     }

@@ -85,6 +85,29 @@ proc tap_ring {kind x0 y0 x1 y1} {
     }
 }
 
+# n-tap column beside a row of 40 um fingers whose diffusion starts at base
+proc tap_column {x base} {
+    rect nsd $x [expr {$base + 0.5}] [expr {$x + 0.17}] [expr {$base + 40.5}]
+    rect nsc $x [expr {$base + 0.8}] [expr {$x + 0.17}] [expr {$base + 40.2}]
+    rect mcon $x [expr {$base + 0.56}] [expr {$x + 0.17}] [expr {$base + 40.44}]
+    rect m1 [expr {$x - 0.03}] [expr {$base + 0.5}] [expr {$x + 0.2}] [expr {$base + 40.5}]
+}
+
+# via1 from each column of such a row into its net's met2 bands, given as
+# spans above the row's base; the upper row of a pair is mirrored
+proc band_vias {columns bands base mirrored} {
+    foreach {center net} $columns {
+        foreach span [dict get $bands $net] {
+            lassign $span low high
+            if {$mirrored} {
+                lassign [list [expr {41.0 - $high}] [expr {41.0 - $low}]] low high
+            }
+            via via1 [expr {$center - 0.13}] [expr {$base + $low}] \
+                [expr {$center + 0.13}] [expr {$base + $high}]
+        }
+    }
+}
+
 # Writes the top cell's GDS into build/gds under the project's root
 proc write_gds {root cell} {
     load $cell

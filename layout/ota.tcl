@@ -189,10 +189,7 @@ proc load_array {} {
         set block 0
         foreach {name fingers} [concat $blocks {TAP 0}] {
             lappend columns [expr {$tap + 0.085}] VDD
-            rect nsd $tap [expr {$base + 0.5}] [expr {$tap + 0.17}] [expr {$base + 40.5}]
-            rect nsc $tap [expr {$base + 0.8}] [expr {$tap + 0.17}] [expr {$base + 40.2}]
-            rect mcon $tap [expr {$base + 0.56}] [expr {$tap + 0.17}] [expr {$base + 40.44}]
-            rect m1 [expr {$tap - 0.03}] [expr {$base + 0.5}] [expr {$tap + 0.2}] [expr {$base + 40.5}]
+            tap_column $tap $base
             if {$fingers == 0} break
 
             # M7's drain columns get met1 only around the OUT band. That takes
@@ -211,16 +208,7 @@ proc load_array {} {
             set tap [expr {$x + 0.81 + $pitch * $fingers}]
         }
 
-        foreach {center net} $columns {
-            foreach span $bands($net) {
-                lassign $span low high
-                if {$row == 1} {
-                    lassign [list [expr {41.0 - $high}] [expr {41.0 - $low}]] low high
-                }
-                via via1 [expr {$center - 0.13}] [expr {$base + $low}] \
-                    [expr {$center + 0.13}] [expr {$base + $high}]
-            }
-        }
+        band_vias $columns [array get bands] $base [expr {$row == 1}]
 
         # gate bars through every gate contact, parted at M7's first tap
         foreach y [list [expr {$base + 0.065}] [expr {$base + 40.705}]] {

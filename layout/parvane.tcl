@@ -108,15 +108,23 @@ foreach {net y right} {LP 25.4 134.8 LPB 27.4 140.8 VPARK 30.0 133.6} {
     set bus($net) $y
 }
 
-# LP: from the mode driver's left edge and the bias to the core's pin
-via via3 134.3 [expr {$bus(LP) - 0.4}] 134.7 [expr {$bus(LP) + 0.4}]
-rect metal3 134.2 [expr {$bus(LP) - 0.5}] 134.8 63.7
+# A bus climbs on met3 from its met4 height to y, then runs right onto a
+# met2 pad at the core's left edge
+proc climb {x bus y pad_low pad_high} {
+    via via3 [expr {$x - 0.2}] [expr {$bus - 0.4}] [expr {$x + 0.2}] [expr {$bus + 0.4}]
+    rect metal3 [expr {$x - 0.3}] [expr {$bus - 0.5}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] 138.5 [expr {$y + 0.3}]
+    rect metal2 137.7 $pad_low 138.8 $pad_high
+    via via2 137.8 [expr {$y - 0.4}] 138.4 [expr {$y + 0.4}]
+}
+
+# LP from the bias and the mode driver's left edge to the core's pin,
+# VPARK from the bias to the core's pin
+climb 134.5 $bus(LP) 63.4 62.9 63.9
 rect metal3 134.2 45.55 157.6 46.35
-rect metal3 134.2 63.1 138.5 63.7
-rect metal2 137.7 62.9 138.8 63.9
-via via2 137.8 63.0 138.4 63.8
 via via1 137.8 63.0 138.4 63.8
 rect metal1 137.7 62.9 138.8 63.9
+climb 133.3 $bus(VPARK) 65.0 64.45 65.55
 
 # LPB: up on met4 beside the OUT trunk, then over the mode driver to its
 # LPB line, which joins the core's pin above it
@@ -126,13 +134,6 @@ via via3 140.1 55.1 140.7 55.9
 rect metal3 140.0 55.0 179.0 56.0
 via via2 178.45 55.1 178.95 55.9
 rect metal2 178.45 59.5 178.95 60.6
-
-# VPARK up to the core's pin
-via via3 133.1 [expr {$bus(VPARK) - 0.4}] 133.5 [expr {$bus(VPARK) + 0.4}]
-rect metal3 133.0 [expr {$bus(VPARK) - 0.5}] 133.6 65.3
-rect metal3 133.0 64.7 138.5 65.3
-rect metal2 137.7 64.45 138.8 65.55
-via via2 137.8 64.6 138.4 65.4
 
 # IREF and LP down to the bottom edge
 rect metal3 8.0 0 9.0 6.0

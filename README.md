@@ -80,11 +80,11 @@ The row on the whole macro runs the function bench on one extraction of `parvane
 
 | configuration | row | worst | status |
 |---|---|---|---|
-| signoff/parvane_ota.toml | phase_margin at tt, ss_hot and ff_cold | PHASE_OTA | met |
-| signoff/parvane_bias.toml | startup at tt, ss_cold and ff_hot | STARTUP_BIAS | met |
-| signoff/parvane_divider.toml | noise_full at tt, ss_hot and ff_cold | NOISE_DIV | met |
-| signoff/parvane_divider.toml | closed_loop_gain (our own), both modes | CLG_DIV | met |
-| signoff/parvane_mode.toml | bandwidth_low at tt, ss_hot and ff_cold | BW_MODE | met |
+| signoff/parvane_ota.toml | phase_margin at tt, ss_hot and ff_cold | 69.1 deg at ff_cold, full | met |
+| signoff/parvane_bias.toml | startup at tt, ss_cold and ff_hot | 2.89 us at ss_cold, LP | met |
+| signoff/parvane_divider.toml | noise_full at tt, ss_hot and ff_cold | 13.5 nV/rtHz at ss_hot | met |
+| signoff/parvane_divider.toml | closed_loop_gain (our own), both modes | 3.995 at ss_hot, LP | met |
+| signoff/parvane_mode.toml | bandwidth_low at tt, ss_hot and ff_cold | 2.03 MHz at ss_hot | met |
 
 The model bench fits the model to the extracted leaves at each corner and mode and then compares the two closed loops. `doc/model.rst` has the model, its fit and every figure.
 
@@ -119,7 +119,7 @@ Where a row has two tt figures, they are full mode and then LP mode. The operati
 
 The crossings (mixed process corners at both temperatures and supplies, and the passives against the transistors) were run once outside CI by `make crossings`, with every leaf extracted and, for the operating-point rows, on the schematic. Every row holds there, tail_headroom with 52.3 mV at its least (fast NMOS, slow PMOS, 1.62 V and -20 C). `doc/crossings.rst` has the table.
 
-The linearity through the ADC's sampling, a full-scale sine of 0.96 V pp at OUT in full mode, was also run outside CI by `make linearity`, at tt and ss_cold with the extracted core. At OUT, SNDR is 84.3 dB at 50.8 kHz and 69.3 dB at 394.5 kHz at tt, and 62.0 dB at 394.5 kHz at ss_cold, so the driver alone stays at 10-bit class (62 dB) up to 394.5 kHz, at ss_cold with no margin. Before M5 had its own line the same runs read 58.8 and 54.9 dB at 394.5 kHz. The second harmonic sets every figure. `doc/linearity.rst` has the tables, the held samples' figures and the one-change runs that found the cause.
+The linearity through the ADC's sampling, a full-scale sine of 0.96 V pp at OUT in full mode, was also run outside CI by `make linearity`, at tt and ss_cold with every leaf extracted. At OUT, SNDR is 84.3 dB at 50.8 kHz and 69.3 dB at 394.5 kHz at tt, and 62.1 dB at 394.5 kHz at ss_cold, so the driver alone stays at 10-bit class (62 dB) up to 394.5 kHz, at ss_cold with 0.06 dB to spare. Before M5 had its own line the same runs read 58.8 and 54.9 dB at 394.5 kHz. The second harmonic sets every figure. `doc/linearity.rst` has the tables, the held samples' figures and the one-change runs that found the cause.
 
 ## Getting started
 
@@ -181,7 +181,7 @@ The measurements that decks share are includes: Tian's loop-gain injection (`tia
 
 What is not met or not built is listed in `signoff/pending`, which CI prints. Every row of the seven configurations in `signoff/` is met. What stands there is the shutdown pin EN with its rows, model weight and fault (key `shutdown`).
 
-Some margins are thin, and they are written down here rather than hidden. The driver's SNDR at ss_cold and 394.5 kHz meets the 62 dB target by 0.03 dB (no row of the specification bounds it), slew_current_low reads 25.9 uA at ff_cold against its 26 uA bound, and tail_headroom keeps 52.3 mV against 50 at the fast-NMOS, slow-PMOS crossing. M7 now runs at twice the unit density to leave room for M5, which took load_headroom from 109 to 54 mV at ss_hot.
+Some margins are thin, and they are written down here rather than hidden. The driver's SNDR at ss_cold and 394.5 kHz meets the 62 dB target by 0.06 dB (no row of the specification bounds it), slew_current_low reads 25.9 uA at ff_cold against its 26 uA bound, and tail_headroom keeps 52.3 mV against 50 at the fast-NMOS, slow-PMOS crossing. M7 now runs at twice the unit density to leave room for M5, which took load_headroom from 109 to 54 mV at ss_hot.
 
 Four faults are planted, each a patch in `tests/faults/` that a sign-off run applies to a copy of the project. Each redraws the layout in its copy, so a slip in a circuit is carried in the leaf's schematic and its script alike, LVS still matches, and the extraction holds the slip.
 
