@@ -36,7 +36,7 @@ The macro is 200 by 180 um (36,000 um2, the ``parvane.area_um2`` figure of ``sig
      - Met4 rings leave met3 free to carry the signals out under them.
    * - pins
      - VDD, VSS, INP, OUT, IREF and LP, labelled in the top cell in that order, which is the order of ``circuits/parvane.spice``. VSS is a 10 um piece of the outer ring on met4 at the bottom edge. The others are met3 at the edges: VDD (4 um wide) and OUT (4 um) at the top, INP, IREF and LP (1 um) at the bottom.
-     - A chip team reaches them on met3 or met4 from outside the rings.
+     - A chip team reaches them on met3 or met4 from outside the rings. The LEF abstract gives each pin its direction and use (VDD power, VSS ground, INP, OUT and IREF analog, LP signal).
 
 The wiring between the leaves is:
 

@@ -150,12 +150,18 @@ rect metal3 136.0 158.0 140.0 $height
 # ports, in the order of the top level's subcircuit
 to_ring VDD top [expr {$height - 4.5}] 12.0 4.0
 rect metal3 10.0 [expr {$height - 2.5}] 14.0 $height
-pin VDD metal3 10.0 [expr {$height - 1.0}] 14.0 $height
-pin VSS metal4 95.0 0 105.0 2.0
-pin INP metal3 126.2 0 127.2 1.0
-pin OUT metal3 136.0 [expr {$height - 1.0}] 140.0 $height
-pin IREF metal3 8.0 0 9.0 1.0
-pin LP metal3 174.25 0 175.25 1.0
+set top_edge [expr {$height - 1.0}]
+foreach {name layer x0 y0 x1 y1 class use} [list \
+        VDD metal3 10.0 $top_edge 14.0 $height inout power \
+        VSS metal4 95.0 0 105.0 2.0 inout ground \
+        INP metal3 126.2 0 127.2 1.0 input analog \
+        OUT metal3 136.0 $top_edge 140.0 $height output analog \
+        IREF metal3 8.0 0 9.0 1.0 inout analog \
+        LP metal3 174.25 0 175.25 1.0 input signal] {
+    pin $name $layer $x0 $y0 $x1 $y1
+    port class $class
+    port use $use
+}
 
 select top cell
 file mkdir [file join $root build gds] [file join $root build lef]
