@@ -1,7 +1,7 @@
 Linearity
 =========
 
-Parvane feeds a 10-bit SAR ADC at 1 MS/s, so its distortion at full scale should stay below the ADC's own 62 dB of SNDR. We drive the whole circuit in full mode with a coherent sine of 0.96 V pp at OUT, let the ADC's bottom-plate sampling take 256 samples at 1 MS/s, and compute the spectra of what OUT and the held capacitor show at the sampling instants. The core is the extracted layout and the other blocks are schematics, as in every run of ``signoff/parvane.toml``.
+Parvane feeds a 10-bit SAR ADC at 1 MS/s, so its distortion at full scale should stay below the ADC's own 62 dB of SNDR. We drive the whole circuit in full mode with a coherent sine of 0.96 V pp at OUT, let the ADC's bottom-plate sampling take 256 samples at 1 MS/s, and compute the spectra of what OUT and the held capacitor show at the sampling instants. All four leaves are simulated as extracted from their layouts (capacitance only), as in every run of ``signoff/parvane.toml``.
 
 The testbench
 -------------
@@ -30,22 +30,22 @@ The tables below come from::
 
     make linearity
 
-which runs ``signoff sim signoff/parvane.toml linearity --corner tt,ss_cold --at lp=0 --at fin_k=13,51,101 -j 2 --out build/signoff/linearity``. fin_k = 13, 51 and 101 give 50.8, 199.2 and 394.5 kHz. Each run took about 2.5 minutes of simulation, and the six took 7.9 minutes two at a time. No row uses the bench, so a whole sign-off run lists it under "not run, as no row uses them", and ``make linearity`` is part of neither ``make all`` nor ``make test``. CI does not run it.
+which runs ``signoff sim signoff/parvane.toml linearity --corner tt,ss_cold --at lp=0 --at fin_k=13,51,101 -j 2 --out build/signoff/linearity``. fin_k = 13, 51 and 101 give 50.8, 199.2 and 394.5 kHz. The figures here come from those six runs made six at a time (``-j 6`` in the same command), which took 3.1 minutes of wall time and 17.3 CPU minutes in all. No row uses the bench, so a whole sign-off run lists it under "not run, as no row uses them", and ``make linearity`` is part of neither ``make all`` nor ``make test``. CI does not run it.
 
 Results
 -------
 
-SNDR and SFDR are in dB, THD in dBc. Every figure is from the extracted core with M5 on its own line (see Where the second harmonic came from).
+SNDR and SFDR are in dB, THD in dBc. Every figure is from the six runs above, with all four leaves extracted and M5 on its own line (see Where the second harmonic came from).
 
 =======  ========  ========  ========  ========  =========  =========  =========
 corner   fin, kHz  SNDR out  THD out   SFDR out  SNDR held  THD held   SFDR held
 =======  ========  ========  ========  ========  =========  =========  =========
-tt       50.8      84.3      -84.3     85.2      74.3       -74.5      74.9
+tt       50.8      84.3      -84.3     85.3      74.3       -74.5      74.9
 tt       199.2     76.0      -76.0     77.3      65.2       -65.3      65.7
 tt       394.5     69.3      -69.3     70.1      59.2       -59.3      59.7
 ss_cold  50.8      79.6      -79.6     80.4      68.1       -68.6      71.4
-ss_cold  199.2     68.3      -68.3     69.0      56.9       -57.4      60.8
-ss_cold  394.5     62.0      -62.0     62.6      50.9       -51.4      54.7
+ss_cold  199.2     68.3      -68.3     69.1      56.9       -57.4      60.8
+ss_cold  394.5     62.1      -62.1     62.7      50.9       -51.4      54.7
 =======  ========  ========  ========  ========  =========  =========  =========
 
 The second and third harmonics, in dBc, and the reference ADC's SNDR in dB:
@@ -53,27 +53,29 @@ The second and third harmonics, in dBc, and the reference ADC's SNDR in dB:
 =======  ========  ======  ======  =======  =======  ==========  ========  ========
 corner   fin, kHz  h2 out  h3 out  h2 held  h3 held  SNDR ideal  h2 ideal  h3 ideal
 =======  ========  ======  ======  =======  =======  ==========  ========  ========
-tt       50.8      -85.2   -91.8   -74.9    -91.4    76.8        -77.9     -94.0
+tt       50.8      -85.3   -91.8   -74.9    -91.4    76.9        -77.9     -94.0
 tt       199.2     -77.3   -82.3   -65.7    -80.0    67.6        -68.2     -90.7
-tt       394.5     -70.1   -77.7   -59.7    -75.0    61.8        -62.4     -86.5
+tt       394.5     -70.1   -77.7   -59.7    -75.0    61.8        -62.4     -86.4
 ss_cold  50.8      -80.4   -88.1   -71.4    -74.1    69.0        -75.0     -72.7
-ss_cold  199.2     -69.0   -76.7   -60.8    -62.4    57.6        -65.0     -60.9
-ss_cold  394.5     -62.6   -71.8   -54.7    -56.3    51.7        -59.2     -55.0
+ss_cold  199.2     -69.1   -76.8   -60.8    -62.4    57.6        -65.0     -60.9
+ss_cold  394.5     -62.7   -71.8   -54.7    -56.3    51.7        -59.2     -55.0
 =======  ========  ======  ======  =======  =======  ==========  ========  ========
 
-Before the repair the same runs read 58.8 dB at tt and 54.9 dB at ss_cold at 394.5 kHz at OUT, 68.1 and 63.6 dB at 199.2 kHz, and 82.3 and 77.0 dB at 50.8 kHz. The held-sample spectrum of the worst case is in ``build/signoff/linearity/spec/linearity/ss_cold_fin_k_101.0_lp_0.0/spectrum.dat`` after a run, and every other case has its own in its folder.
+Before the repair, with the core as first drawn in the earlier state described under Where the second harmonic came from, the same runs read 58.8 dB at tt and 54.9 dB at ss_cold at 394.5 kHz at OUT, 68.1 and 63.6 dB at 199.2 kHz, and 82.3 and 77.0 dB at 50.8 kHz. The held-sample spectrum of the worst case is in ``build/signoff/linearity/spec/linearity/ss_cold_fin_k_101.0_lp_0.0/spectrum.dat`` after a run, and every other case has its own in its folder.
 
 What limits it
 --------------
 
-The driver now reaches 10-bit class at OUT at every frequency and corner run. The least is 62.0 dB at ss_cold and 394.5 kHz, which meets the 62 dB target by 0.03 dB, and 69.3 dB at tt, against a target of 66 dB. The second harmonic still sets every figure, and it grows by 15 to 18 dB from 50.8 to 394.5 kHz as the loop gain falls (the crossover is 5.2 MHz at tt and 5.0 MHz at ss_cold, which leaves about 22 dB of loop gain at 394.5 kHz). At ss_cold what remains is M5's current changing with its VSD as the tail node follows the input. With an ideal tail current the same deck reads 72.4 dB there (case 5 below).
+The driver now reaches 10-bit class at OUT at every frequency and corner run. The least is 62.1 dB at ss_cold and 394.5 kHz, which meets the 62 dB target by 0.06 dB, and 69.3 dB at tt, against a target of 66 dB. The second harmonic still sets every figure, and it grows by 15 to 18 dB from 50.8 to 394.5 kHz as the loop gain falls (in the CI run's loop bench the crossover is 5.2 MHz at tt and 5.1 MHz at ss_cold, and about 23 dB of loop gain is left at 394.5 kHz). At ss_cold what remains is M5's current changing with its VSD as the tail node follows the input. With an ideal tail current the same deck read 72.4 dB there in the earlier state (case 5 of the repaired core below).
 
-The held samples are 10 to 11.5 dB below OUT, and the difference comes from the ADC's sampling network rather than the driver. The reference ADC, fed by an ideal gain of 4, reaches only 61.8 dB at tt and 394.5 kHz, and 57.6 and 51.7 dB at ss_cold at 199.2 and 394.5 kHz. At ss_cold its third harmonic is the largest and lies in quadrature with the signal, which is what a tracking delay that changes with the level gives, from the switch's resistance of up to 1.7 kOhm at that corner. The ADC's input network is part of ``benches/fixture.spice``, and its own linearity belongs to the ADC.
+The held samples are 10 to 11.5 dB below OUT, and the difference comes from the ADC's sampling network rather than the driver. The reference ADC, fed by an ideal gain of 4, reaches only 61.8 dB at tt and 394.5 kHz, and 57.6 and 51.7 dB at ss_cold at 199.2 and 394.5 kHz. At ss_cold its third harmonic is the largest and lies in quadrature with the signal, which is what a tracking delay that changes with the level gives, from the switch's resistance of up to 1.7 kOhm at that corner (headroom run, schematic). The ADC's input network is part of ``benches/fixture.spice``, and its own linearity belongs to the ADC.
 
 In short, Parvane with this ADC reaches 10-bit class SNDR in the held samples at 50.8 kHz at both corners and at 199.2 kHz at tt, where the reference ADC alone reaches it too. The driver alone reaches it up to 394.5 kHz at both corners.
 
 Where the second harmonic came from
 -----------------------------------
+
+Every run in this section was made in an earlier state, before the bias, the divider and the mode driver were drawn. The core alone was extracted and the other leaves came from their schematics, with the divider as four whole units and an estimated 20 fF of wiring on FB, and the mode driver's output still shared the LP pin's name. Each table says whether the core is as first drawn or repaired. Their figures are left as they were measured.
 
 As first drawn, the extracted core lost 8.2 dB (tt) and 5.2 dB (ss_cold) of SNDR at 394.5 kHz against its schematic, and the second harmonic at tt went from -67.5 to -58.9 dBc, while the phase margin moved by less than 0.2 degrees. A C-only extraction adds only linear capacitance, so it must carry the output into a node where a nonlinearity waits. The suspect was VBP, which then fed the gates of both the tail M5 (10 fingers of 40/2) and the load M7 (48 fingers), with 104 fF from M7's drain columns to OUT on it. If VBP follows OUT, the tail current moves in phase with the signal while the pair carries the loop's error voltage, and their product is a second harmonic.
 
@@ -98,13 +100,13 @@ SNDR at OUT is in dB and the harmonics in dBc. What the cases show:
 - The extracted OUT-VBP capacitor was only part of the coupling. Removing it (case 3) recovers half of case 1's gain, and the schematic core (case 6) is 4.4 dB below case 1 at tt, so VBP follows OUT in the schematic too. A later AC run showed that path to be M7 itself: with M7's gate held apart, VBP stops moving.
 - At ss_cold a second cause remains, M5 as a current source near its knee. An ideal tail (case 5) gains 12.6 dB over case 1, and 180 mV more headroom for M5 alone (case 7) takes h3 nearly to the ideal tail's figure. The rest is M5's current changing with its VSD as the tail follows the input, which also sets the schematic core's figures.
 
-The repair gives M5 a line of its own, VBT, at a third of the unit density and L = 2.5, and feeds VBP and VBT one way through a long NMOS mirror, so that OUT's pull on VBP stays on VBP (see Design failures, Distortion through VBP). The same cases on the repaired core, from ``signoff sim signoff/parvane.toml linearity_diagnosis --corner tt,ss_cold --at lp=0 --at fin_k=101 --at case=0,1,5,8 -j 2 --out build/signoff/diagnosis_repaired``:
+The repair gives M5 a line of its own, VBT, at a third of the unit density and L = 2.5, and feeds VBP and VBT one way through a long NMOS mirror, so that OUT's pull on VBP stays on VBP (see Design failures, Distortion through VBP). The same cases on the repaired core, still in the earlier state, from ``signoff sim signoff/parvane.toml linearity_diagnosis --corner tt,ss_cold --at lp=0 --at fin_k=101 --at case=0,1,5,8 -j 2 --out build/signoff/diagnosis_repaired``. Case 0 there agrees with the tables of Results, made with every leaf extracted, within 0.1 dB:
 
 ====  =====================================================  ========  ======  ======  ========  ======  ======
 case  change to the repaired core                            tt SNDR   tt h2   tt h3   ss_cold   ss h2   ss h3
 ====  =====================================================  ========  ======  ======  ========  ======  ======
 0     none                                                   69.3      -70.1   -77.7   62.0      -62.6   -71.8
-1     M5's gate (VBT) on a node of its own, 1 MOhm, 1 uF    70.2      -71.2   -77.7   62.2      -62.9   -71.8
+1     M5's gate (VBT) on a node of its own, 1 MOhm, 1 uF     70.2      -71.2   -77.7   62.2      -62.9   -71.8
 5     M5 replaced by an ideal current                        72.8      -74.7   -78.2   72.4      -78.2   -75.0
 8     the 144 fF between tail and VBT removed                70.2      -71.3   -77.7   62.2      -62.9   -71.8
 ====  =====================================================  ========  ======  ======  ========  ======  ======

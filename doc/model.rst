@@ -34,7 +34,7 @@ The model holds no supply current, no output swing limit, no supply rejection an
 Parameters
 ----------
 
-Every parameter below exists once for each mode, as ``NAME_full`` and ``NAME_lp``. The defaults are the fit at tt, rounded, and the model bench writes the fitted set of the mode under test into the model card.
+Every parameter below exists once for each mode, as ``NAME_full`` and ``NAME_lp``. The model bench writes the fitted set of the mode under test into the model card. The defaults are the fit at tt, rounded, from the earlier state in which the core alone was extracted and the other leaves came from their schematics. The fit at tt with every leaf extracted (Results) rounds to the same gm1, p2, white and flicker, and differs from the defaults by 0.2% in a0_full, 0.6% in a0_lp, 0.1% in islew_full, 0.7% in islew_lp and 0.8 uV in each vos.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ Every parameter below exists once for each mode, as ``NAME_full`` and ``NAME_lp`
 Fitting
 -------
 
-The model bench is the command bench ``model`` in ``signoff/parvane.toml``, run as ``tclsh benches/model.tcl`` once for each corner and mode. It builds every deck from a plain bench, so both sides share one body. The deck's ``.param lp`` line goes, because the header sets lp, and its include of ``benches/leaves.spice`` becomes ``$SIGNOFF_NETLIST`` (the four leaves, the core as extracted) and the top level. For the model the top level is ``model/parvane.spice``, and ``benches/amplifier.spice`` becomes ``model/amplifier.spice``. Each run has its own folder under ``$SIGNOFF_DIR`` with one ngspice thread, and any ngspice error, missing table or failed fit ends the bench with exit code 1.
+The model bench is the command bench ``model`` in ``signoff/parvane.toml``, run as ``tclsh benches/model.tcl`` once for each corner and mode. It builds every deck from a plain bench, so both sides share one body. The deck's ``.param lp`` line goes, because the header sets lp, and its include of ``benches/leaves.spice`` becomes ``$SIGNOFF_NETLIST`` (the four leaves as extracted) and the top level. For the model the top level is ``model/parvane.spice``, and ``benches/amplifier.spice`` becomes ``model/amplifier.spice``. Each run has its own folder under ``$SIGNOFF_DIR`` with one ngspice thread, and any ngspice error, missing table or failed fit ends the bench with exit code 1.
 
 The steps at each corner and mode are:
 
@@ -131,44 +131,44 @@ Printed figures
 Results
 -------
 
-We made every figure below with::
+Every figure below is from the model bench of the CI run::
 
-    signoff sim signoff/parvane.toml model --corner C
+    signoff run signoff/parvane.toml -j 4
 
-for C in tt, ss_cold, ss_hot, ff_cold and ff_hot. The transistors are the extracted core with the schematics of the other blocks. Units are those of the printed names (%, MHz, degrees, V/us, ns and nV/rtHz at 100 kHz).
+which runs it at tt, ss_cold, ss_hot, ff_cold and ff_hot in both modes. The transistors are all four leaves as extracted from their layouts (capacitance only), wired by the top level's schematic. Units are those of the printed names (%, MHz, degrees, V/us, ns and nV/rtHz at 100 kHz).
 
 =======  ==  ============  ======  ============  ======  ============  ========  ==============  =========  ===============  =====  ===========
 corner   lp  bw_error_pct  bw_mhz  bw_model_mhz  pm_deg  pm_model_deg  slew_vus  slew_model_vus  settle_ns  settle_model_ns  en_nv  en_model_nv
 =======  ==  ============  ======  ============  ======  ============  ========  ==============  =========  ===============  =====  ===========
-tt       0   6.0           7.33    7.77          71.9    71.9          10.73     10.64           108        110              11.6   11.6
-tt       1   3.9           2.54    2.64          79.9    79.8          4.12      4.11            361        399              17.7   17.7
-ss_cold  0   5.9           6.87    7.27          73.6    73.6          10.11     10.05           126        132              10.7   10.7
-ss_cold  1   3.3           2.33    2.41          81.8    81.6          3.85      3.85            414        442              16.0   16.0
-ss_hot   0   5.1           5.41    5.69          74.3    74.3          8.53      8.47            154        168              13.5   13.5
-ss_hot   1   3.1           1.93    1.99          81.8    81.7          3.40      3.39            482        527              20.9   20.9
-ff_cold  0   6.9           10.13   10.83         69.0    69.0          13.61     13.48           119        106              9.8    9.8
-ff_cold  1   5.1           3.54    3.73          77.4    77.3          5.16      5.14            249        280              14.7   14.7
-ff_hot   0   6.0           7.55    8.01          70.5    70.5          11.03     10.90           150        129              12.6   12.6
-ff_hot   1   4.7           2.84    2.97          77.9    77.7          4.54      4.52            300        343              19.5   19.5
+tt       0   6.0           7.32    7.76          72.0    71.9          10.74     10.64           108        110              11.6   11.6
+tt       1   3.9           2.53    2.63          80.0    79.8          4.14      4.12            361        399              17.7   17.7
+ss_cold  0   5.9           6.88    7.28          73.6    73.6          10.14     10.08           126        132              10.7   10.7
+ss_cold  1   3.3           2.33    2.41          81.8    81.7          3.88      3.87            412        441              16.0   16.0
+ss_hot   0   5.1           5.42    5.69          74.3    74.3          8.54      8.48            154        168              13.5   13.5
+ss_hot   1   3.1           1.93    1.99          81.8    81.7          3.42      3.41            480        526              20.9   20.9
+ff_cold  0   6.9           10.10   10.80         69.1    69.1          13.59     13.47           119        106              9.9    9.9
+ff_cold  1   5.1           3.53    3.71          77.4    77.3          5.17      5.15            250        281              14.8   14.8
+ff_hot   0   6.0           7.53    7.99          70.5    70.5          11.01     10.88           150        128              12.6   12.6
+ff_hot   1   4.6           2.83    2.96          77.9    77.8          4.55      4.52            301        344              19.5   19.5
 =======  ==  ============  ======  ============  ======  ============  ========  ==============  =========  ===============  =====  ===========
 
-The model's closed-loop bandwidth is 3.1 to 6.9% above the transistors' in every case, against the row's 15%. Its loop matches the transistors' crossover within 0.02% and their phase margin within 0.15 degrees, and its offset run gives the transistors' offset within 1 nV. The noise agrees at 1 kHz and 100 kHz because both points are fitted. The slew rates agree within 1.3%. The settling times agree less well, from 14% fast (ff_hot, full mode) to 14% slow (ff_hot, LP mode), since two poles and a tanh cannot follow every slow tail of the transistors' last millivolt.
+The model's closed-loop bandwidth is 3.1 to 6.9% above the transistors' in every case, against the row's 15%. Its loop matches the transistors' crossover within 0.02% and their phase margin within 0.15 degrees, and its offset run gives the transistors' offset within 1 nV. The noise agrees at 1 kHz and 100 kHz because both points are fitted. The slew rates agree within 1.3%. The settling times agree less well, from 15% fast (ff_hot, full mode) to 14% slow (ff_hot, LP mode), since two poles and a tanh cannot follow every slow tail of the transistors' last millivolt.
 
 The fitted parameters, with divider_nv the divider's share of the 100 kHz noise:
 
 =======  ==  =====  ======  ======  ========  ======  ========  ==========  ==========
 corner   lp  a0_db  gm1_ms  p2_mhz  islew_ua  vos_mv  white_nv  flicker_uv  divider_nv
 =======  ==  =====  ======  ======  ========  ======  ========  ==========  ==========
-tt       0   77.4   0.739   24.1    87.3      -0.034  7.39      1.33        7.82
-tt       1   71.2   0.217   14.9    21.3      -0.012  15.22     1.44        7.82
-ss_cold  0   79.2   0.713   28.1    75.9      0.046   6.54      1.21        7.55
-ss_cold  1   72.7   0.206   18.7    18.9      0.067   13.44     1.33        7.55
-ss_hot   0   75.8   0.567   21.5    71.3      -0.029  8.77      1.44        9.22
-ss_hot   1   70.6   0.170   14.7    18.0      0.040   18.19     1.51        9.22
-ff_cold  0   78.4   0.981   27.0    106.9     -0.038  6.21      1.21        6.59
-ff_cold  1   71.5   0.291   15.6    25.8      -0.056  12.49     1.32        6.59
-ff_hot   0   76.1   0.747   20.7    97.7      -0.146  8.55      1.45        8.05
-ff_hot   1   69.5   0.234   12.6    25.2      -0.118  17.12     1.51        8.05
+tt       0   77.4   0.739   24.1    87.4      -0.033  7.39      1.33        7.84
+tt       1   71.3   0.217   14.9    21.4      -0.011  15.22     1.44        7.84
+ss_cold  0   79.2   0.715   28.2    76.2      0.045   6.53      1.21        7.57
+ss_cold  1   72.7   0.206   18.8    19.1      0.067   13.42     1.33        7.57
+ss_hot   0   75.9   0.568   21.5    71.4      -0.031  8.77      1.44        9.23
+ss_hot   1   70.6   0.170   14.8    18.2      0.039   18.17     1.51        9.23
+ff_cold  0   78.4   0.980   27.0    106.8     -0.036  6.22      1.21        6.61
+ff_cold  1   71.6   0.290   15.6    25.9      -0.053  12.51     1.32        6.61
+ff_hot   0   76.1   0.746   20.7    97.5      -0.144  8.55      1.45        8.06
+ff_hot   1   69.5   0.234   12.6    25.3      -0.115  17.14     1.51        8.06
 =======  ==  =====  ======  ======  ========  ======  ========  ==========  ==========
 
 gm1 comes out near the pair's own (0.74 mS at tt in full mode against 0.75 mS in the sizing budget). islew comes out below the tail current (87 against 100 uA at tt in full mode, 21 against 25 uA in LP mode), because cc is the drawn Cc alone and islew is whatever current gives the transistors' slope with it.
@@ -176,4 +176,4 @@ gm1 comes out near the pair's own (0.74 mS at tt in full mode against 0.75 mS in
 Run time
 --------
 
-One run of the model bench at one corner, both modes, took 30 to 35 CPU seconds when we ran the command above for each corner (16 to 20 s of wall time, the two modes side by side), including signoff's extraction of the core. About 7 to 8 s of each mode is the transistors' settle bench, and each of the model's own runs takes under 1.5 s. The five corners together add about 3 CPU minutes to CI.
+In the CI run above, with four runs side by side, each corner and mode took 14.5 to 17.5 s of wall time from its first deck to its last figure, as the times of its files show. About 7 to 9 s of that is the transistors' settle bench, and each of the model's own runs took under 1 s. That run does not record CPU time. In the earlier state with the core alone extracted, one corner in both modes took 30 to 35 CPU seconds including signoff's extraction of the core, and the five corners added about 3 CPU minutes to CI.
