@@ -157,7 +157,7 @@ At ss_cold the target is 62 dB of SNDR at OUT at 394.5 kHz on the extracted core
      - 69.3
      - 62.0
 
-Attempt 2 halves M7's area so that M5's larger area fits the core's footprint, at the cost of load_headroom, which keeps 54 mV at ss_hot instead of 109. A shorter pair (L = 0.75 um at the same W/L, on top of attempt 2) gave 61.25 dB at ss_cold on the schematic, 0.2 dB for a smaller, noisier pair, and was not kept. The last line came with the start-up fix in Distortion through VBP, whose stiffer VBT took the extracted ss_cold figure from 61.8 to 62.03 dB. That meets the target by 0.03 dB, which is no margin. Each further decibel at ss_cold needs about a quarter more M5 area at the same density, or a longer M5 at a higher density, which the crossing's tail_headroom (52.5 mV against 50) does not leave room for.
+Attempt 2 halves M7's area so that M5's larger area fits the core's footprint, at the cost of load_headroom, which keeps 54 mV at ss_hot instead of 109. A shorter pair (L = 0.75 um at the same W/L, on top of attempt 2) gave 61.25 dB at ss_cold on the schematic, 0.2 dB for a smaller, noisier pair, and was not kept. The last line came with the start-up fix in Distortion through VBP, whose stiffer VBT took the extracted ss_cold figure from 61.8 to 62.03 dB. That met the target by 0.03 dB, which is no margin. With every leaf drawn and extracted the same run reads 62.06 dB. Each further decibel at ss_cold needs about a quarter more M5 area at the same density, or a longer M5 at a higher density, which the crossing's tail_headroom (52.5 mV against 50) does not leave room for.
 
 Drawing the bias, the divider, the mode driver and the macro
 ------------------------------------------------------------

@@ -5,7 +5,7 @@ Amplifier model
 
 ``make model`` compiles it with OpenVAF into ``build/model/parvane_amp.osdi``, which ``make all`` builds and which is never committed. A deck loads it with ``osdi`` in its ``.spiceinit`` (or ``pre_osdi`` in a control block) and names the model ``parvane_amp``::
 
-    .model parvane_amp parvane_amp a0_full=7390 gm1_full=0.739m
+    .model parvane_amp parvane_amp a0_full=7410 gm1_full=0.739m
     namp vdd 0 inp inn out lp parvane_amp
 
 ``model/parvane.spice`` is the top level ``parvane`` with the model in place of the core and the bias, so every bench built on ``benches/harness.spice`` runs unchanged on it. ``model/amplifier.spice`` does the same for the open-loop harness.
@@ -34,7 +34,7 @@ The model holds no supply current, no output swing limit, no supply rejection an
 Parameters
 ----------
 
-Every parameter below exists once for each mode, as ``NAME_full`` and ``NAME_lp``. The model bench writes the fitted set of the mode under test into the model card. The defaults are the fit at tt, rounded, from the earlier state in which the core alone was extracted and the other leaves came from their schematics. The fit at tt with every leaf extracted (Results) rounds to the same gm1, p2, white and flicker, and differs from the defaults by 0.2% in a0_full, 0.6% in a0_lp, 0.1% in islew_full, 0.7% in islew_lp and 0.8 uV in each vos.
+Every parameter below exists once for each mode, as ``NAME_full`` and ``NAME_lp``. The model bench writes the fitted set of the mode under test into the model card. The defaults are the fit at tt with every leaf extracted (Results), rounded.
 
 .. list-table::
    :header-rows: 1

@@ -11,23 +11,23 @@ module parvane_amp(VDD, VSS, INP, INN, OUT, LP);
     // except cc (the drawn Cc) and cin (the pair's gate), which it keeps.
 
     // full mode
-    parameter real vos_full = -34e-6 from [-0.1:0.1];
-    parameter real a0_full = 7390 from [1:inf);
+    parameter real vos_full = -33e-6 from [-0.1:0.1];
+    parameter real a0_full = 7410 from [1:inf);
     parameter real gm1_full = 0.739e-3 from (0:inf);
     parameter real cc_full = 5.5e-12 from (0:inf);
     parameter real cin_full = 0.65e-12 from [0:inf);
-    parameter real islew_full = 87.3e-6 from (0:inf);
+    parameter real islew_full = 87.4e-6 from (0:inf);
     parameter real p2_full = 24.1e6 from (0:inf);
     parameter real white_full = 7.39e-9 from [0:inf);
     parameter real flicker_full = 1.33e-6 from [0:inf);
 
     // LP mode
-    parameter real vos_lp = -12e-6 from [-0.1:0.1];
-    parameter real a0_lp = 3630 from [1:inf);
+    parameter real vos_lp = -11e-6 from [-0.1:0.1];
+    parameter real a0_lp = 3650 from [1:inf);
     parameter real gm1_lp = 0.217e-3 from (0:inf);
     parameter real cc_lp = 4e-12 from (0:inf);
     parameter real cin_lp = 0.56e-12 from [0:inf);
-    parameter real islew_lp = 21.3e-6 from (0:inf);
+    parameter real islew_lp = 21.4e-6 from (0:inf);
     parameter real p2_lp = 14.9e6 from (0:inf);
     parameter real white_lp = 15.2e-9 from [0:inf);
     parameter real flicker_lp = 1.44e-6 from [0:inf);
