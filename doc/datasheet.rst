@@ -114,7 +114,7 @@ These are the labelled shapes that ``layout/parvane.tcl`` draws, and the LEF abs
      - signoff (``signoff extract signoff/parvane_macro.toml parvane``)
    * - LEF abstract
      - ``build/lef/parvane.lef``
-     - Magic's ``lef write -hide`` in ``make layout``. Class BLOCK, with every layer's metal under obstructions that leave only the pins free.
+     - Magic's ``lef write -hide`` in ``make layout``. Class BLOCK, with every layer's metal under obstructions that leave only the pins free, and each pin's direction and use (VDD power, VSS ground, INP, OUT and IREF analog, LP signal).
    * - blackbox Verilog stub with power pins
      - ``circuits/parvane.v``
      - hand-written, its ports checked against the SPICE top by ``tests/views.test``
