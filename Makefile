@@ -17,7 +17,7 @@ build/generated/function_levels.spice: benches/function_levels.tcl
 levels:
 	tclsh benches/function_levels.tcl
 
-# drawn core, from the kit's device generators in batch Magic
+# drawn leaves, from the kit's device generators in batch Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 LEAVES := ota bias divider mode
@@ -42,7 +42,7 @@ build/model/parvane_amp.osdi: model/parvane_amp.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# picture of the drawn core for the layout notes
+# pictures of the drawn core and of the macro for the layout notes
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/parvane_ota.gds doc/layout.png 900
 	$(PYTHON_EXE) layout/plot.py build/gds/parvane.gds doc/macro.png 900
