@@ -173,7 +173,7 @@ The third reading covered the plan for the drawn macro, the shutdown pin and the
      - Once the bias and the divider are drawn, ``bias_root_unit.patch`` and ``divider_unit_width.patch`` still edit only their schematics. The runs simulate the extractions of the unchanged scripts, so both faults are missed, or LVS refuses the mismatch and the run is void.
      - serious
      - Done. Each circuit fault carries the same slip in the schematic and in the leaf's script, with ``build = "make -B layout"``: the root unit r3 left out of ``circuits/bias.spice`` and drawn as a dummy in ``layout/bias.tcl``, and both halves of R4 on the 0.69 um cell in ``circuits/divider.spice`` and ``layout/divider.tcl``. Each planted copy passes LVS.
-     - The faults check of ``signoff/parvane.toml`` with every leaf extracted: slew_current_low reads 34.5 uA at ff_cold under ``bias_root_unit``, and closed_loop_gain 2.47 to 2.49 under ``divider_unit_width``.
+     - The faults check of ``signoff/parvane.toml`` with every leaf extracted: slew_current_low reads 34.6 uA at ff_cold under ``bias_root_unit``, and closed_loop_gain 2.47 to 2.49 under ``divider_unit_width``.
    * - M2
      - M5 needed 23 mV more at ss_cold and 46 mV more at the crossing. On VBP, which M5 shared with the root and M7, density alone needed 1.9 to 3.6 times the lvt width on VBP, which no longer fits the macro and multiplies VBP's charge. A held-out run showed the drawn core losing 8.2 dB of SNDR at 394.5 kHz through OUT's coupling into VBP.
      - serious
