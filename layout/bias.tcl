@@ -19,30 +19,6 @@ proc finger {cell name x y side kind} {
     }
 }
 
-# A tap strip: diffusion, contacts and li, with metal1 only where asked.
-# Strips of a ring abut and never overlap, because diffusion painted over a
-# contact erases it there.
-proc tap {kind x0 y0 x1 y1 {metal 1} {inset 0.5}} {
-    if {$kind eq "n"} {
-        rect nsubdiff $x0 $y0 $x1 $y1
-        set contact nsubdiffcont
-    } else {
-        rect psubdiff $x0 $y0 $x1 $y1
-        set contact psubdiffcont
-    }
-    rect locali $x0 $y0 $x1 $y1
-    if {$x1 - $x0 > $y1 - $y0} {
-        set inner [list [expr {$x0 + $inset}] $y0 [expr {$x1 - $inset}] $y1]
-    } else {
-        set inner [list $x0 [expr {$y0 + $inset}] $x1 [expr {$y1 - $inset}]]
-    }
-    rect $contact {*}$inner
-    if {$metal} {
-        rect viali {*}$inner
-        rect metal1 [expr {$x0 - 0.03}] [expr {$y0 - 0.03}] [expr {$x1 + 0.03}] [expr {$y1 + 0.03}]
-    }
-}
-
 # One via1 and one via2 stacked on a point
 proc stack {x y} {
     via_at via1 $x $y
@@ -107,10 +83,10 @@ foreach k [lsort -integer [array names column]] {
 # down beside the VBPC diode, which shares the well.
 set row_left 6.2
 set row_right [expr {$column(8) + 1.29 + 0.34}]
-tap n $row_left 33.0 [expr {$row_left + 0.17}] 89.07
-tap n $row_right 47.49 [expr {$row_right + 0.17}] 89.07
-tap n [expr {$row_left + 0.17}] 47.49 $row_right 47.66 0
-tap n [expr {$row_left + 0.17}] 88.9 $row_right 89.07 0
+tap_strip n $row_left 33.0 [expr {$row_left + 0.17}] 89.07
+tap_strip n $row_right 47.49 [expr {$row_right + 0.17}] 89.07
+tap_strip n [expr {$row_left + 0.17}] 47.49 $row_right 47.66 0
+tap_strip n [expr {$row_left + 0.17}] 88.9 $row_right 89.07 0
 rect nwell [expr {$row_left - 0.18}] 47.31 [expr {$row_right + 0.35}] 89.25
 rect nwell [expr {$row_left - 0.18}] 32.3 9.65 47.31
 foreach x [list [expr {$row_left + 0.085}] [expr {$row_right + 0.085}]] {
@@ -152,8 +128,8 @@ foreach {k name gate drain_net} {
     set gate_of($k) $c
     finger $cascode $name $c 33.0 bottom p
     rect nwell [expr {$c - 0.72}] 21.82 [expr {$c + 0.72}] 43.7
-    tap n [expr {$c - 0.54}] 43.34 [expr {$c + 0.54}] 43.51 0 0.2
-    tap n [expr {$c - 0.54}] 22.0 [expr {$c + 0.54}] 22.17 0 0.2
+    tap_strip n [expr {$c - 0.54}] 43.34 [expr {$c + 0.54}] 43.51 0 0.2
+    tap_strip n [expr {$c - 0.54}] 22.0 [expr {$c + 0.54}] 22.17 0 0.2
     rect viali [expr {$c + 0.31}] 43.34 [expr {$c + 0.48}] 43.51
     rect metal1 [expr {$c + 0.28}] 43.0 [expr {$c + 0.51}] 43.6
 
@@ -208,7 +184,7 @@ foreach {name kind x left right gate} $switches {
     via_at via1 $x $y
 }
 rect nwell 30.4 23.0 37.05 25.2
-tap n 36.66 23.3 36.83 24.7 0
+tap_strip n 36.66 23.3 36.83 24.7 0
 rect viali 36.66 23.9 36.83 24.07
 rect metal1 36.61 23.85 36.88 53.0
 via via1 36.615 50.0 36.875 52.0
@@ -282,10 +258,10 @@ via_at via2 34.4 12.0
 
 set ring_left 6.0
 set ring_right 30.0
-tap p [expr {$ring_left + 0.17}] 5.8 $ring_right 5.97
-tap p $ring_left 5.8 [expr {$ring_left + 0.17}] 18.77
-tap p $ring_right 5.8 [expr {$ring_right + 0.17}] 18.77
-tap p [expr {$ring_left + 0.17}] $ring_top $ring_right 18.77 0
+tap_strip p [expr {$ring_left + 0.17}] 5.8 $ring_right 5.97
+tap_strip p $ring_left 5.8 [expr {$ring_left + 0.17}] 18.77
+tap_strip p $ring_right 5.8 [expr {$ring_right + 0.17}] 18.77
+tap_strip p [expr {$ring_left + 0.17}] $ring_top $ring_right 18.77 0
 
 # VBT diode xdt
 # Twelve 40/2.5 fingers in two rows level with the load's rows, so VBT

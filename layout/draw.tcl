@@ -53,6 +53,30 @@ proc pin {name layer x0 y0 x1 y1 {port 1}} {
     }
 }
 
+# A tap strip: diffusion, contacts and li, with metal1 only where asked.
+# Strips of a ring abut and never overlap, because diffusion painted over a
+# contact erases it there.
+proc tap_strip {kind x0 y0 x1 y1 {metal 1} {inset 0.5}} {
+    if {$kind eq "n"} {
+        rect nsubdiff $x0 $y0 $x1 $y1
+        set contact nsubdiffcont
+    } else {
+        rect psubdiff $x0 $y0 $x1 $y1
+        set contact psubdiffcont
+    }
+    rect locali $x0 $y0 $x1 $y1
+    if {$x1 - $x0 > $y1 - $y0} {
+        set inner [list [expr {$x0 + $inset}] $y0 [expr {$x1 - $inset}] $y1]
+    } else {
+        set inner [list $x0 [expr {$y0 + $inset}] $x1 [expr {$y1 - $inset}]]
+    }
+    rect $contact {*}$inner
+    if {$metal} {
+        rect viali {*}$inner
+        rect metal1 [expr {$x0 - 0.03}] [expr {$y0 - 0.03}] [expr {$x1 + 0.03}] [expr {$y1 + 0.03}]
+    }
+}
+
 # Substrate or well tap ring of one contact width, on li and met1
 proc tap_ring {kind x0 y0 x1 y1} {
     if {$kind eq "n"} {

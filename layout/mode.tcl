@@ -35,11 +35,7 @@ foreach name {1 2} x {176.0 181.0} {
 
 # well and its tap along the top
 rect nwell 173.5 46.2 184.5 51.5
-rect nsubdiff 174.0 50.3 184.0 50.47
-rect locali 174.0 50.3 184.0 50.47
-rect metal1 173.97 50.27 184.03 50.5
-rect nsubdiffcont 174.5 50.3 183.5 50.47
-rect viali 174.5 50.3 183.5 50.47
+tap_strip n 174.0 50.3 184.0 50.47
 
 # one substrate ring round both inverters
 tap_ring p 172.8 42.3 185.8 51.9
