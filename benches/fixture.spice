@@ -45,12 +45,13 @@ xrb BOTTOM gr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 .ends bench_adc
 
 * Parvane in its usual surroundings, for decks that hold more than one copy:
-* its reference sink, the 1 kOhm resistors of INP and of the LP pin, and the
-* ADC's tracking load on OUT
-.subckt bench_parvane SRC LP_SRC OUT VDD ramp=0 delay=0
+* its reference sink, the 1 kOhm resistors of INP, of the LP pin and of the
+* EN pin, and the ADC's tracking load on OUT
+.subckt bench_parvane SRC LP_SRC EN_SRC OUT VDD ramp=0 delay=0
 xref iref 0 bench_iref ramp={ramp} delay={delay} rise=1u
-xdut VDD 0 inp OUT iref lp_pin parvane
+xdut VDD 0 inp OUT iref lp_pin en_pin parvane
 rin SRC inp 1k
 rlp LP_SRC lp_pin 1k
+ren EN_SRC en_pin 1k
 xload OUT VDD 0 bench_load
 .ends bench_parvane

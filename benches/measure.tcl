@@ -314,6 +314,17 @@ proc measure::mean {times values t0 t1} {
     return [expr {$area / ($t1 - $t0)}]
 }
 
+# Mean of values from the time the output last leaves the band around its
+# final value to the end of the record. Returns the mean and that time.
+proc measure::settled_mean {times values output tolerance} {
+    CheckRecord $times $values $output
+    set from [LastExit $times $output $tolerance]
+    if {$from eq ""} {
+        error "the output is within its band from the first sample on"
+    }
+    return [dict create mean [mean $times $values $from [lindex $times end]] from $from]
+}
+
 # Frequency domain
 
 proc measure::bandwidth_3db {freqs real imag} {

@@ -11,11 +11,11 @@ vlp lp_src 0 {lp*vdd}
 * Each overload lasts 10 us. In LP mode at the slow corners a 5 us hold
 * already gives the same figure as a 20 us one.
 vin_above src_above 0 pwl(0 0.3375 1u 0.3375 1.001u 0.6 11u 0.6 11.001u 0.3375)
-xabove src_above lp_src out_above vdd bench_parvane
+xabove src_above lp_src vdd out_above vdd bench_parvane
 
 * overload below the range, back to 87.5 mV
 vin_below src_below 0 pwl(0 0.0875 1u 0.0875 1.001u 0 11u 0 11.001u 0.0875)
-xbelow src_below lp_src out_below vdd bench_parvane
+xbelow src_below lp_src vdd out_below vdd bench_parvane
 
 .save v(src_above) v(out_above) v(src_below) v(out_below)
 

@@ -21,6 +21,22 @@ proc column {file name} {
     return [dict get $tables($file) $name]
 }
 
+# Settling times to 1 mV of several outputs in one table, each timed from
+# the step of its own input. A zero means that the output never left its
+# final value, so the bench missed the event it stands for.
+proc settle_each {file triples} {
+    set times [column $file time]
+    set result {}
+    foreach {input output event} $triples {
+        set time [measure::settle_time $times [column $file $input] [column $file $output] 1e-3]
+        if {$time <= 0} {
+            error "$file: OUT is within 1 mV of its final value throughout $event"
+        }
+        lappend result $time
+    }
+    return $result
+}
+
 proc figures {bench} {
     switch -- $bench {
         loop {
@@ -55,24 +71,41 @@ proc figures {bench} {
             return [list recover_ns [expr {$time * 1e9}]]
         }
         overload {
-            set times [column overload.dat time]
-            set each {}
-            foreach side {above below} {
-                set time [measure::settle_time $times [column overload.dat v(src_$side)] \
-                    [column overload.dat v(out_$side)] 1e-3]
-
-                # While the input is out of range OUT sits at a rail. A zero
-                # means that the overload never reached it.
-                if {$time <= 0} {
-                    error "overload.dat: OUT is within 1 mV of its final value throughout the overload $side the range"
-                }
-                lappend each $time
-            }
-            lassign $each above below
+            # While the input is out of range OUT sits at a rail.
+            lassign [settle_each overload.dat {
+                v(src_above) v(out_above) "the overload above the range"
+                v(src_below) v(out_below) "the overload below the range"
+            }] above below
             return [list \
                 recover_ns [expr {max($above, $below) * 1e9}] \
                 recover_above_ns [expr {$above * 1e9}] \
                 recover_below_ns [expr {$below * 1e9}]]
+        }
+        wake {
+            # In shutdown OUT sits near VSS, far from either final value.
+            lassign [settle_each wake.dat {
+                v(en_src) v(out_top) "the wake-up at 337.5 mV in"
+                v(en_src) v(out_bottom) "the wake-up at 87.5 mV in"
+            }] top bottom
+            return [list \
+                wake_us [expr {max($top, $bottom) * 1e6}] \
+                wake_top_us [expr {$top * 1e6}] \
+                wake_bottom_us [expr {$bottom * 1e6}]]
+        }
+        shutdown {
+            set result [measure::settled_mean [column shutdown.dat time] \
+                [column shutdown.dat i(vdd)] [column shutdown.dat v(out)] 1e-3]
+
+            # ngspice gives a source's current into its positive node, so the
+            # current drawn from the supply is the negative of i(vdd).
+            set current [expr {-[dict get $result mean]}]
+            if {$current < 0} {
+                error "shutdown.dat: the supply takes in [format %.3g [expr {-$current}]] A once OUT has fallen"
+            }
+            return [list \
+                current_ua [expr {$current * 1e6}] \
+                from_us [expr {[dict get $result from] * 1e6}] \
+                out_mv [expr {[lindex [column shutdown.dat v(out)] end] * 1e3}]]
         }
         function {
             set result [measure::worst_sample_error [column function.dat time] \
@@ -135,7 +168,7 @@ proc figures {bench} {
                 out_noise_uv [expr {[measure::integrated_noise $freqs $output $bandwidth] * 1e6}]]
         }
         default {
-            error "unknown bench \"$bench\", expected loop, closed_loop, settle, mode_change, overload, function, linearity, startup, psrr or noise_density"
+            error "unknown bench \"$bench\", expected loop, closed_loop, settle, mode_change, overload, wake, shutdown, function, linearity, startup, psrr or noise_density"
         }
     }
 }

@@ -9,8 +9,8 @@ vlp lp_src 0 pwl(0 0 1u {lp*vdd})
 vin src 0 0.2125
 
 * one copy with its reference rising with the supply, one 2 us late
-xtop src lp_src out vdd bench_parvane ramp=1 delay=0
-xtop_late src lp_src out_late vdd bench_parvane ramp=1 delay=2u
+xtop src lp_src vdd out vdd bench_parvane ramp=1 delay=0
+xtop_late src lp_src vdd out_late vdd bench_parvane ramp=1 delay=2u
 
 .tran 2n 20u
 

@@ -1,21 +1,27 @@
 * Parvane bias distribution
-.subckt parvane_bias VDD VSS IREF LP LPB VBP VBT VPARK
+.subckt parvane_bias VDD VSS IREF LP LPB VBP VBT VPARK EN
 
-* root units, gate at the pin
-* Unit: lvt W/L 20 at 10 uA keeps VSG near 0.75 V at ss_cold, so IREF stays
-* above 0.8 V. Units 1 to 3 join the root only in LP mode.
-xr0 r0 IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xr1 r1 IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xr2 r2 IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xr3 r3 IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* reference switch
+* NMOS, because at ss_cold the pin sits near 0.86 V, below a PMOS threshold.
+* The root's gates sit on its inner side, so its drop costs only the pin's
+* compliance. W/L 20 keeps that drop near 20 mV at ss_cold.
+xen ref EN IREF VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* root units, gate at the switch
+* Unit: lvt W/L 20 at 10 uA keeps VSG near 0.75 V at ss_cold, so the pin
+* stays above 0.8 V. Units 1 to 3 join the root only in LP mode.
+xr0 r0 ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xr1 r1 ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xr2 r2 ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xr3 r3 ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * root cascodes
 * They hold each root drain near its Vdsat, close to the tail's VSD, so the
 * mirror ratio holds at the top of the input range.
-xc0 IREF VBPC r0 r0 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xc1 IREF g1 r1 r1 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xc2 IREF g2 r2 r2 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xc3 IREF g3 r3 r3 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc0 ref VBPC r0 r0 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc1 ref g1 r1 r1 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc2 ref g2 r2 r2 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc3 ref g3 r3 r3 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * unit selection
 * A switched unit's cascode gate goes to VBPC in LP mode and to VDD otherwise,
@@ -31,10 +37,10 @@ xs3p g3 LPB VBPC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xs3o g3 LP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference filter
-* The units below hang on VBR, not on the pin, behind about 10 kOhm, which
+* The units below hang on VBR, not on the root, behind about 10 kOhm, which
 * filters the reference above 500 kHz. The caps tie VBR to VDD, so that it
 * rides on the supply.
-xrf IREF VBR VSS sky130_fd_pr__res_high_po_1p41 l=42.7
+xrf ref VBR VSS sky130_fd_pr__res_high_po_1p41 l=42.7
 xcf1 VBR VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcf2 VBR VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
@@ -74,5 +80,12 @@ xdt VBT VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=2.5 nf=12 ad=69.6 as=81.
 * only and keeps it off VBR and VBT. VBP and VBT settle in 20 to 35 ns, so
 * M5 and M7 move together when LP toggles.
 xdl VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* shutdown pull-ups, on while EN is low
+* With the switch open, ref, VBT and VBP go to VDD, so every unit, the tail
+* and the load are off. VBR follows ref through the filter.
+xur ref EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xut VBT EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xul VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends parvane_bias

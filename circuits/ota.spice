@@ -1,5 +1,5 @@
 * Parvane core: two-stage Miller amplifier with switched compensation
-.subckt parvane_ota VDD VSS INP INN OUT VBP VBT VPARK LP LPB
+.subckt parvane_ota VDD VSS INP INN OUT VBP VBT VPARK LP LPB ENB
 
 * tail M5, 40 fingers of 40/2.5 on a line of its own
 * 100 uA in full mode and 25 uA in LP mode. No cascode, because at ss_cold
@@ -73,5 +73,10 @@ xcb3 nb2 OUT sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * nb1 waits at VPARK, n1's own level, so a mode change moves little charge.
 * Ron stays under a tenth of Rz_b plus VPARK's 13 kOhm in LP mode.
 xsp nb1 LP VPARK VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* shutdown clamp on n1, so M6 is off and OUT falls through the divider
+* The smallest NMOS that holds n1, because its junction and its leakage at
+* 85 C load the highest-impedance node.
+xcl n1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends parvane_ota
