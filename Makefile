@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/parvane.toml
 CORNER ?= tt
 
-.PHONY: all levels layout layout-plot model setup run test measure-test signoff sim crossings linearity startup-plot plots clean
+.PHONY: all levels layout layout-plot model setup run test measure-test signoff sim crossings linearity startup-plot wake-plot plots clean
 
 # Generated files are committed. "all" writes fresh copies under build/,
 # which the sign-off run compares with them; "levels" renews the committed one.
@@ -96,8 +96,16 @@ STARTUP := build/signoff/parvane.sim.startup/spec/startup
 
 startup-plot:
 	$(SIGNOFF) sim $(CONFIG) startup --corner ss_cold
-	tclsh doc/startup_plot.tcl doc/startup_ss_cold.png \
+	tclsh doc/waveform_plot.tcl startup doc/startup_ss_cold.png \
 		$(STARTUP)/ss_cold_lp_0/startup.dat $(STARTUP)/ss_cold_lp_1/startup.dat
+
+# wake-up waveforms at ss_cold for the datasheet
+WAKE := build/signoff/parvane.sim.wake/spec/wake
+
+wake-plot:
+	$(SIGNOFF) sim $(CONFIG) wake --corner ss_cold
+	tclsh doc/waveform_plot.tcl wake doc/wake_ss_cold.png \
+		$(WAKE)/ss_cold_lp_0/wake.dat $(WAKE)/ss_cold_lp_1/wake.dat
 
 # datasheet curves at tt in both modes, from one run of their benches
 CURVES := build/signoff/parvane.curves
