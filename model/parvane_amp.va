@@ -2,10 +2,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module parvane_amp(VDD, VSS, INP, INN, OUT, LP);
-    inout VDD, VSS, INP, INN, OUT, LP;
-    electrical VDD, VSS, INP, INN, OUT, LP;
-    electrical n1, n2, noise_in;
+module parvane_amp(VDD, VSS, INP, INN, OUT, LP, EN);
+    inout VDD, VSS, INP, INN, OUT, LP, EN;
+    electrical VDD, VSS, INP, INN, OUT, LP, EN;
+    electrical n1, n2, noise_in, wake;
 
     // Defaults are the fit at tt. The model bench overrides them per corner,
     // except cc (the drawn Cc) and cin (the pair's gate), which it keeps.
@@ -20,6 +20,7 @@ module parvane_amp(VDD, VSS, INP, INN, OUT, LP);
     parameter real p2_full = 24.1e6 from (0:inf);
     parameter real white_full = 7.39e-9 from [0:inf);
     parameter real flicker_full = 1.33e-6 from [0:inf);
+    parameter real tau_full = 3.37e-6 from (0:inf);
 
     // LP mode
     parameter real vos_lp = -11e-6 from [-0.1:0.1];
@@ -31,11 +32,14 @@ module parvane_amp(VDD, VSS, INP, INN, OUT, LP);
     parameter real p2_lp = 14.9e6 from (0:inf);
     parameter real white_lp = 15.2e-9 from [0:inf);
     parameter real flicker_lp = 1.44e-6 from [0:inf);
+    parameter real tau_lp = 3.81e-6 from (0:inf);
 
     parameter real rout = 5 from (0:inf);
     parameter real lp_width = 0.05 from (0:inf);
+    parameter real en_width = 0.05 from (0:inf);
 
-    real mode, vos, a0, gm1, cc, cin, islew, p2, white, flicker, vid;
+    real mode, vos, a0, gm1, cc, cin, islew, p2, white, flicker, tau;
+    real enable, awake, vid;
 
     analog begin
         // mode weight, 0 in full mode and 1 in LP mode
@@ -49,6 +53,22 @@ module parvane_amp(VDD, VSS, INP, INN, OUT, LP);
         p2 = p2_full + mode*(p2_lp - p2_full);
         white = white_full + mode*(white_lp - white_full);
         flicker = flicker_full + mode*(flicker_lp - flicker_full);
+        tau = tau_full + mode*(tau_lp - tau_full);
+
+        // Every ddt takes a whole charge. Written as a mode-dependent factor
+        // times ddt(V), the derivative becomes an unknown of its own, which
+        // trapezoidal integration leaves ringing, and a transient crawls on
+        // at picosecond steps.
+
+        // enable weight, 0 in shutdown and 1 awake, and its lag
+        // The lag is 1 F charged through 1/tau, not tau charged through
+        // 1 Ohm, so that a change of mode leaves the lagged weight in place.
+        enable = 0.5*(1 + tanh((V(EN, VSS) - 0.5*V(VDD, VSS))/en_width));
+        I(wake, VSS) <+ (V(wake, VSS) - enable)/tau + ddt(V(wake, VSS));
+
+        // Floor the lagged weight, because the first stage divides by it and
+        // with EN low at 1.98 V the tanh rounds it to exactly 0.
+        awake = max(V(wake, VSS), 1e-12);
 
         // input noise, as the voltage across 1 Ohm
         I(noise_in, VSS) <+ V(noise_in, VSS);
@@ -57,11 +77,6 @@ module parvane_amp(VDD, VSS, INP, INN, OUT, LP);
 
         vid = V(INP, INN) + vos + V(noise_in, VSS);
 
-        // Every ddt takes a whole charge. Written as a mode-dependent factor
-        // times ddt(V), the derivative becomes an unknown of its own, which
-        // trapezoidal integration leaves ringing, and a transient crawls on
-        // at picosecond steps.
-
         // pair's gate capacitance, both sides in series through the tail
         I(INP, INN) <+ ddt(cin*V(INP, INN));
 
@@ -69,14 +84,17 @@ module parvane_amp(VDD, VSS, INP, INN, OUT, LP);
         // The second stage's gain A2 is 1, so n1 carries the output swing,
         // R1 = a0/gm1 and C1 = cc. Only a0, gm1/cc and islew/cc reach the
         // ports, so any other split of the gain would fit the same figures.
-        I(VSS, n1) <+ islew*tanh(gm1*vid/islew);
+        // While the IP wakes, the lagged weight ramps the slew current and
+        // leaves gm1 alone.
+        I(VSS, n1) <+ awake*islew*tanh(gm1*vid/(awake*islew));
         I(n1, VSS) <+ V(n1, VSS)*gm1/a0 + ddt(cc*V(n1, VSS));
 
         // second pole
         I(n2, VSS) <+ V(n2, VSS) - V(n1, VSS) + ddt(V(n2, VSS)/(`M_TWO_PI*p2));
 
         // output, resting at mid-supply for zero input
-        // A few ohms keep the 2 pF load's pole far above the loop.
-        I(OUT, VSS) <+ (V(OUT, VSS) - 0.5*V(VDD, VSS) - V(n2, VSS))/rout;
+        // A few ohms keep the 2 pF load's pole far above the loop. In
+        // shutdown the output lets go and the divider pulls OUT to VSS.
+        I(OUT, VSS) <+ awake*(V(OUT, VSS) - 0.5*V(VDD, VSS) - V(n2, VSS))/rout;
     end
 endmodule

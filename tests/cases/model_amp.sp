@@ -11,7 +11,7 @@ vdd vdd 0 1.8
 vlp lp 0 0
 vin src 0 dc 0.2125 ac 1 pwl(0 0.1 1u 0.1 1.001u 0.3)
 rin src inp 1k noisy=0
-nmod vdd 0 inp inn out lp parvane_amp
+nmod vdd 0 inp inn out lp vdd parvane_amp
 .model parvane_amp parvane_amp
 + vos_full=1m a0_full=1000 gm1_full=0.1m cc_full=1.591549p cin_full=0 islew_full=2u
 + p2_full=100meg white_full=10n flicker_full=1u
