@@ -76,6 +76,42 @@ proc fit::two_pole {t0 fc margin} {
     return [list [expr {$fc / tan($a)}] [expr {$fc / tan($phase - $a)}]]
 }
 
+# Positive x at which a rising figure y(x) meets its target, by secant steps
+# on log y against log x. The first step takes the given slope of log y over
+# log x, and every step is held to a decade. The command is called with x
+# appended and returns y. Returns x and y once y is within the relative
+# tolerance of the target, and fails after count calls.
+proc fit::log_secant {command target start slope count tolerance} {
+    CheckPositive target $target start $start slope $slope tolerance $tolerance
+    if {![string is integer -strict $count] || $count < 1} {
+        error "count must be a whole number of calls, not \"$count\""
+    }
+    set goal [expr {log($target)}]
+    set decade [expr {log(10.0)}]
+    set x [expr {log($start)}]
+    for {set call 1} {$call <= $count} {incr call} {
+        set figure [{*}$command [expr {exp($x)}]]
+        CheckPositive figure $figure
+        if {abs($figure / $target - 1.0) <= $tolerance} {
+            return [list [expr {exp($x)}] $figure]
+        }
+        set y [expr {log($figure)}]
+        if {$call > 1} {
+            set slope [expr {($y - $lastY) / ($x - $lastX)}]
+            if {!($slope > 0)} {
+                error [format "the figure does not rise with x: %.4g at %.4g, %.4g at %.4g" \
+                    [expr {exp($lastY)}] [expr {exp($lastX)}] $figure [expr {exp($x)}]]
+            }
+        }
+        set lastX $x
+        set lastY $y
+        set step [expr {($goal - $y) / $slope}]
+        set x [expr {$x + max(-$decade, min($decade, $step))}]
+    }
+    error [format "no x within %.3g%% of %.4g after %d calls, the last gave %.4g" \
+        [expr {100.0 * $tolerance}] $target $count $figure]
+}
+
 # Noise density left when a known part is taken out of a total, both in V/rtHz
 proc fit::noise_less {total part} {
     CheckPositive total $total part $part

@@ -218,6 +218,26 @@ proc measure::startup_worst {times supply outputs tolerance} {
     return [dict create worst $worst index [lsearch -exact -real $each $worst] each $each]
 }
 
+# The worse of several settling times in one record, each output timed from
+# the step of its own input, with pairs a flat list of input and output.
+# Returns the worst time, the index of the output that gave it, and every
+# time. An output that never leaves its band missed the event and fails.
+proc measure::settle_worst {times pairs tolerance} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "expected pairs of input and output, found [llength $pairs] records"
+    }
+    set each {}
+    foreach {input output} $pairs {
+        set time [settle_time $times $input $output $tolerance]
+        if {$time <= 0} {
+            error "output [llength $each] is within its band throughout"
+        }
+        lappend each $time
+    }
+    set worst [tcl::mathfunc::max {*}$each]
+    return [dict create worst $worst index [lsearch -exact -real $each $worst] each $each]
+}
+
 proc measure::falling_edges {times values threshold} {
     CheckRecord $times $values
     set edges {}

@@ -146,6 +146,23 @@ proc offset {side {parameters {}}} {
     return [expr {1e-3 * [printed $run vos_mv]}]
 }
 
+# Wake-up time from EN's edge, the worse of the two inputs
+proc wake_time {side {parameters {}}} {
+    set run [simulate wake $side $parameters]
+    set edge [column $run wake.dat v(en_src)]
+    set pairs [list $edge [column $run wake.dat v(out_top)] $edge [column $run wake.dat v(out_bottom)]]
+    if {[catch {measure::settle_worst [column $run wake.dat time] $pairs 1e-3} result]} {
+        error "[file join $run wake.dat]: $result"
+    }
+    return [dict get $result worst]
+}
+
+# The model's wake-up time with the lag's time constant tau
+proc wake_at_tau {parameters tau} {
+    dict set parameters tau $tau
+    return [wake_time model $parameters]
+}
+
 # Input-referred noise at 1 kHz and 100 kHz, V/rtHz
 proc noise {side {parameters {}}} {
     set run [simulate noise $side $parameters]
@@ -170,6 +187,7 @@ proc fit_model {} {
     set step [step_figures transistors]
     set vos [offset transistors]
     lassign [noise transistors] noise_low noise_high
+    set wake [wake_time transistors]
 
     # Gain, and a two-pole start for the crossover and the margin. The
     # model's first pole is gm1/(2 pi a0 cc).
@@ -224,6 +242,12 @@ proc fit_model {} {
     dict set parameters flicker $flicker
     lassign [noise model $parameters] model_low model_high
 
+    # Wake-up lag. While the lag ramps the slew current, the model's wake
+    # time grows about as the root of tau, so the search starts at the
+    # transistors' wake time with that slope.
+    lassign [fit::log_secant [list wake_at_tau $parameters] $wake $wake 0.5 6 0.005] tau model_wake
+    dict set parameters tau $tau
+
     set model_closed [bandwidth model $parameters]
 
     return [list \
@@ -243,6 +267,8 @@ proc fit_model {} {
         en_1k_nv [expr {$noise_low * 1e9}] \
         en_1k_model_nv [expr {$model_low * 1e9}] \
         divider_nv [expr {$divider_high * 1e9}] \
+        wake_us [expr {$wake * 1e6}] \
+        wake_model_us [expr {$model_wake * 1e6}] \
         offset_mv [expr {$vos * 1e3}] \
         offset_model_mv [expr {$model_vos * 1e3}] \
         a0_db [expr {20 * log10($a0)}] \
@@ -251,7 +277,8 @@ proc fit_model {} {
         islew_ua [expr {[dict get $parameters islew] * 1e6}] \
         vos_mv [expr {[dict get $parameters vos] * 1e3}] \
         white_nv [expr {$white * 1e9}] \
-        flicker_uv [expr {$flicker * 1e6}]]
+        flicker_uv [expr {$flicker * 1e6}] \
+        tau_us [expr {$tau * 1e6}]]
 }
 
 if {[catch {
