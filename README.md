@@ -170,7 +170,7 @@ The measurements that decks share are includes: Tian's loop-gain injection (`tia
 | mode_change | recover_ns | the LP pin toggles away from mode lp at 2 us |
 | overload | recover_ns, recover_above_ns, recover_below_ns | two copies of the top level, INP driven for 10 us to 0.6 V in one and to 0 V in the other, then back to 337.5 and 87.5 mV with 1 ns edges; each time runs from the return until OUT stays within 1 mV of its final value, and recover_ns is the worse |
 | resistor | res_noise_ratio | one res_high_po unit against 4kTR |
-| model | bw_error_pct, the model's figures against the transistors', the fitted parameters | command bench `benches/model.tcl`: runs loop, closed_loop, settle, offset and noise on the transistors and on the model, fits the model between them (`benches/fit.tcl`) and compares the closed-loop bandwidth; see `doc/model.rst` |
+| model | bw_error_pct, the model's figures against the transistors', the fitted parameters | command bench `benches/model.tcl`: runs loop, closed_loop, settle, offset, noise and wake on the transistors and on the model, fits the model between them (`benches/fit.tcl`), the lag of its EN weight included, and compares the closed-loop bandwidth; see `doc/model.rst` |
 | devices | gm/Id, Vth, noise, switch resistance | one instance of each device at its bias, described in `doc/devices.rst`; no row uses it, so it runs only by hand |
 | psrr | psrr_db_100 to psrr_db_10m | AC from VDD and then from the input source, 100 Hz to 100 MHz; PSRR is their ratio in dB; run by hand for the datasheet |
 | noise_density | en_nv_1k, en_nv_100k, bw_mhz, out_noise_uv | `.noise` from 10 Hz to 100 MHz and the closed-loop response; out_noise_uv is OUT's noise integrated up to the -3 dB bandwidth; run by hand for the datasheet |
