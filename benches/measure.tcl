@@ -218,6 +218,29 @@ proc measure::startup_worst {times supply outputs tolerance} {
     return [dict create worst $worst index [lsearch -exact -real $each $worst] each $each]
 }
 
+# The worse of several settling times in one record, each output timed from
+# the step of its own input, with pairs a flat list of input and output.
+# Returns the worst time, the index of the output that gave it, and every
+# time. An output that never leaves its band missed the event and fails,
+# named in the message by its place in names, or by its index.
+proc measure::settle_worst {times pairs tolerance {names {}}} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "expected pairs of input and output, found [llength $pairs] records"
+    }
+    set each {}
+    foreach {input output} $pairs {
+        set time [settle_time $times $input $output $tolerance]
+        if {$time <= 0} {
+            set index [llength $each]
+            set name [expr {$index < [llength $names] ? [lindex $names $index] : "output $index"}]
+            error "$name is within its band throughout"
+        }
+        lappend each $time
+    }
+    set worst [tcl::mathfunc::max {*}$each]
+    return [dict create worst $worst index [lsearch -exact -real $each $worst] each $each]
+}
+
 proc measure::falling_edges {times values threshold} {
     CheckRecord $times $values
     set edges {}

@@ -22,19 +22,18 @@ proc column {file name} {
 }
 
 # Settling times to 1 mV of several outputs in one table, each timed from
-# the step of its own input. A zero means that the output never left its
-# final value, so the bench missed the event it stands for.
+# the step of its own input and named for the event that it must show
 proc settle_each {file triples} {
-    set times [column $file time]
-    set result {}
-    foreach {input output event} $triples {
-        set time [measure::settle_time $times [column $file $input] [column $file $output] 1e-3]
-        if {$time <= 0} {
-            error "$file: OUT is within 1 mV of its final value throughout $event"
-        }
-        lappend result $time
+    set pairs {}
+    set names {}
+    foreach {input output name} $triples {
+        lappend pairs [column $file $input] [column $file $output]
+        lappend names $name
     }
-    return $result
+    if {[catch {measure::settle_worst [column $file time] $pairs 1e-3 $names} result]} {
+        error "$file: $result"
+    }
+    return [dict get $result each]
 }
 
 proc figures {bench} {
@@ -73,8 +72,8 @@ proc figures {bench} {
         overload {
             # While the input is out of range OUT sits at a rail.
             lassign [settle_each overload.dat {
-                v(src_above) v(out_above) "the overload above the range"
-                v(src_below) v(out_below) "the overload below the range"
+                v(src_above) v(out_above) "OUT overloaded above the range"
+                v(src_below) v(out_below) "OUT overloaded below the range"
             }] above below
             return [list \
                 recover_ns [expr {max($above, $below) * 1e9}] \
@@ -84,8 +83,8 @@ proc figures {bench} {
         wake {
             # In shutdown OUT sits near VSS, far from either final value.
             lassign [settle_each wake.dat {
-                v(en_src) v(out_top) "the wake-up at 337.5 mV in"
-                v(en_src) v(out_bottom) "the wake-up at 87.5 mV in"
+                v(en_src) v(out_top) "OUT woken at 337.5 mV in"
+                v(en_src) v(out_bottom) "OUT woken at 87.5 mV in"
             }] top bottom
             return [list \
                 wake_us [expr {max($top, $bottom) * 1e6}] \
