@@ -118,11 +118,11 @@ via_at via1 9.145 21.75
 set cascode [device sky130_fd_pr__pfet_01v8_lvt w 20 l 0.5 nf 1 guard 0 topc 0 botc 1]
 set line_y {VBPC 21.75 g1 20.95 g2 20.15 g3 19.35}
 foreach {k name gate drain_net} {
-    2 xc1 g1 IREF
-    3 xc0 VBPC IREF
+    2 xc1 g1 ref
+    3 xc0 VBPC ref
     4 xct VBPC nt
-    5 xc2 g2 IREF
-    6 xc3 g3 IREF
+    5 xc2 g2 ref
+    6 xc3 g3 ref
 } {
     set c [expr {$column($k) + 0.75}]
     set gate_of($k) $c
@@ -133,7 +133,7 @@ foreach {k name gate drain_net} {
     rect viali [expr {$c + 0.31}] 43.34 [expr {$c + 0.48}] 43.51
     rect metal1 [expr {$c + 0.28}] 43.0 [expr {$c + 0.51}] 43.6
 
-    # drain: IREF, or nt for the line unit's cascode
+    # drain: ref, or nt for the line unit's cascode
     if {$drain_net eq "nt"} {
         stack [expr {$c - 0.395}] 23.8
     } else {
@@ -306,7 +306,7 @@ via_at via1 $east(xnt) 91.2
 
 # filter resistor and its two MIM units
 # The resistor stands in the left column, VBR at its foot beside the gate
-# line and IREF at its head. The MIM pair lies over the VBT diode with its
+# line and ref at its head. The MIM pair lies over the VBT diode with its
 # bottom plates on VDD, which also carries VDD from the row to the diode.
 set res_x 11.5
 set res_y 116.1
@@ -338,10 +338,70 @@ rect metal2 [expr {$drain(xdl) - 0.2}] 79.8 34.6 80.2
 via_at via2 34.4 80.0
 rect metal3 34.0 11.75 34.8 162.0
 
-# IREF on met3 from the pin down the left edge to the resistor's head
-rect metal3 8.0 5.5 9.0 [expr {$head + 0.5}]
+# ref on met3 up the left edge from the switch to the resistor's head,
+# IREF on a stub of its own at the pin
+rect metal3 8.0 9.2 9.0 [expr {$head + 0.5}]
 via_at via2 8.5 89.65
 via_at via2 8.5 44.5
+rect metal3 8.0 5.5 9.0 6.9
+
+# reference switch xen
+# Folded into two 5 um fingers to fit the ring's lower left, between the
+# VPARK pair and the mirror. The outer columns meet on a bar below and take
+# IREF, the middle one feeds ref.
+set switch_x 12.3
+set reference [device sky130_fd_pr__nfet_01v8_lvt w 5 l 0.5 nf 2 guard 0 topc 1 botc 0]
+finger $reference xen $switch_x 9.45 top n
+foreach side {-1 1} {
+    set x [expr {$switch_x + 0.79 * $side}]
+    rect metal1 [expr {$x - 0.115}] 6.3 [expr {$x + 0.115}] 7.0
+}
+rect metal1 [expr {$switch_x - 0.905}] 6.3 [expr {$switch_x + 0.905}] 6.7
+foreach y {6.5 9.5} {
+    via_at via1 $switch_x $y
+    rect metal2 8.3 [expr {$y - 0.2}] [expr {$switch_x + 0.15}] [expr {$y + 0.2}]
+    via_at via2 8.5 $y
+}
+
+# EN from the switch's gate pads out to the right edge
+rect metal1 [expr {$switch_x - 0.625}] 12.11 [expr {$switch_x + 0.625}] 12.34
+via_at via1 $switch_x 12.3
+rect metal2 [expr {$switch_x - 0.15}] 12.1 [expr {$switch_x + 0.15}] 15.7
+rect metal2 [expr {$switch_x - 0.15}] 15.3 37.9 15.7
+
+# shutdown pull-ups
+# xur, xut and xul in one row right of the last cascode, in a well that
+# joins the root row's from below, their gates on one bar. Each column
+# drops to a via of its own: the sources onto a VDD line that reaches the
+# strap on the right, xur's drain up to the cascodes' ref line, xut's left
+# to VBT's met3 and xul's straight up into VBP's met3.
+set pullup_y 42.0
+set pullup [device sky130_fd_pr__pfet_01v8 w 1 l 0.15 nf 1 guard 0 topc 1 botc 0]
+foreach {name x drain_y} {xur 29.4 41.0 xut 31.0 40.2 xul 34.62 41.0} {
+    finger $pullup $name $x $pullup_y top p
+    set pullup_x($name) $x
+    set drain_x [expr {$x - 0.22}]
+    set source_x [expr {$x + 0.22}]
+    rect metal1 [expr {$drain_x - 0.115}] $drain_y [expr {$drain_x + 0.115}] $pullup_y
+    via_at via1 $drain_x $drain_y
+    set drain($name) $drain_x
+    rect metal1 [expr {$source_x - 0.115}] 39.4 [expr {$source_x + 0.115}] $pullup_y
+    via_at via1 $source_x 39.4
+}
+rect nwell 28.2 40.8 35.5 47.31
+rect metal2 [expr {$drain(xur) + 0.2}] 39.2 36.88 39.6
+via_at via1 36.745 39.4
+rect metal2 [expr {$drain(xur) - 0.15}] 40.8 [expr {$drain(xur) + 0.15}] 44.7
+rect metal2 [expr {$column(6) + 0.75}] 44.3 [expr {$drain(xur) + 0.15}] 44.7
+via_at via2 $east(xnt) 40.2
+rect metal2 [expr {$east(xnt) - 0.2}] 40.0 [expr {$drain(xut) + 0.13}] 40.4
+via_at via2 $drain(xul) 41.0
+
+# EN up to the gate bar on met3, beside VBP
+rect metal1 [expr {$pullup_x(xur) - 0.145}] 42.705 35.58 42.935
+stack 35.4 42.82
+rect metal3 35.2 15.2 35.6 43.1
+via_at via2 35.4 15.5
 
 # supply pieces on the left edge
 foreach {low high} {49.5 52.5 83.5 86.5} {
@@ -357,7 +417,7 @@ foreach {low high} {7.0 9.5 13.0 15.5} {
 }
 
 # port stubs on the right edge
-foreach {y} {25.4 27.4 30.0} {
+foreach {y} {15.5 25.4 27.4 30.0} {
     via_at via2 37.5 $y
     rect metal3 37.0 [expr {$y - 0.5}] 38.0 [expr {$y + 0.5}]
 }
@@ -373,6 +433,7 @@ pin LPB metal3 37.0 26.9 38.0 27.9
 pin VBP metal3 34.0 158.0 38.0 162.0
 pin VBT metal1 36.8 120.0 38.0 121.0
 pin VPARK metal3 37.0 29.5 38.0 30.5
+pin EN metal3 37.0 15.0 38.0 16.0
 
 write_gds $root parvane_bias
 quit -noprompt

@@ -435,6 +435,19 @@ proc top {} {
     rect metal1 60.4 5.0 61.9 10.0
     rect metal1 33.2 5.0 61.9 6.0
 
+    # shutdown clamp xcl
+    # In a guard ring of its own with its drain straight under n1's line and
+    # well right of the OUT trunk, so n1 gains only a via. ENB runs on metal1
+    # under n1's climb into the compensation cell to its pin beside LPB's.
+    place [device sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100] xcl 64.5 8.6
+    via_at via1 64.72 8.445
+    rect metal1 64.165 7.87 64.395 8.3
+    rect metal1 64.165 5.0 64.395 7.9
+    rect metal1 61.9 5.0 64.395 6.0
+    rect metal1 64.355 8.815 64.645 10.0
+    rect metal1 64.355 9.6 81.7 10.0
+    via_at via1 81.5 9.8
+
     # ports, then the inner nets
     pin VDD metal2 -38.7 115.5 -36.7 117.5
     pin VSS metal2 -27.4 -9.755 -26.4 -9.355
@@ -446,6 +459,7 @@ proc top {} {
     pin VPARK metal2 51.5 13.45 52.0 14.55
     pin LP metal1 51.5 11.9 52.1 12.9
     pin LPB metal2 91.0 9.5 92.0 10.5
+    pin ENB metal2 81.0 9.5 82.0 10.5
     pin tail metal3 -2.085 50.0 -1.685 51.0 0
     pin d1 metal1 -17.48 10.005 -16.48 10.235 0
     pin n1 metal2 50.0 8.245 51.0 8.645 0
