@@ -7,6 +7,7 @@ module parvane (
     input  wire INP,
     output wire OUT,
     inout  wire IREF,
-    input  wire LP
+    input  wire LP,
+    input  wire EN
 );
 endmodule

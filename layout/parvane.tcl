@@ -101,8 +101,8 @@ rect metal4 58.0 40.5 137.7 42.5
 rect metal2 42.83 63.8 43.33 88.6
 rect metal2 42.83 88.2 47.7 88.6
 
-# LP, LPB and VPARK leave the bias on met4, over the divider
-foreach {net y right} {LP 25.4 134.8 LPB 27.4 140.8 VPARK 30.0 133.6} {
+# LP, LPB, VPARK and EN leave the bias on met4, over the divider
+foreach {net y right} {LP 25.4 134.8 LPB 27.4 140.8 VPARK 30.0 133.6 EN 15.5 172.2} {
     via via3 37.1 [expr {$y - 0.4}] 37.9 [expr {$y + 0.4}]
     rect metal4 37.0 [expr {$y - 0.5}] $right [expr {$y + 0.5}]
     set bus($net) $y
@@ -135,9 +135,16 @@ rect metal3 140.0 55.0 179.0 56.0
 via via2 178.45 55.1 178.95 55.9
 rect metal2 178.45 59.5 178.95 60.6
 
-# IREF and LP down to the bottom edge
+# EN from the bus up into the mode driver's output, ENB from the mode
+# driver's top onto the core's pin
+via via3 171.3 [expr {$bus(EN) - 0.4}] 172.1 [expr {$bus(EN) + 0.4}]
+rect metal3 171.2 [expr {$bus(EN) - 0.5}] 172.2 41.0
+rect metal2 168.45 59.5 168.95 60.6
+
+# IREF, LP and EN down to the bottom edge
 rect metal3 8.0 0 9.0 6.0
 rect metal3 174.25 0 175.25 41.0
+rect metal3 164.25 0 165.25 41.0
 
 # INP from the core's pin straight down to the bottom edge
 rect metal2 126.17 87.4 127.17 88.6
@@ -157,7 +164,8 @@ foreach {name layer x0 y0 x1 y1 class use} [list \
         INP metal3 126.2 0 127.2 1.0 input analog \
         OUT metal3 136.0 $top_edge 140.0 $height output analog \
         IREF metal3 8.0 0 9.0 1.0 inout analog \
-        LP metal3 174.25 0 175.25 1.0 input signal] {
+        LP metal3 174.25 0 175.25 1.0 input signal \
+        EN metal3 164.25 0 165.25 1.0 input signal] {
     pin $name $layer $x0 $y0 $x1 $y1
     port class $class
     port use $use

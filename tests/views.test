@@ -14,9 +14,9 @@ test views-1 {the stub's ports are the SPICE top's, in order} -body {
     ports::compare $top [ports::verilog [file join $circuits parvane.v] parvane]
 } -result {}
 
-test views-2 {the SPICE top has the six pins} -body {
+test views-2 {the SPICE top has the seven pins} -body {
     set top
-} -result {VDD VSS INP OUT IREF LP}
+} -result {VDD VSS INP OUT IREF LP EN}
 
 test views-3 {a missing port is found} -body {
     ports::compare $top [ports::verilog [file join $cases stub_missing.v] parvane]
@@ -24,11 +24,11 @@ test views-3 {a missing port is found} -body {
 
 test views-4 {an extra port is found} -body {
     ports::compare $top [ports::verilog [file join $cases stub_extra.v] parvane]
-} -result {{extra EN}}
+} -result {{extra FB}}
 
 test views-5 {a swapped pair is found in a non-ANSI header} -body {
     ports::compare $top [ports::verilog [file join $cases stub_order.v] parvane]
-} -result {{order VDD VSS OUT INP IREF LP against VDD VSS INP OUT IREF LP}}
+} -result {{order VDD VSS OUT INP IREF LP EN against VDD VSS INP OUT IREF LP EN}}
 
 test views-6 {continuation lines of a subcircuit} -body {
     ports::spice [file join $cases top_continued.spice] parvane

@@ -3,6 +3,6 @@ module parvane (
     inout wire VDD, inout wire VSS,
     input wire INP, output wire OUT,
     inout wire IREF, input wire LP,
-    input wire EN
+    input wire EN, inout wire FB
 );
 endmodule
