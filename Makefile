@@ -24,14 +24,18 @@ LEAVES := ota bias divider mode
 
 layout: $(LEAVES:%=build/gds/parvane_%.gds) build/gds/parvane.gds
 
+# Magic exits 0 when a script stops on an error, so the old GDS goes first
+# and the test below catches a script that never reached its write.
 build/gds/parvane_%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout/$* build/gds
+	rm -f $@
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null
 	test -s $@
 
 # the macro from the leaves' GDS, with its LEF abstract
 build/gds/parvane.gds: layout/parvane.tcl layout/draw.tcl $(LEAVES:%=build/gds/parvane_%.gds)
 	mkdir -p build/layout/parvane build/gds build/lef
+	rm -f $@ build/lef/parvane.lef
 	cd build/layout/parvane && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/parvane.tcl </dev/null
 	test -s $@ && test -s build/lef/parvane.lef
 

@@ -169,3 +169,8 @@ Drawing the bias, the divider, the mode driver and the macro
 - A via2 landing in the bias's VBR stack was below the met3 minimum area, and now has its own pad.
 - The macro's first LVS merged the LP pin with the mode driver's output. The top level named that output ``lp`` beside the pin ``LP``, and SPICE names are not case-sensitive, so in every earlier simulation the second inverter's output was the pin itself, driven through the bench's 1 kOhm, and LVS of the macro found one net where the layout had two. The outputs are now ``lp_gate`` and ``lpb_gate``. The leaves' own schematics had no such clash.
 - The same LVS found VDD in two pieces, because the VDD pin's met3 stub stopped 1.5 um short of the ring's via. The stub now runs from the ring to the edge.
+
+Drawing the shutdown devices
+----------------------------
+
+The first script for the bias's pull-ups kept each pull-up's x in an array named ``center``, a name that the root row's loop already uses for a plain variable. Magic stopped reading the script at that line and still exited with status 0. The leaf's rule in the Makefile only tested that ``build/gds/parvane_bias.gds`` existed, so ``make layout`` passed on the GDS of the run before, and ``signoff extract`` matched that older drawing. The array is now ``pullup_x``, and both layout rules delete their GDS (and the macro's rule its LEF) before Magic runs, so a script that stops short of its ``gds write`` fails the build.
