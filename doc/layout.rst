@@ -1,11 +1,11 @@
 Layout
 ======
 
-Parvane is drawn as one macro, ``parvane``, of four leaves, each drawn by its own Magic Tcl script from the kit's device generators: ``layout/ota.tcl`` (the core), ``layout/bias.tcl``, ``layout/divider.tcl`` and ``layout/mode.tcl``. The drawing procedures that every script uses (a rectangle, a via array, a generator call and its placement, a labelled pin, a tap ring, and the tap columns and met2 band vias of a row of 40 um fingers, which the core's load array and the bias's VBT diode share) are in ``layout/draw.tcl``. ``layout/parvane.tcl`` reads the four leaves' GDS, places them, joins their supplies to two rings, wires the nets between them by hand and labels the six pins. ``make layout`` runs every script in batch Magic and writes ``build/gds/`` and the LEF abstract ``build/lef/parvane.lef``, none of which is committed, so CI draws the macro from source on every run. Every device is placed by coordinates and every wire is a hand-written path. There is no router.
+Parvane is drawn as one macro, ``parvane``, of four leaves, each drawn by its own Magic Tcl script from the kit's device generators: ``layout/ota.tcl`` (the core), ``layout/bias.tcl``, ``layout/divider.tcl`` and ``layout/mode.tcl``. The drawing procedures that every script uses (a rectangle, a via array, a generator call and its placement, a labelled pin, a tap ring, and the tap columns and met2 band vias of a row of 40 um fingers, which the core's load array and the bias's VBT diode share) are in ``layout/draw.tcl``. ``layout/parvane.tcl`` reads the four leaves' GDS, places them, joins their supplies to two rings, wires the nets between them by hand and labels the seven pins. ``make layout`` runs every script in batch Magic and writes ``build/gds/`` and the LEF abstract ``build/lef/parvane.lef``, none of which is committed, so CI draws the macro from source on every run. Every device is placed by coordinates and every wire is a hand-written path. There is no router.
 
 .. figure:: macro.png
 
-   The macro, generated from ``build/gds/parvane.gds`` by ``make layout-plot`` (``layout/plot.py``, KLayout in batch with the kit's layer colours). The core fills the upper right, with its load array at the top and the MIM array of its compensation at the right. The bias stands in the left column, the divider sits in the pocket left of the core's mirror, and the mode driver in the pocket below the compensation cell's switches. The bottom strip carries LP, LPB and VPARK from the bias, and the pins INP, IREF and LP leave through it.
+   The macro, generated from ``build/gds/parvane.gds`` by ``make layout-plot`` (``layout/plot.py``, KLayout in batch with the kit's layer colours). The core fills the upper right, with its load array at the top and the MIM array of its compensation at the right. The bias stands in the left column, the divider sits in the pocket left of the core's mirror, and the mode driver in the pocket below the compensation cell's switches. The bottom strip carries LP, LPB, VPARK and EN between the bias and the core or the mode driver, and the pins INP, IREF, LP and EN leave through it.
 
 The macro
 ---------
@@ -30,13 +30,60 @@ The macro is 200 by 180 um (36,000 um2, the ``parvane.area_um2`` figure of ``sig
      - FB runs 25 um up the core's left side to INN.
    * - mode parvane_mode
      - In the pocket below the compensation cell, x 157.5 to 193.8 and y 40.5 to 60.0 um
-     - LPB meets the core's LPB pin straight above it.
+     - LPB and ENB rise straight into the core's pins above it, and EN leaves for the bias under the other buses.
    * - supplies
      - A VSS ring (outside) and a VDD ring (inside) on met4, 2 um wide. Each leaf brings its supplies to met3 pieces at its edge, and short met3 straps with via3 join them to the rings. The core joins VDD through six straps from its load array's top band and VSS through three from its mirror's VSS line.
      - Met4 rings leave met3 free to carry the signals out under them.
    * - pins
-     - VDD, VSS, INP, OUT, IREF and LP, labelled in the top cell in that order, which is the order of ``circuits/parvane.spice``. VSS is a 10 um piece of the outer ring on met4 at the bottom edge. The others are met3 at the edges: VDD (4 um wide) and OUT (4 um) at the top, INP, IREF and LP (1 um) at the bottom.
-     - A chip team reaches them on met3 or met4 from outside the rings. The LEF abstract gives each pin its direction and use (VDD power, VSS ground, INP, OUT and IREF analog, LP signal).
+     - The seven pins in the table below, labelled in the top cell in the order of ``circuits/parvane.spice``. VSS is a 10 um piece of the outer ring on met4, and the others are met3 at the edges.
+     - A chip team reaches them on met3 or met4 from outside the rings.
+
+The LEF abstract gives each pin its direction and use as the table has them. EN sits 10 um left of LP, so the two static control pins can be reached together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 30 30
+
+   * - Pin
+     - Layer
+     - Edge
+     - Extent (um)
+     - Direction and use
+   * - VDD
+     - met3
+     - top
+     - x 10.0 to 14.0
+     - inout, power
+   * - VSS
+     - met4
+     - bottom
+     - x 95.0 to 105.0
+     - inout, ground
+   * - INP
+     - met3
+     - bottom
+     - x 126.2 to 127.2
+     - input, analog
+   * - OUT
+     - met3
+     - top
+     - x 136.0 to 140.0
+     - output, analog
+   * - IREF
+     - met3
+     - bottom
+     - x 8.0 to 9.0
+     - inout, analog
+   * - LP
+     - met3
+     - bottom
+     - x 174.25 to 175.25
+     - input, signal
+   * - EN
+     - met3
+     - bottom
+     - x 164.25 to 165.25
+     - input, signal
 
 The wiring between the leaves is:
 
@@ -44,8 +91,10 @@ The wiring between the leaves is:
 - VBP: met3 across the top of the load array at y 160 um, down through via2 and via1 onto the load's VBP strap where neither OUT's nor VDD's met2 bands cross it.
 - OUT: met4 from the foot of the core's OUT trunk along the mirror's bottom edge to the divider, and met3 from the compensation cell's OUT band straight up to the pin.
 - FB: metal2 from the divider's tap up the gap between the bias and the pair to INN.
-- LP, LPB and VPARK: met4 buses from the bias's right edge over the divider into the bottom strip. LP and VPARK climb on met3 beside the OUT trunk to the core's pins, and LP meets the mode driver's output on met3. LPB climbs on met4 and crosses over the mode driver on met3 to its LPB line.
-- INP: met3 from the core's pin straight down to the bottom edge. IREF and LP leave the bias and the mode driver on met3 to the bottom edge.
+- LP, LPB and VPARK: met4 buses from the bias's right edge over the divider into the bottom strip, at y 25.4, 27.4 and 30.0 um. LP and VPARK climb on met3 beside the OUT trunk to the core's pins, and LP meets the mode driver's output on met3. LPB climbs on met4 and crosses over the mode driver on met3 to its LPB line.
+- EN (the mode driver's output, ``en_gate`` in the top level): a met4 bus at y 15.5 um, below the other three, from the bias's right edge to x 172 um, where it climbs on met3 into the mode driver's EN output. Every net it crosses on the way is on met3.
+- ENB (``enb_gate``): a met2 stub from the mode driver's ENB line onto the core's ENB pin, 10 um left of LPB's.
+- INP: met3 from the core's pin straight down to the bottom edge. IREF, LP and EN leave the bias and the mode driver on met3 to the bottom edge, EN straight up from its pin into the mode driver's EN_IN.
 
 Wiring outside the leaves
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -81,13 +130,25 @@ Each figure is a net's capacitance in the macro's extraction less its capacitanc
      -
      -
    * - lp_gate, lpb_gate
-     - 23.2, 21.7
+     - 23.2, 21.9
      -
      - static
-   * - INP
-     - 11.8
+   * - en_gate
+     - 16.2
      -
-     - the met3 run from the pair to the bottom edge
+     - static, the 135 um met4 bus, nearly all of it to VSS
+   * - enb_gate
+     - 0.2
+     -
+     - static
+   * - EN
+     - 4.8
+     -
+     - the pin's met3 run up to the mode driver
+   * - INP
+     - 12.1
+     -
+     - the met3 run from the pair to the bottom edge, 0.3 fF of it where the EN bus crosses
 
 n1 and d1 stay inside the core. The macro's function row (below) is the run that holds the wiring between the leaves at every corner, ff_cold among them, where the phase margin is least.
 
@@ -108,8 +169,30 @@ The leaves
      - The eight halves and two dummies form one row of vertical res_high_po_1p41 bodies, 9.52 um long at a 1.89 um pitch: D 4b 3b 2b 1b 1a 2a 3a 4a D. A VSS ring encloses the row and the dummies are tied to it. Each unit's halves meet at their bottom ends through nested metal2 brackets, and FB, d1 and d2 join neighbouring tops on metal1.
      - Every unit is symmetric about the row's centre, so a linear gradient leaves the 3R:R ratio alone.
    * - mode
-     - The two minimum inverters side by side in one substrate ring, the PMOS in one n-well with one tap strip.
-     -
+     - Four minimum inverters side by side at a 5 um pitch in one substrate ring, EN's pair (xmn3/xmp3, then xmn4/xmp4) left of LP's, the PMOS in one n-well with one tap strip. LP_IN and EN_IN come up on met3 from the bottom edge, LPB and ENB leave upward on met2, LP leaves left on met3, and EN runs down on met2 under LP to a met3 pad at the bottom edge.
+     - The EN pair repeats the LP pair's drawing, and the driver kept its outline.
+
+Shutdown devices
+~~~~~~~~~~~~~~~~
+
+EN low opens the reference switch xen, the three pull-ups take ref, VBT and VBP to VDD, and xcl clamps n1 to VSS. The devices are drawn from the kit's generators like the rest and wired by hand. The capacitances are from ``signoff extract`` of each leaf's configuration with the ``awk`` sum under The core, Extracted wiring (C only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Device
+     - Placement and wiring
+     - Why
+   * - xen (bias)
+     - Two 5/0.5 lvt fingers in the lower left of the bias's VSS ring, between xnp and the mirror's xnr. The outer columns meet on a metal1 bar below the fingers and reach the IREF pin's met3 stub through met2. The middle column feeds ref through met2, and ref climbs the left edge on met3 to the root's gate line, the cascode drains and the filter resistor's head, the line that carried IREF before the switch came in. The gate pads are joined on metal1, and EN leaves them on met2 at y 15.5 um over the mirror to the bias's right edge.
+     - A single 10 um finger with its gate contact does not fit the 10.5 um left between the ring's bottom strip and the VPARK pair. The ring's bottom strip is the switch's tap, 1 um away. The IREF pin now touches xen alone, 3.6 fF of wiring in the bias.
+   * - xur, xut, xul (bias)
+     - One row of 1/0.15 fingers at y 42 um, right of the last cascode, in an n-well that joins the root row's from below, whose bottom tap strip is 5 um away. The sources drop to a met2 VDD line that ends on the VDD strap at the right edge. xur's drain rises on met2 onto the cascodes' ref line at y 44.5 um, xut's runs left on met2 at y 40.2 um to VBT's met3, and xul's lands on VBP's met3, which passes straight over it. EN reaches the gate bar on met3 beside VBP from its line at y 15.5 um.
+     - Each pull-up sits beside the line it pulls. EN's met3 runs 0.4 um from VBP's for 28 um and puts 3.0 fF between them, which matters only at EN's edges. EN carries 10.7 fF inside the bias.
+   * - xcl (core)
+     - In a guard ring of its own at (64.5, 8.6) um in the core's frame, 14 um right of the OUT trunk, with its drain under n1's met2 line and one via1 onto it. The source goes down on metal1 to the VSS line from the compensation cell's rail. ENB runs on metal1 under n1's climb into the compensation cell to the ENB pin at x 81.5 um, 10 um left of LPB's.
+     - n1 gains only the via and the drain and reads 77.9 fF against 77.4 before (budget 100). Of the 0.5 fF, 0.33 fF is to ENB and the rest to VSS, and n1's 3.9 fF to OUT is unchanged. ENB carries 2.5 fF inside the core.
 
 The core
 --------
@@ -142,8 +225,11 @@ The core is 156 by 134 um (20,852 um2, the ``parvane_ota.area_um2`` figure of ``
    * - Cc and Rz
      - Eleven MIM units in three columns (Cb, then Ca twice) over one row of xsp, xrb, xsb, xra1, xra2 and xsa along the n1 edge.
      - The MIM bottom plates (met3) are on OUT and the top plates on na2 and nb2, so the plate's substrate capacitance sits on the low-impedance side. n1 stays short.
+   * - shutdown clamp xcl
+     - Below the compensation cell, right of the OUT trunk, on n1's line (see The leaves, Shutdown devices).
+     - n1 gains one via and no wiring near OUT.
 
-tail runs straight up from the pair on two met3 straps into the tail bands of both rows. n1 runs on met2 from the mirror to the compensation cell's bottom edge, away from OUT, and OUT climbs a 2 um met4 trunk between the amplifier and the MIM array. INP and INN leave the pair as mirror images of each other. Every port is labelled on metal in the top cell, and so are tail, d1 and n1.
+tail runs straight up from the pair on two met3 straps into the tail bands of both rows. n1 runs on met2 from the mirror to the compensation cell's bottom edge, away from OUT, and OUT climbs a 2 um met4 trunk between the amplifier and the MIM array. INP and INN leave the pair as mirror images of each other. Every port is labelled on metal in the top cell, ENB among them, and so are tail, d1 and n1.
 
 Extracted wiring
 ~~~~~~~~~~~~~~~~
@@ -163,9 +249,9 @@ The schematic used to carry estimated wire loads of 15 to 20 fF on n1, d1, tail 
      - Largest parts
    * - n1
      - 15
-     - 77.4
+     - 77.9
      - 100
-     - tail 24.0, INP 16.8, VSS 14.2, nb1 10.5
+     - tail 24.0, INP 16.8, VSS 14.4, nb1 10.5
    * - d1
      - 15
      - 72.9
@@ -220,19 +306,21 @@ Each leaf has a configuration of its own that lists it alone, with its layout an
      - Row on the extraction
    * - ``signoff/parvane_ota.toml``
      - 20,852
-     - phase_margin at tt, ss_hot and ff_cold, both modes (25 devices and 10 ports after merging)
+     - phase_margin at tt, ss_hot and ff_cold, both modes (33 devices and 11 ports in LVS)
    * - ``signoff/parvane_bias.toml``
      - 5,463
-     - startup at tt, ss_cold and ff_hot, both modes (31 devices and 8 ports)
+     - startup at tt, ss_cold and ff_hot, both modes (35 devices and 9 ports in LVS)
    * - ``signoff/parvane_divider.toml``
      - 886
      - noise_full at tt, ss_hot and ff_cold, and our own closed_loop_gain in both modes, which LVS cannot stand in for because it does not compare resistor bodies
    * - ``signoff/parvane_mode.toml``
      - 708
-     - bandwidth_low at tt, ss_hot and ff_cold
+     - bandwidth_low at tt, ss_hot and ff_cold (8 devices and 8 ports in LVS)
    * - ``signoff/parvane_macro.toml``
      - 36,000
-     - function at all five corners in both modes, on one extraction of the whole macro through the harness. It also checks the LEF abstract against the layout.
+     - function at all five corners in both modes, on one extraction of the whole macro through the harness (84 devices and 7 ports in LVS). It also checks the LEF abstract against the layout.
+
+With every leaf extracted, the supply current with EN low reads 0.020 uA at tt in both modes (``signoff sim signoff/parvane.toml shutdown --corner tt``, 0.018 uA on the schematic), and OUT settles within 1 mV 0.71 us after EN rises in full mode and 1.49 us after it in LP mode at ss_cold (``signoff sim signoff/parvane.toml wake --corner ss_cold``).
 
 The whole circuit's configuration, ``signoff/parvane.toml``, gives every leaf its layout, so every locked row of the specification is simulated with all four leaves extracted at all five corners. The loop bench opens the loop between the leaves and never places the top, so the wiring between the leaves reaches the phase margin only through the budgets above. The figures are in the README.
 
@@ -260,3 +348,6 @@ Each fault is a patch that signoff applies to a copy of the project, which then 
    * - ``bias_mode_buses``
      - The heights of the LP and LPB buses that leave the bias are written the wrong way round in ``layout/parvane.tcl``, so the bias selects its units for the wrong mode.
      - LVS of ``signoff/parvane_macro.toml``
+   * - ``shutdown_pullup_pin``
+     - The pull-up xur has its drain on the IREF pin instead of ref, in ``circuits/bias.spice`` and ``layout/bias.tcl`` alike, so with EN low the reference sink draws its 10 uA from VDD through xur. In a patched copy the shutdown bench at tt reads 10.7 uA in full mode and 10.6 uA in LP mode, against 0.020 uA as drawn.
+     - shutdown_current in ``signoff/parvane.toml``
