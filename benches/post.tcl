@@ -22,18 +22,23 @@ proc column {file name} {
 }
 
 # Settling times to 1 mV of several outputs in one table, each timed from
-# the step of its own input and named for the event that it must show
-proc settle_each {file triples} {
+# the step of its own input and named for the event that it must show. The
+# figures are NAME_UNIT, the worst, and NAME_SIDE_UNIT for each output.
+proc settling_figures {file name unit scale outputs} {
     set pairs {}
-    set names {}
-    foreach {input output name} $triples {
+    set events {}
+    foreach {side input output event} $outputs {
         lappend pairs [column $file $input] [column $file $output]
-        lappend names $name
+        lappend events $event
     }
-    if {[catch {measure::settle_worst [column $file time] $pairs 1e-3 $names} result]} {
+    if {[catch {measure::settle_worst [column $file time] $pairs 1e-3 $events} result]} {
         error "$file: $result"
     }
-    return [dict get $result each]
+    set figures [list ${name}_$unit [expr {[dict get $result worst] * $scale}]]
+    foreach {side input output event} $outputs time [dict get $result each] {
+        lappend figures ${name}_${side}_$unit [expr {$time * $scale}]
+    }
+    return $figures
 }
 
 proc figures {bench} {
@@ -71,25 +76,17 @@ proc figures {bench} {
         }
         overload {
             # While the input is out of range OUT sits at a rail.
-            lassign [settle_each overload.dat {
-                v(src_above) v(out_above) "OUT overloaded above the range"
-                v(src_below) v(out_below) "OUT overloaded below the range"
-            }] above below
-            return [list \
-                recover_ns [expr {max($above, $below) * 1e9}] \
-                recover_above_ns [expr {$above * 1e9}] \
-                recover_below_ns [expr {$below * 1e9}]]
+            return [settling_figures overload.dat recover ns 1e9 {
+                above v(src_above) v(out_above) "OUT overloaded above the range"
+                below v(src_below) v(out_below) "OUT overloaded below the range"
+            }]
         }
         wake {
             # In shutdown OUT sits near VSS, far from either final value.
-            lassign [settle_each wake.dat {
-                v(en_src) v(out_top) "OUT woken at 337.5 mV in"
-                v(en_src) v(out_bottom) "OUT woken at 87.5 mV in"
-            }] top bottom
-            return [list \
-                wake_us [expr {max($top, $bottom) * 1e6}] \
-                wake_top_us [expr {$top * 1e6}] \
-                wake_bottom_us [expr {$bottom * 1e6}]]
+            return [settling_figures wake.dat wake us 1e6 {
+                top v(en_src) v(out_top) "OUT woken at 337.5 mV in"
+                bottom v(en_src) v(out_bottom) "OUT woken at 87.5 mV in"
+            }]
         }
         shutdown {
             set result [measure::settled_mean [column shutdown.dat time] \

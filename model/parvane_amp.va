@@ -12,27 +12,27 @@ module parvane_amp(VDD, VSS, INP, INN, OUT, LP, EN);
 
     // full mode
     parameter real vos_full = -33e-6 from [-0.1:0.1];
-    parameter real a0_full = 7410 from [1:inf);
-    parameter real gm1_full = 0.739e-3 from (0:inf);
+    parameter real a0_full = 7400 from [1:inf);
+    parameter real gm1_full = 0.736e-3 from (0:inf);
     parameter real cc_full = 5.5e-12 from (0:inf);
     parameter real cin_full = 0.65e-12 from [0:inf);
-    parameter real islew_full = 87.4e-6 from (0:inf);
-    parameter real p2_full = 24.1e6 from (0:inf);
-    parameter real white_full = 7.39e-9 from [0:inf);
+    parameter real islew_full = 87.0e-6 from (0:inf);
+    parameter real p2_full = 24.0e6 from (0:inf);
+    parameter real white_full = 7.41e-9 from [0:inf);
     parameter real flicker_full = 1.33e-6 from [0:inf);
-    parameter real tau_full = 3.37e-6 from (0:inf);
+    parameter real tau_full = 3.61e-6 from (0:inf);
 
     // LP mode
-    parameter real vos_lp = -11e-6 from [-0.1:0.1];
-    parameter real a0_lp = 3650 from [1:inf);
-    parameter real gm1_lp = 0.217e-3 from (0:inf);
+    parameter real vos_lp = -12e-6 from [-0.1:0.1];
+    parameter real a0_lp = 3620 from [1:inf);
+    parameter real gm1_lp = 0.215e-3 from (0:inf);
     parameter real cc_lp = 4e-12 from (0:inf);
     parameter real cin_lp = 0.56e-12 from [0:inf);
-    parameter real islew_lp = 21.4e-6 from (0:inf);
-    parameter real p2_lp = 14.9e6 from (0:inf);
-    parameter real white_lp = 15.2e-9 from [0:inf);
+    parameter real islew_lp = 21.3e-6 from (0:inf);
+    parameter real p2_lp = 14.8e6 from (0:inf);
+    parameter real white_lp = 15.3e-9 from [0:inf);
     parameter real flicker_lp = 1.44e-6 from [0:inf);
-    parameter real tau_lp = 3.81e-6 from (0:inf);
+    parameter real tau_lp = 3.91e-6 from (0:inf);
 
     parameter real rout = 5 from (0:inf);
     parameter real lp_width = 0.05 from (0:inf);
