@@ -1,7 +1,7 @@
 Parvane ADC driver datasheet
 ============================
 
-Parvane is a non-inverting amplifier with a gain of 4 that drives the 2 pF sampling capacitor of a 10-bit, 1 MS/s SAR ADC on SKY130. An input of 87.5 to 337.5 mV becomes 0.35 to 1.35 V at the ADC. Inside is a two-stage Miller amplifier with a pfet_01v8 input pair, closed by a res_high_po divider of four equal units. A static pin, LP, selects a low-power mode for slow, duty-cycled readings. It quarters every bias current and, in the same step, switches the compensation capacitor and nulling resistor, so each mode is compensated for its own currents.
+Parvane is a non-inverting amplifier with a gain of 4 that drives the 2 pF sampling capacitor of a 10-bit, 1 MS/s SAR ADC on SKY130. An input of 87.5 to 337.5 mV becomes 0.35 to 1.35 V at the ADC. Inside is a two-stage Miller amplifier with a pfet_01v8 input pair, closed by a res_high_po divider of four equal units. A static pin, LP, selects a low-power mode for slow, duty-cycled readings. It quarters every bias current and, in the same step, switches the compensation capacitor and nulling resistor, so each mode is compensated for its own currents. A second pin, EN, shuts the whole IP down between readings, and the IP wakes within a few microseconds when EN rises.
 
 Every block is drawn, and the four leaves are assembled into one macro. The figures below are simulated with all four leaves extracted from their layouts, apart from the operating points, which come from the schematic. A behavioural model is fitted to the extracted circuit at every corner.
 
@@ -24,8 +24,9 @@ Function
                        |                                               |
                        +---------- FB ----[ parvane_divider 3R : R ]---+
     LP pin --[ parvane_mode ]-- LP, LPB to the bias root and the Cc/Rz switches
+    EN pin --[ parvane_mode ]-- EN to the bias's reference switch and pull-ups, ENB to the n1 clamp
 
-The tail M5 hangs on a bias line of its own, VBT, and the load M7 on VBP. The bias feeds both lines one way, which keeps OUT's coupling into VBP through M7's drains off the tail current. At tt, with OUT at 0.85 V, the tail carries 105 uA and the output stage 534 uA in full mode (LP = 0), and Cc is 5.5 pF. In LP mode the currents are 29 and 148 uA and Cc is 4 pF. The currents are the headroom bench's ``tail_ua``, ``load_ua``, ``tail_lp_ua`` and ``load_lp_ua`` (CI, schematic). The divider draws the same current in both modes. The design review put it at 81 uA at ff_cold and 1.35 V out (finding R10). That estimate was made on the plan, before the divider was drawn, and no run below prints the divider's current. The ADC's sampling switch and capacitor are not part of the IP. They are the load that every figure below was simulated with.
+The tail M5 hangs on a bias line of its own, VBT, and the load M7 on VBP. The bias feeds both lines one way, which keeps OUT's coupling into VBP through M7's drains off the tail current. At tt, with OUT at 0.85 V, the tail carries 105 uA and the output stage 532 uA in full mode (LP = 0), and Cc is 5.5 pF. In LP mode the currents are 29 and 146 uA and Cc is 4 pF. The currents are the headroom bench's ``tail_ua``, ``load_ua``, ``tail_lp_ua`` and ``load_lp_ua`` (CI, schematic). The divider draws the same current in both modes. The design review put it at 81 uA at ff_cold and 1.35 V out (finding R10). That estimate was made on the plan, before the divider was drawn, and no run below prints the divider's current. The ADC's sampling switch and capacitor are not part of the IP. They are the load that every figure below was simulated with.
 
 Ports
 -----
@@ -53,11 +54,15 @@ Ports
    * - IREF
      - input
      - 10 uA sunk from the pin
-     - the pin sits at 0.86 V or more, so the sink needs no more headroom than that
+     - the pin sits at 0.84 V or more, so the sink needs no more headroom than that
    * - LP
      - input
      - 0 or VDD, static
      - 1 selects the low-power mode
+   * - EN
+     - input
+     - 0 or VDD
+     - 0 shuts the IP down (see Shutdown and wake-up). Tie it to VDD where it is not used
 
 The macro is 200 by 180 um, with its origin at its lower-left corner. Two supply rings of met4, each 2 um wide, run round it, VSS on the outside and VDD 0.5 um inside it, so a chip can strap onto them. Every pin lies at the top or bottom edge:
 
@@ -93,6 +98,10 @@ The macro is 200 by 180 um, with its origin at its lower-left corner. Two supply
      - met3, 1 um wide
      - bottom
      - 174.25 to 175.25
+   * - EN
+     - met3, 1 um wide
+     - bottom
+     - 164.25 to 165.25
 
 These are the labelled shapes that ``layout/parvane.tcl`` draws, and the LEF abstract gives each pin's whole shape. The IP comes in these views:
 
@@ -114,7 +123,7 @@ These are the labelled shapes that ``layout/parvane.tcl`` draws, and the LEF abs
      - signoff (``signoff extract signoff/parvane_macro.toml parvane``)
    * - LEF abstract
      - ``build/lef/parvane.lef``
-     - Magic's ``lef write -hide`` in ``make layout``. Class BLOCK, with every layer's metal under obstructions that leave only the pins free, and each pin's direction and use (VDD power, VSS ground, INP, OUT and IREF analog, LP signal).
+     - Magic's ``lef write -hide`` in ``make layout``. Class BLOCK, with every layer's metal under obstructions that leave only the pins free, and each pin's direction and use (VDD power, VSS ground, INP, OUT and IREF analog, LP and EN signal).
    * - blackbox Verilog stub with power pins
      - ``circuits/parvane.v``
      - hand-written, its ports checked against the SPICE top by ``tests/views.test``
@@ -144,7 +153,7 @@ Operating conditions
      - 10 uA
      - a kit NMOS mirror in every testbench
    * - V(IREF)
-     - 0.86 V (ss_cold) to 1.56 V
+     - 0.84 V (ss_cold) to 1.32 V
      - schematic, CI, headroom bench
    * - sample rate
      - 1 MS/s full mode, 200 kS/s LP mode
@@ -198,7 +207,7 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - Run
    * - open-loop DC gain, OUT at 0.85 V
      - full
-     - 75.9
+     - 75.8
      - 77.4
      - 79.2
      - dB
@@ -206,8 +215,8 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - CI, loop
    * -
      - LP
-     - 69.5
-     - 71.3
+     - 69.4
+     - 71.2
      - 72.7
      - dB
      - at least 65
@@ -222,7 +231,7 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - CI, closed_loop
    * -
      - LP
-     - 3.9947
+     - 3.9946
      - 3.9956
      - 3.9963
      -
@@ -230,33 +239,33 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - CI, closed_loop
    * - closed-loop -3 dB bandwidth
      - full
-     - 5.42
-     - 7.32
-     - 10.10
+     - 5.40
+     - 7.29
+     - 10.05
      - MHz
      -
      - CI, closed_loop
    * -
      - LP
-     - 1.93
-     - 2.53
-     - 3.53
+     - 1.92
+     - 2.51
+     - 3.49
      - MHz
      - at least 0.8
      - CI, closed_loop
    * - loop crossover
      - full
-     - 4.02
-     - 5.20
-     - 6.82
+     - 4.01
+     - 5.18
+     - 6.79
      - MHz
      -
      - CI, loop
    * -
      - LP
-     - 1.68
-     - 2.13
-     - 2.83
+     - 1.67
+     - 2.11
+     - 2.81
      - MHz
      -
      - CI, loop
@@ -270,7 +279,7 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - CI, loop
    * -
      - LP
-     - 77.4
+     - 77.5
      - 80.0
      - 81.8
      - deg
@@ -278,17 +287,17 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - CI, loop
    * - settling, 0.6 to 1.1 V at OUT, to 1 mV
      - full
-     - 107.9
-     - 107.9
-     - 154.2
+     - 108.6
+     - 108.6
+     - 155.1
      - ns
      - at most 500
      - CI, settle
    * -
      - LP
-     - 249.9
-     - 360.7
-     - 480.2
+     - 252.5
+     - 364.0
+     - 484.1
      - ns
      -
      - datasheet, settle
@@ -304,31 +313,31 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - LP
      - 44.1
      - 48.7
-     - 52.0
+     - 52.1
      - nV/rtHz
      -
      - datasheet, noise_density
    * - input noise at 100 kHz, source excluded
      - full
-     - 9.85
-     - 11.57
-     - 13.53
+     - 9.87
+     - 11.58
+     - 13.54
      - nV/rtHz
      - at most 18
      - CI, noise
    * -
      - LP
-     - 14.75
-     - 17.72
-     - 20.93
+     - 14.81
+     - 17.79
+     - 21.01
      - nV/rtHz
      - at most 30
      - CI, noise
    * - output noise, 10 Hz to the -3 dB bandwidth
      - full
      - 101.4
-     - 113.7
-     - 127.0
+     - 113.5
+     - 126.7
      - uV rms
      -
      - datasheet, noise_density
@@ -343,7 +352,7 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
    * - input offset, sigma of 30 samples
      - full
      -
-     - 0.553
+     - 0.514
      -
      - mV
      - at most 3
@@ -351,7 +360,7 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
    * -
      - LP
      -
-     - 0.587
+     - 0.535
      -
      - mV
      - at most 3
@@ -360,31 +369,31 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - full
      - -0.041
      - 0.026
-     - 0.122
+     - 0.120
      - mV
      -
      - datasheet, offset
    * -
      - LP
-     - -0.058
+     - -0.057
      - -0.002
-     - 0.068
+     - 0.069
      - mV
      -
      - datasheet, offset
    * - power from VDD, reference branch included
      - full
-     - 1.141
-     - 1.324
-     - 1.490
+     - 1.140
+     - 1.318
+     - 1.482
      - mW
      - at most 2.4 at tt
      - CI (typ), datasheet
    * -
      - LP
-     - 0.323
-     - 0.379
-     - 0.439
+     - 0.322
+     - 0.376
+     - 0.433
      - mW
      - at most 0.65 at tt
      - CI (typ), datasheet
@@ -399,66 +408,190 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
    * -
      - LP
      - 0.77
-     - 0.87
-     - 1.00
+     - 0.88
+     - 1.01
      - mV
      - at most 6
      - CI, function
    * - start-up after a 1 us supply ramp, reference 2 us late
      - full
-     - 1.96
+     - 1.97
      - 2.03
-     - 2.18
+     - 2.19
      - us
      - at most 20
      - CI, startup
    * -
      - LP
-     - 2.25
-     - 2.63
-     - 2.92
+     - 2.26
+     - 2.64
+     - 2.93
      - us
      - at most 20
      - CI, startup
    * - OUT within 1 mV after LP toggles, from this mode
      - full
-     - 316.9
-     - 388.8
-     - 488.6
+     - 319.7
+     - 391.9
+     - 492.1
      - ns
      - at most 1000
      - CI, mode_change
    * -
      - LP
-     - 241.5
-     - 294.7
-     - 362.0
+     - 241.6
+     - 296.4
+     - 363.5
      - ns
      - at most 1000
      - CI, mode_change
    * - OUT within 1 mV after INP returns from 10 us at 0.6 V or 0 V
      - full
-     - 186.9
-     - 251.9
-     - 344.4
+     - 187.8
+     - 252.6
+     - 345.1
      - ns
      - at most 500
      - CI, overload
    * -
      - LP
-     - 535.0
-     - 570.4
-     - 645.9
+     - 542.6
+     - 576.3
+     - 650.9
      - ns
      - at most 2500
      - CI, overload
+   * - supply current with EN low, reference sink connected
+     - full
+     - 0.015
+     - 0.020
+     - 1.001
+     - uA
+     - at most 1 at tt, 5
+     - CI, shutdown
+   * -
+     - LP
+     - 0.016
+     - 0.020
+     - 0.976
+     - uA
+     - at most 1 at tt, 5
+     - CI, shutdown
+   * - wake-up from EN's edge, OUT within 1 mV
+     - full
+     - 0.52
+     - 0.57
+     - 0.71
+     - us
+     - at most 5
+     - CI, wake
+   * -
+     - LP
+     - 0.79
+     - 1.16
+     - 1.49
+     - us
+     - at most 5
+     - CI, wake
 
-The offset's mean over the 30 samples is 0.073 mV in full mode and 0.014 mV in LP mode. The 1 kHz and integrated noise figures come from a ``.noise`` sweep (bench ``noise_density``) with the 1 kOhm source noiseless, and its 100 kHz point equals the noise row's figure at every corner. The integral runs from 10 Hz to the closed-loop -3 dB bandwidth of the same corner and mode.
+The offset's mean over the 30 samples is 0.036 mV in full mode and 0.030 mV in LP mode. The 1 kHz and integrated noise figures come from a ``.noise`` sweep (bench ``noise_density``) with the 1 kOhm source noiseless, and its 100 kHz point equals the noise row's figure at every corner. The integral runs from 10 Hz to the closed-loop -3 dB bandwidth of the same corner and mode.
+
+Shutdown and wake-up
+--------------------
+
+EN shuts the IP down between readings. With EN at VDD the IP works as described above, in either mode. With EN at VSS:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Part
+     - State with EN low
+   * - IREF
+     - An nfet_01v8_lvt switch in series with the pin opens, so the chip's sink pulls the pin to VSS and takes nothing from VDD. The reference may stay on.
+   * - bias
+     - Three PMOS pull-ups hold the root's node and the lines VBT and VBP at VDD, so every mirrored current is off.
+   * - core
+     - The tail M5 and the load M7 are off, and a minimum NMOS holds n1 at VSS, so M6 is off too.
+   * - OUT
+     - Falls through the divider to VSS, within 1 mV of its final level 0.66 to 1.41 us after EN falls. At ff_hot, the leakage of M7 holds it at 5.5 mV.
+
+LP may be at either level in shutdown. The supply current is then leakage, nearly all of it in the 2560 um of lvt PMOS of M5 and M7, whose gates sit at VDD. The figure is the supply current averaged over a transient from the time OUT has fallen to 28 us after EN falls, with the testbench's reference sink connected (bench ``shutdown``, CI, extracted). It includes the junction leakage of the ADC's switch, which shares the supply in the testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Mode
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - full (uA)
+     - 0.020
+     - 0.015
+     - 0.034
+     - 0.019
+     - 1.00
+   * - LP (uA)
+     - 0.020
+     - 0.016
+     - 0.034
+     - 0.019
+     - 0.98
+
+The project's own rows hold it to 1 uA at tt and 5 uA at every corner. At the crossings, which were run once outside CI, it is largest with slow NMOS and fast PMOS at 85 C and 1.98 V, 2.9 uA, where M7 and M5 leak about 1.1 and 1.3 uA on the schematic (see Crossings).
+
+When EN rises, the sink pulls the root's node down from VDD and the bias mirror pulls VBT and VBP after it. OUT first rises to about half the supply as M7 turns on ahead of the tail, and then settles to its final value. The wake-up time runs from the middle of EN's edge until OUT stays within 1 mV of its final value, after a shutdown long enough for every node to reach its leakage level, with the reference on throughout (bench ``wake``, CI, extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Mode, input
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - full, 337.5 mV (us)
+     - 0.56
+     - 0.71
+     - 0.63
+     - 0.54
+     - 0.52
+   * - full, 87.5 mV (us)
+     - 0.57
+     - 0.71
+     - 0.62
+     - 0.51
+     - 0.43
+   * - LP, 337.5 mV (us)
+     - 1.16
+     - 1.49
+     - 1.24
+     - 1.05
+     - 0.78
+   * - LP, 87.5 mV (us)
+     - 1.11
+     - 1.40
+     - 1.14
+     - 1.04
+     - 0.79
+
+So a reading may start 0.75 us after EN rises in full mode and 1.5 us after it in LP mode at every corner. If the reference itself starts with EN, the start-up figures apply instead (2.2 and 2.9 us at ss_cold with the reference 2 us late). The row ``wake`` holds the worse input to 5 us at every corner in both modes.
+
+.. figure:: wake_ss_cold.png
+
+   Wake-up at ss_cold in full mode (left) and LP mode (right), from ``make wake-plot`` (CI's wake bench, extracted). EN rises at 1 us.
+
+A duty-cycled reading draws on average d P_on + (1 - d) VDD I_off, where d is the share of time with EN high, the wake-up included. For LP mode with d = 1%, that is 0.01 x 0.376 mW + 0.99 x 1.8 V x 0.020 uA = 3.8 uW at tt, and 0.01 x 0.433 mW + 0.99 x 1.98 V x 0.98 uA = 6.3 uW at ff_hot (power from the datasheet run, shutdown current from CI).
 
 Supply rejection
 ----------------
 
-PSRR is the gain from the INP source to OUT over the gain from VDD to OUT, at each frequency, in dB. The bench ``psrr`` drives VDD with a small signal while the input source is quiet, and then drives the input with VDD quiet. The testbench's reference sink and LP source are not on VDD, and the ADC's switch is.
+PSRR is the gain from the INP source to OUT over the gain from VDD to OUT, at each frequency, in dB. The bench ``psrr`` drives VDD with a small signal while the input source is quiet, and then drives the input with VDD quiet. The testbench's reference sink and LP source are not on VDD, while EN is tied to VDD through its 1 kOhm and the ADC's switch is on VDD too.
 
 .. list-table::
    :header-rows: 1
@@ -474,38 +607,38 @@ PSRR is the gain from the INP source to OUT over the gain from VDD to OUT, at ea
      - Unit
    * - 100 Hz
      - 82.7
-     - 87.9
+     - 88.0
      - 90.5
      - 92.9
-     - 99.0
-     - 106.2
+     - 99.2
+     - 106.8
      - dB
    * - 1 kHz
      - 82.7
      - 87.9
      - 90.5
      - 92.9
-     - 99.0
-     - 106.2
+     - 99.2
+     - 106.8
      - dB
    * - 10 kHz
      - 82.2
      - 86.4
      - 88.4
      - 92.9
-     - 99.0
-     - 106.3
+     - 99.2
+     - 106.9
      - dB
    * - 100 kHz
-     - 70.4
-     - 71.6
-     - 72.6
-     - 90.1
-     - 102.1
-     - 105.8
+     - 70.3
+     - 71.5
+     - 72.5
+     - 89.9
+     - 101.6
+     - 106.9
      - dB
    * - 1 MHz
-     - 50.3
+     - 50.2
      - 51.5
      - 52.5
      - 58.8
@@ -516,9 +649,9 @@ PSRR is the gain from the INP source to OUT over the gain from VDD to OUT, at ea
      - 24.9
      - 26.5
      - 28.3
-     - 19.3
-     - 21.8
-     - 24.9
+     - 19.2
+     - 21.7
+     - 24.8
      - dB
 
 Every figure is from the datasheet run, with all four leaves extracted. The lowest low-frequency figure is at ss_cold in full mode. In LP mode the rejection at 100 kHz rises above its 10 kHz figure at tt, ss_cold and ff_hot. Above the loop's crossover the rejection falls fast, and near 100 MHz the supply reaches OUT more strongly than the input does, so supply noise there must be kept out by decoupling.
@@ -537,12 +670,12 @@ The function row holds the worst ADC sample to within 6 mV of 4 x input in each 
      - LP (mV)
      - Source
    * - 4 x offset without mismatch
-     - 0.49
-     - 0.27
+     - 0.48
+     - 0.28
      - datasheet, offset, ff_hot
    * - 4 x offset sigma
-     - 2.21
-     - 2.35
+     - 2.06
+     - 2.14
      - CI, offset, tt
    * - gain error over 0.5 V
      - 0.32
@@ -561,28 +694,28 @@ The function row holds the worst ADC sample to within 6 mV of 4 x input in each 
      - 0.13
      - datasheet, noise_density, ff_hot
    * - total
-     - 4.68
-     - 4.94
+     - 4.52
+     - 4.74
      -
 
 The terms are found like this:
 
 - Offset is measured with OUT at 0.85 V, where the error at the capacitor is 4 x offset because the divider's four units are equal.
 - So the gain term only counts the 0.5 V from 0.85 V to either end of the output range, as 0.5 V x (1 - G/4) with G the closed-loop gain at 1 kHz.
-- Settling is taken as the settle row's whole 1 mV band. OUT is inside it 154.2 ns after a 0.5 V step in full mode, of 500 ns of tracking, and 480.2 ns after it in LP mode, of 2.5 us.
+- Settling is taken as the settle row's whole 1 mV band. OUT is inside it 155.1 ns after a 0.5 V step in full mode, of 500 ns of tracking, and 484.1 ns after it in LP mode, of 2.5 us.
 - The ADC switch's error is the held sample against OUT 5 ns before the track edge (the ``switch_mv`` figure of the function bench). The bottom switch opens 3 ns before that edge and fixes the charge, and at the edge itself the top switch's charge kicks OUT.
-- Noise adds kT/C of the 2 pF at 85 C (49.7 uV) to the amplifier's output noise from ``.noise``, integrated from 10 Hz to the closed-loop -3 dB bandwidth (127.0 uV in full mode, 121.5 uV in LP mode, both at ff_hot). Noise above the -3 dB bandwidth is left out. For a single pole it would add a quarter to the amplifier's part.
+- Noise adds kT/C of the 2 pF at 85 C (49.7 uV) to the amplifier's output noise from ``.noise``, integrated from 10 Hz to the closed-loop -3 dB bandwidth (126.7 uV in full mode, 121.5 uV in LP mode, both at ff_hot). Noise above the -3 dB bandwidth is left out. For a single pole it would add a quarter to the amplifier's part.
 
-Both totals are within 6 mV. The systematic terms alone add to 2.33 mV in full mode and 2.46 mV in LP mode, against the function row's 0.69 and 1.00 mV measured on the same circuit, so the split is conservative.
+Both totals are within 6 mV. The systematic terms alone add to 2.32 mV in full mode and 2.47 mV in LP mode, against the function row's 0.69 and 1.01 mV measured on the same circuit, so the split is conservative.
 
-The random offset sets the margin. Counted at three sigma, with noise at three sigma too, the totals are 9.38 mV in full mode and 9.90 mV in LP mode, over the limit. The 6 mV then holds for an offset up to 0.81 mV in full mode and 0.79 mV in LP mode (1.5 and 1.3 sigma). A system that needs the 6 mV on nearly every part must trim the offset or calibrate it out at system level.
+The random offset sets the margin. Counted at three sigma, with noise at three sigma too, the totals are 8.92 mV in full mode and 9.28 mV in LP mode, over the limit. The 6 mV then holds for an offset up to 0.81 mV in full mode and 0.78 mV in LP mode (1.6 and 1.5 sigma). A system that needs the 6 mV on nearly every part must trim the offset or calibrate it out at system level.
 
-The budget takes the 30-sample sigma of CI, and a sample of 30 moves with its draws. With the core alone extracted and the other leaves from their schematics, CI gave 0.647 mV in full mode and 0.724 mV in LP mode. Drawing the bias and the divider's eight halves changed the set of devices under mismatch, and so the draws. A run of 300 samples in that earlier state (``signoff sim signoff/parvane.toml offset --corner tt --samples 300``) gave 0.513 mV in full mode and 0.563 mV in LP mode. It has not been repeated with every leaf extracted.
+The budget takes the 30-sample sigma of CI, and a sample of 30 moves with its draws. With the core alone extracted and the other leaves from their schematics, CI gave 0.647 mV in full mode and 0.724 mV in LP mode, and with every leaf extracted before the shutdown devices were added, 0.553 and 0.587 mV. Drawing the bias and the divider's eight halves, and then the shutdown devices, changed the set of devices under mismatch, and so the draws. A run of 300 samples in the first of those states (``signoff sim signoff/parvane.toml offset --corner tt --samples 300``) gave 0.513 mV in full mode and 0.563 mV in LP mode. It has not been repeated since.
 
 Behavioural model
 -----------------
 
-``model/parvane_amp.va`` (Verilog-A for OpenVAF) stands in for the core and its bias in system simulations. Each mode has its own two poles, a tanh slew limit, offset, and white and flicker noise at the input, and the LP pin's level chooses between the two parameter sets through a smooth function. The model bench fits it to the transistors at each corner, with all four leaves extracted, and then compares the two closed loops. The notes titled Amplifier model give the equations, the fit and every figure. The table gives the fitted parameters at tt and the agreement over the five corners, from the model bench of the CI run.
+``model/parvane_amp.va`` (Verilog-A for OpenVAF) stands in for the core and its bias in system simulations. Each mode has its own two poles, a tanh slew limit, offset, and white and flicker noise at the input, and the LP pin's level chooses between the two parameter sets through a smooth function. EN reaches it through a smooth weight that follows the pin through a first-order lag, and the slew current and the output's drive scale with that weight, so a system simulation can duty-cycle the model. The model bench fits it to the transistors at each corner, with all four leaves extracted, and then compares the two closed loops. The notes titled Amplifier model give the equations, the fit and every figure. The table gives the fitted parameters at tt and the agreement over the five corners, from the model bench of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -596,27 +729,33 @@ Behavioural model
      - 5.1% high (ff_cold)
    * - open-loop gain a0 at tt
      - 77.4 dB
-     - 71.3 dB
+     - 71.2 dB
    * - gm1 at tt (cc 5.5 and 4 pF)
-     - 0.739 mS
-     - 0.217 mS
+     - 0.736 mS
+     - 0.215 mS
    * - second pole p2 at tt
-     - 24.1 MHz
-     - 14.9 MHz
+     - 24.0 MHz
+     - 14.8 MHz
    * - slew current islew at tt
-     - 87.4 uA
-     - 21.4 uA
+     - 87.0 uA
+     - 21.3 uA
    * - white noise at tt, without the divider
-     - 7.39 nV/rtHz
-     - 15.22 nV/rtHz
+     - 7.41 nV/rtHz
+     - 15.30 nV/rtHz
+   * - EN lag's time constant tau at tt
+     - 3.61 us
+     - 3.91 us
    * - slew rate on the settle step, model against transistors, all corners
      - within 1.3%
      - within 0.7%
    * - settling time of the 0.6 to 1.1 V step, model against transistors
      - 15% fast to 9% slow
      - 7% to 14% slow
+   * - wake-up time from EN's edge, model against transistors, all corners
+     - within 0.08%
+     - within 0.08%
 
-The model matches the loop's crossover within 0.02% and its phase margin within 0.15 degrees. It holds no output swing limit and no supply dependence, so it must not be used for start-up, headroom or supply rejection.
+The model matches the loop's crossover within 0.02% and its phase margin within 0.15 degrees. It holds no output swing limit, no supply current and no supply dependence, so it must not be used for start-up, headroom, shutdown current or supply rejection. Its wake-up matches the transistors' time to the 1 mV band, not the shape of the waveform, and its OUT falls about twice as fast as theirs after EN falls (Amplifier model, Shutdown and wake-up).
 
 Linearity
 ---------
@@ -639,25 +778,25 @@ A coherent full-scale sine (0.96 V pp at OUT) drives the whole circuit in full m
      - 50.8 kHz
      - 84.3
      - -84.3
-     - 85.3
+     - 85.2
      - 74.3
      - -74.5
      - 74.9
    * - tt
      - 199.2 kHz
-     - 76.0
-     - -76.0
+     - 75.9
+     - -75.9
      - 77.3
      - 65.2
-     - -65.3
+     - -65.2
      - 65.7
    * - tt
      - 394.5 kHz
-     - 69.3
-     - -69.3
-     - 70.1
+     - 69.2
+     - -69.2
+     - 70.0
      - 59.2
-     - -59.3
+     - -59.2
      - 59.7
    * - ss_cold
      - 50.8 kHz
@@ -677,14 +816,14 @@ A coherent full-scale sine (0.96 V pp at OUT) drives the whole circuit in full m
      - 60.8
    * - ss_cold
      - 394.5 kHz
-     - 62.1
+     - 62.0
      - -62.1
-     - 62.7
+     - 62.6
      - 50.9
      - -51.4
      - 54.7
 
-The driver itself stays at the 62 dB of a 10-bit converter up to 394.5 kHz, with 69.3 dB at tt and 62.1 dB at ss_cold. At ss_cold that is a margin of only 0.06 dB. The second harmonic sets every figure, and it grows by 15 to 18 dB from 50.8 to 394.5 kHz as the loop gain falls (about 23 dB of loop gain is left at 394.5 kHz in the CI run's loop bench). At ss_cold what remains is the tail's current changing as its drain follows the input near the top of the range. The tail M5 has a bias line of its own, so the output's pull on the load's gates does not reach it. Before that change, with the core as first drawn and alone extracted, the same runs read 58.8 dB at tt and 54.9 dB at ss_cold at 394.5 kHz. The held samples lose a further 10 to 11.5 dB, most of it in the ADC's own sampling switch: a second ADC model fed by an ideal gain of 4 reaches only 61.8 dB at tt and 51.7 dB at ss_cold for 394.5 kHz. The Linearity notes give the harmonics and the runs behind this paragraph.
+The driver itself stays at the 62 dB of a 10-bit converter up to 394.5 kHz, with 69.2 dB at tt and 62.05 dB at ss_cold. At ss_cold that is a margin of only 0.05 dB. The second harmonic sets every figure, and it grows by 15 to 18 dB from 50.8 to 394.5 kHz as the loop gain falls (about 23 dB of loop gain is left at 394.5 kHz in the CI run's loop bench). At ss_cold what remains is the tail's current changing as its drain follows the input near the top of the range. The tail M5 has a bias line of its own, so the output's pull on the load's gates does not reach it. Before that change, with the core as first drawn and alone extracted, the same runs read 58.8 dB at tt and 54.9 dB at ss_cold at 394.5 kHz. The held samples lose a further 10 to 11.5 dB, most of it in the ADC's own sampling switch: a second ADC model fed by an ideal gain of 4 reaches only 61.8 dB at tt and 51.7 dB at ss_cold for 394.5 kHz. The Linearity notes give the harmonics and the runs behind this paragraph.
 
 Curves
 ------

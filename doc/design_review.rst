@@ -158,7 +158,7 @@ Before the core was drawn, the layout, model, testbench and corner parts of the 
      - M5 on a line of its own, VBT, at a third of the unit density and L = 2.5 (see M2). It keeps 52.3 mV at that crossing and 76 mV at ss_cold. The four earlier single moves are in the failure notes.
      - Row ``tail_headroom`` in ``signoff/parvane_headroom.toml`` at the five corners, and ``make crossings`` at the crossings.
 
-The third reading covered the plan for the drawn macro, the shutdown pin and the repair of the bias line, before any leaf beyond the core was drawn. It found seven more cases. M2 belonged to the repair of the bias line, and M1, M3, M4, M5 and M7 to drawing the other leaves and the macro. All six are done. M6 is a rule for the shutdown pin, which is not built yet and stands in signoff/pending.
+The third reading covered the plan for the drawn macro, the shutdown pin and the repair of the bias line, before any leaf beyond the core was drawn. It found seven more cases. M2 belonged to the repair of the bias line, M1, M3, M4, M5 and M7 to drawing the other leaves and the macro, and M6 to the shutdown pin. All seven are done.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +173,7 @@ The third reading covered the plan for the drawn macro, the shutdown pin and the
      - Once the bias and the divider are drawn, ``bias_root_unit.patch`` and ``divider_unit_width.patch`` still edit only their schematics. The runs simulate the extractions of the unchanged scripts, so both faults are missed, or LVS refuses the mismatch and the run is void.
      - serious
      - Done. Each circuit fault carries the same slip in the schematic and in the leaf's script, with ``build = "make -B layout"``: the root unit r3 left out of ``circuits/bias.spice`` and drawn as a dummy in ``layout/bias.tcl``, and both halves of R4 on the 0.69 um cell in ``circuits/divider.spice`` and ``layout/divider.tcl``. Each planted copy passes LVS.
-     - The faults check of ``signoff/parvane.toml`` with every leaf extracted: slew_current_low reads 34.6 uA at ff_cold under ``bias_root_unit``, and closed_loop_gain 2.47 to 2.49 under ``divider_unit_width``.
+     - The faults check of ``signoff/parvane.toml`` with every leaf extracted: slew_current_low reads 34.2 uA at ff_cold under ``bias_root_unit``, and closed_loop_gain 2.47 to 2.49 under ``divider_unit_width``. The shutdown pin's fault follows the same rule: ``shutdown_pullup_pin`` moves the pull-up xur's drain from ref to the IREF pin in ``circuits/bias.spice`` and ``layout/bias.tcl``, passes LVS, and shutdown_current reads 10.4 to 11.6 uA under it.
    * - M2
      - M5 needed 23 mV more at ss_cold and 46 mV more at the crossing. On VBP, which M5 shared with the root and M7, density alone needed 1.9 to 3.6 times the lvt width on VBP, which no longer fits the macro and multiplies VBP's charge. A held-out run showed the drawn core losing 8.2 dB of SNDR at 394.5 kHz through OUT's coupling into VBP.
      - serious
@@ -197,10 +197,12 @@ The third reading covered the plan for the drawn macro, the shutdown pin and the
    * - M6
      - At ss_cold the IREF pin sits at 0.86 V, below the PMOS threshold, so a PMOS or transmission-gate series switch for the shutdown pin is off there.
      - minor
-     - Rule for the shutdown step: the series switch is an nfet_01v8_lvt on EN.
-     - Row ``reference_compliance`` at ss_cold, once EN exists.
+     - Done. The series switch is an nfet_01v8_lvt of W/L 10/0.5 on EN, with the root's gates on its inner side. It drops 21 mV at ss_cold, where the pin now sits at 0.84 V, and at tt it runs as a follower and holds the pin at 1.10 V.
+     - Row ``reference_compliance`` in ``signoff/parvane_headroom.toml`` (0.84 V at ss_cold against 0.3), and the rows ``shutdown_current`` and ``wake`` in ``signoff/parvane.toml``.
    * - M7
      - The four new locked files stand in the lock before their configurations, and a configuration whose cell has no layout ends in SIGNOFF FAIL.
      - minor
      - Done. The locked files were copied in first, and each configuration's row stood in signoff/pending until its leaf was drawn. All four configurations now exist and their rows have left the list.
      - The lock check of each configuration in CI.
+
+The same reading checked the shutdown pin's budgets by hand, and the built pin bears them out. It put the leakage with EN low at about 0.6 uA at ff_hot (M7 0.44, M5 0.09 and the rest 0.05 uA) and about 1 nA at tt. The shutdown bench reads 1.00 uA at ff_hot and 0.020 uA at tt (CI, extracted), within the rows' 5 and 1 uA, and 2.9 uA at the slow-NMOS, fast-PMOS crossing at 85 C and 1.98 V, which the reading did not work through. It took the late-reference start-up (2.5 to 2.9 us) as a conservative estimate of the wake-up, and the wake bench reads 1.49 us at its worst (ss_cold, LP mode).

@@ -174,3 +174,13 @@ Drawing the shutdown devices
 ----------------------------
 
 The first script for the bias's pull-ups kept each pull-up's x in an array named ``center``, a name that the root row's loop already uses for a plain variable. Magic stopped reading the script at that line and still exited with status 0. The leaf's rule in the Makefile only tested that ``build/gds/parvane_bias.gds`` existed, so ``make layout`` passed on the GDS of the run before, and ``signoff extract`` matched that older drawing. The array is now ``pullup_x``, and both layout rules delete their GDS (and the macro's rule its LEF) before Magic runs, so a script that stops short of its ``gds write`` fails the build.
+
+Supply current ringing in the shutdown bench
+--------------------------------------------
+
+The first shutdown bench averaged ``i(vdd)`` over a transient with ngspice's default trapezoidal rule. Once every node had settled, the time step grew and the current alternated in sign from one point to the next by about 0.17 uA at tt, which is the rule's own ringing on a source that feeds only capacitance and nothing that moves. A leakage of 6.6 nA was buried under it, and a mean over a window taken at the wrong phase would have read it as 0.2 uA. The bench now sets ``.option method=gear``, under which the same run at tt reads a smooth 6.6 nA at 30 us on the schematic, and the figure is a mean over 27 us rather than a single point.
+
+A model that held OUT after EN fell
+-----------------------------------
+
+The model's first EN weight followed the pin through one lag of time constant tau both ways, fitted to the wake bench (3.4 us at tt on the schematic). On EN's fall the output's drive decays with that same tau, and OUT only lets go once the weight is below rout over the divider's 19.6 kOhm, so in the shutdown deck built for the model OUT took 51 us in full mode and 58 us in LP mode to reach 1 mV of VSS at tt, where the transistors take about 1 us. The lag now falls with a time constant of its own, tau_off (20 ns), which follows the pull-ups that take the transistors' bias lines to VDD, and the model's OUT is within 1 mV of VSS 0.43 us after EN falls at tt. The wake fit sees only the rising lag, so its figures did not move.

@@ -30,7 +30,7 @@ The tables below come from::
 
     make linearity
 
-which runs ``signoff sim signoff/parvane.toml linearity --corner tt,ss_cold --at lp=0 --at fin_k=13,51,101 -j 2 --out build/signoff/linearity``. fin_k = 13, 51 and 101 give 50.8, 199.2 and 394.5 kHz. The figures here come from those six runs made six at a time (``-j 6`` in the same command), which took 3.1 minutes of wall time and 17.3 CPU minutes in all. No row uses the bench, so a whole sign-off run lists it under "not run, as no row uses them", and ``make linearity`` is part of neither ``make all`` nor ``make test``. CI does not run it.
+which runs ``signoff sim signoff/parvane.toml linearity --corner tt,ss_cold --at lp=0 --at fin_k=13,51,101 -j 2 --out build/signoff/linearity``. fin_k = 13, 51 and 101 give 50.8, 199.2 and 394.5 kHz. The figures here come from one ``make linearity`` with the shutdown devices drawn. Before they were added, the same six runs gave figures within 0.1 dB of these. No row uses the bench, so a whole sign-off run lists it under "not run, as no row uses them", and ``make linearity`` is part of neither ``make all`` nor ``make test``. CI does not run it.
 
 Results
 -------
@@ -40,12 +40,12 @@ SNDR and SFDR are in dB, THD in dBc. Every figure is from the six runs above, wi
 =======  ========  ========  ========  ========  =========  =========  =========
 corner   fin, kHz  SNDR out  THD out   SFDR out  SNDR held  THD held   SFDR held
 =======  ========  ========  ========  ========  =========  =========  =========
-tt       50.8      84.3      -84.3     85.3      74.3       -74.5      74.9
-tt       199.2     76.0      -76.0     77.3      65.2       -65.3      65.7
-tt       394.5     69.3      -69.3     70.1      59.2       -59.3      59.7
+tt       50.8      84.3      -84.3     85.2      74.3       -74.5      74.9
+tt       199.2     75.9      -75.9     77.3      65.2       -65.2      65.7
+tt       394.5     69.2      -69.2     70.0      59.2       -59.2      59.7
 ss_cold  50.8      79.6      -79.6     80.4      68.1       -68.6      71.4
 ss_cold  199.2     68.3      -68.3     69.1      56.9       -57.4      60.8
-ss_cold  394.5     62.1      -62.1     62.7      50.9       -51.4      54.7
+ss_cold  394.5     62.0      -62.1     62.6      50.9       -51.4      54.7
 =======  ========  ========  ========  ========  =========  =========  =========
 
 The second and third harmonics, in dBc, and the reference ADC's SNDR in dB:
@@ -53,12 +53,12 @@ The second and third harmonics, in dBc, and the reference ADC's SNDR in dB:
 =======  ========  ======  ======  =======  =======  ==========  ========  ========
 corner   fin, kHz  h2 out  h3 out  h2 held  h3 held  SNDR ideal  h2 ideal  h3 ideal
 =======  ========  ======  ======  =======  =======  ==========  ========  ========
-tt       50.8      -85.3   -91.8   -74.9    -91.4    76.9        -77.9     -94.0
-tt       199.2     -77.3   -82.3   -65.7    -80.0    67.6        -68.2     -90.7
-tt       394.5     -70.1   -77.7   -59.7    -75.0    61.8        -62.4     -86.4
+tt       50.8      -85.2   -91.9   -74.9    -91.5    76.9        -77.9     -94.0
+tt       199.2     -77.3   -82.4   -65.7    -80.0    67.6        -68.2     -90.7
+tt       394.5     -70.0   -77.8   -59.7    -75.0    61.8        -62.4     -86.4
 ss_cold  50.8      -80.4   -88.1   -71.4    -74.1    69.0        -75.0     -72.7
 ss_cold  199.2     -69.1   -76.8   -60.8    -62.4    57.6        -65.0     -60.9
-ss_cold  394.5     -62.7   -71.8   -54.7    -56.3    51.7        -59.2     -55.0
+ss_cold  394.5     -62.6   -71.8   -54.7    -56.3    51.7        -59.2     -55.0
 =======  ========  ======  ======  =======  =======  ==========  ========  ========
 
 Before the repair, with the core as first drawn in the earlier state described under Where the second harmonic came from, the same runs read 58.8 dB at tt and 54.9 dB at ss_cold at 394.5 kHz at OUT, 68.1 and 63.6 dB at 199.2 kHz, and 82.3 and 77.0 dB at 50.8 kHz. The held-sample spectrum of the worst case is in ``build/signoff/linearity/spec/linearity/ss_cold_fin_k_101.0_lp_0.0/spectrum.dat`` after a run, and every other case has its own in its folder.
@@ -66,7 +66,7 @@ Before the repair, with the core as first drawn in the earlier state described u
 What limits it
 --------------
 
-The driver now reaches 10-bit class at OUT at every frequency and corner run. The least is 62.1 dB at ss_cold and 394.5 kHz, which meets the 62 dB target by 0.06 dB, and 69.3 dB at tt, against a target of 66 dB. The second harmonic still sets every figure, and it grows by 15 to 18 dB from 50.8 to 394.5 kHz as the loop gain falls (in the CI run's loop bench the crossover is 5.2 MHz at tt and 5.1 MHz at ss_cold, and about 23 dB of loop gain is left at 394.5 kHz). At ss_cold what remains is M5's current changing with its VSD as the tail node follows the input. With an ideal tail current the same deck read 72.4 dB there in the earlier state (case 5 of the repaired core below).
+The driver now reaches 10-bit class at OUT at every frequency and corner run. The least is 62.05 dB at ss_cold and 394.5 kHz, which meets the 62 dB target by 0.05 dB, and 69.2 dB at tt, against a target of 66 dB. The second harmonic still sets every figure, and it grows by 15 to 18 dB from 50.8 to 394.5 kHz as the loop gain falls (in the CI run's loop bench the crossover is 5.2 MHz at tt and 5.1 MHz at ss_cold, and about 23 dB of loop gain is left at 394.5 kHz). At ss_cold what remains is M5's current changing with its VSD as the tail node follows the input. With an ideal tail current the same deck read 72.4 dB there in the earlier state (case 5 of the repaired core below).
 
 The held samples are 10 to 11.5 dB below OUT, and the difference comes from the ADC's sampling network rather than the driver. The reference ADC, fed by an ideal gain of 4, reaches only 61.8 dB at tt and 394.5 kHz, and 57.6 and 51.7 dB at ss_cold at 199.2 and 394.5 kHz. At ss_cold its third harmonic is the largest and lies in quadrature with the signal, which is what a tracking delay that changes with the level gives, from the switch's resistance of up to 1.7 kOhm at that corner (headroom run, schematic). The ADC's input network is part of ``benches/fixture.spice``, and its own linearity belongs to the ADC.
 

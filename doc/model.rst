@@ -5,7 +5,7 @@ Amplifier model
 
 ``make model`` compiles it with OpenVAF into ``build/model/parvane_amp.osdi``, which ``make all`` builds and which is never committed. A deck loads it with ``osdi`` in its ``.spiceinit`` (or ``pre_osdi`` in a control block) and names the model ``parvane_amp``::
 
-    .model parvane_amp parvane_amp a0_full=7410 gm1_full=0.739m
+    .model parvane_amp parvane_amp a0_full=7400 gm1_full=0.736m
     namp vdd 0 inp inn out lp en parvane_amp
 
 ``model/parvane.spice`` is the top level ``parvane`` with the model in place of the core and the bias, so every bench built on ``benches/harness.spice`` runs unchanged on it. ``model/amplifier.spice`` does the same for the open-loop harness.
@@ -19,7 +19,8 @@ Each mode has its own parameter set. A smooth weight picks between them, with no
     p      = p_full + mode (p_lp - p_full)            for every parameter p
 
     enable = (1 + tanh((V(EN) - V(VDD)/2) / 50 mV)) / 2
-    tau dw/dt = enable - w                            w floored at 1e-12
+    dw/dt = (enable - w) (enable/tau + (1 - enable)/tau_off)
+                                                      w floored at 1e-12
 
     vid    = V(INP) - V(INN) + vos + vn
     i1     = w islew tanh(gm1 vid / (w islew))
@@ -37,18 +38,18 @@ The model holds no supply current, no output swing limit, no supply rejection an
 Shutdown and wake-up
 --------------------
 
-EN reaches the model through a weight of its own, enable, computed from the pin level as the mode weight is. The model does not use enable directly but w, which follows it through a first-order lag of time constant tau. w is the voltage of an internal node, a 1 F capacitor charged through a conductance of 1/tau, so a change of mode alters the lag's rate and never moves w itself (with tau w as the charge, w would jump by the ratio of the two modes' tau at each change of mode). w scales the slew current and the output's drive, and nothing else.
+EN reaches the model through a weight of its own, enable, computed from the pin level as the mode weight is. The model does not use enable directly but w, which follows it through a first-order lag. The lag rises with the fitted time constant tau and falls with tau_off (20 ns), so with EN high it is a plain first-order lag of tau and with EN low one of tau_off. That follows the transistors, where the pull-ups take every bias line to VDD within tens of nanoseconds of EN's fall, while waking must recharge the lines from the reference. w is the voltage of an internal node, a 1 F capacitor charged through a conductance of enable/tau + (1 - enable)/tau_off, so a change of mode alters the lag's rate and never moves w itself (with tau w as the charge, w would jump by the ratio of the two modes' tau at each change of mode). w scales the slew current and the output's drive, and nothing else.
 
 With EN low, w is zero (floored at 1e-12, because the first stage divides by it and the tanh rounds enable to exactly 0 at 1.98 V). The first stage then gives no current, n1 rests at VSS, and the output lets go, so the divider pulls OUT to VSS as in the transistors.
 
-When EN rises, w ramps as t/tau at first. The output's drive is back long before the slew current, so OUT leaves VSS within about 25 ns and heads for mid-supply, and from there it slews to its final value at w islew/cc, a rate that grows with time. gm1 is not scaled, so once the slew is over the loop settles at its full bandwidth. Because the slew current ramps, the model's wake time grows about as the square root of tau. In the transistors OUT waits at VSS while the bias lines settle (about 0.25 us at tt in full mode on the schematic) and then slews, so the model matches the time to the 1 mV band and not the shape of the waveform. tau is a fitted figure with no device behind it, and it comes out several times the wake time.
+When EN rises, w ramps as t/tau at first. The output's drive is back long before the slew current, so OUT leaves VSS within about 25 ns and heads for mid-supply, and from there it slews to its final value at w islew/cc, a rate that grows with time. gm1 is not scaled, so once the slew is over the loop settles at its full bandwidth. Because the slew current ramps, the model's wake time grows about as the square root of tau. In the transistors OUT waits at VSS while the bias lines settle (about 0.4 us at tt in full mode), rises to about half the supply as M7 turns on ahead of the tail, and then settles, so the model matches the time to the 1 mV band and not the shape of the waveform. tau is a fitted figure with no device behind it, and it comes out several times the wake time.
 
-The lag also delays the fall. OUT stays held until w drops to about rout divided by the divider's 19.6 kOhm, which takes about 8.6 tau, and it is within 1 mV of VSS after about 15 tau. With the defaults at tt that is 51 us in full mode and 58 us in LP mode from the fall of EN, where the transistors take about 1 us (Results). A system simulation that duty-cycles the model must not read OUT as valid after EN falls.
+On EN's fall, w is down to rout over the divider's 19.6 kOhm after about 8.6 tau_off (0.17 us), and from there OUT falls with the divider and its load. The model's OUT is within 1 mV of VSS 0.43 us after EN falls at tt, where the transistors take 1.07 us in full mode and 0.91 us in LP mode (Results), so the model lets go about twice as fast as the transistors. A first version had one time constant both ways, and its OUT took 51 us to fall at tt (Design failures).
 
 Parameters
 ----------
 
-Every parameter below exists once for each mode, as ``NAME_full`` and ``NAME_lp``. The model bench writes the fitted set of the mode under test into the model card. The defaults are the fit at tt with every leaf extracted (Results), rounded, except tau, whose defaults are the fit at tt on the schematic (3.37 us and 3.81 us, Results).
+Every parameter below exists once for each mode, as ``NAME_full`` and ``NAME_lp``. The model bench writes the fitted set of the mode under test into the model card. The defaults are the fit at tt with every leaf extracted (Results), rounded.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +100,7 @@ Every parameter below exists once for each mode, as ``NAME_full`` and ``NAME_lp`
      - pair's gate capacitance, 0.65 pF and 0.56 pF
      - operating point of the pair at tt, not fitted
 
-``rout`` (5 Ohm), ``lp_width`` and ``en_width`` (both 50 mV) are shared by both modes.
+``rout`` (5 Ohm), ``lp_width`` and ``en_width`` (both 50 mV) and ``tau_off`` (20 ns) are shared by both modes. tau_off is set, not fitted.
 
 Fitting
 -------
@@ -117,7 +118,7 @@ The steps at each corner and mode are:
 7. Search tau on the model's wake bench (``fit::log_secant``). Each step is a secant on the logarithm of the wake time against the logarithm of tau. The search starts at tau equal to the transistors' wake time, and its first step takes a slope of 1/2, the square-root law above. No step goes further than a decade. It stops when the model's wake time is within 0.5% of the transistors', and after 6 model runs without that the bench fails. The wake time of each side is the worse of its two inputs (``measure::settle_worst``).
 8. Run the closed_loop bench on the model and print ``bw_error_pct``, the magnitude of the error against the transistors.
 
-The fits live in ``benches/fit.tcl`` and the slew rate and the worst settling time in ``benches/measure.tcl``. ``tests/measure.test`` checks each on known answers, with inputs that must fail, and checks the compiled model itself in an ideal gain-of-4 loop (``tests/cases/model_amp.sp``): offset with its sign, gain in each mode, unity-gain frequency, p2's phase, white and flicker noise, and islew/cc. A second deck (``tests/cases/model_wake.sp``) holds OUT at 0.4 V and steps EN up, so the output current is 0.5 mA times w. The test requires it to reach 63.2% exactly tau after the edge, within 5 ns for a tau of 1 us in full mode and 10 ns for 2 us in LP mode, and no current in a long shutdown. The same deck has EN fall under a gain-of-4 loop and requires OUT to fall from 0.85 V to within 1 mV of VSS.
+The fits live in ``benches/fit.tcl`` and the slew rate and the worst settling time in ``benches/measure.tcl``. ``tests/measure.test`` checks each on known answers, with inputs that must fail, and checks the compiled model itself in an ideal gain-of-4 loop (``tests/cases/model_amp.sp``): offset with its sign, gain in each mode, unity-gain frequency, p2's phase, white and flicker noise, and islew/cc. A second deck (``tests/cases/model_wake.sp``) holds OUT at 0.4 V and steps EN up, so the output current is 0.5 mA times w. The test requires it to reach 63.2% exactly tau after the edge, within 5 ns for a tau of 1 us in full mode and 10 ns for 2 us in LP mode, and no current in a long shutdown. A third copy holds OUT the same way with tau_off at 0.1 us and has EN fall, and its current must reach 36.8% 0.1 us after the edge, within 1 ns. The same deck also has EN fall under a gain-of-4 loop with the default time constants and requires OUT to fall from 0.85 V to within 1 mV of VSS within 1 us.
 
 Printed figures
 ---------------
@@ -161,35 +162,35 @@ which runs it at tt, ss_cold, ss_hot, ff_cold and ff_hot in both modes. The tran
 =======  ==  ============  ======  ============  ======  ============  ========  ==============  =========  ===============  =====  ===========
 corner   lp  bw_error_pct  bw_mhz  bw_model_mhz  pm_deg  pm_model_deg  slew_vus  slew_model_vus  settle_ns  settle_model_ns  en_nv  en_model_nv
 =======  ==  ============  ======  ============  ======  ============  ========  ==============  =========  ===============  =====  ===========
-tt       0   6.0           7.32    7.76          72.0    71.9          10.74     10.64           108        110              11.6   11.6
-tt       1   3.9           2.53    2.63          80.0    79.8          4.14      4.12            361        399              17.7   17.7
-ss_cold  0   5.9           6.88    7.28          73.6    73.6          10.14     10.08           126        132              10.7   10.7
-ss_cold  1   3.3           2.33    2.41          81.8    81.7          3.88      3.87            412        441              16.0   16.0
-ss_hot   0   5.1           5.42    5.69          74.3    74.3          8.54      8.48            154        168              13.5   13.5
-ss_hot   1   3.1           1.93    1.99          81.8    81.7          3.42      3.41            480        526              20.9   20.9
-ff_cold  0   6.9           10.10   10.80         69.1    69.1          13.59     13.47           119        106              9.9    9.9
-ff_cold  1   5.1           3.53    3.71          77.4    77.3          5.17      5.15            250        281              14.8   14.8
-ff_hot   0   6.0           7.53    7.99          70.5    70.5          11.01     10.88           150        128              12.6   12.6
-ff_hot   1   4.6           2.83    2.96          77.9    77.8          4.55      4.52            301        344              19.5   19.5
+tt       0   5.9           7.29    7.73          72.0    72.0          10.69     10.60           109        111              11.6   11.6
+tt       1   3.9           2.51    2.61          80.0    79.8          4.10      4.09            364        403              17.8   17.8
+ss_cold  0   5.9           6.87    7.28          73.6    73.6          10.13     10.07           126        132              10.7   10.7
+ss_cold  1   3.3           2.33    2.40          81.8    81.7          3.86      3.86            414        442              16.0   16.0
+ss_hot   0   5.1           5.40    5.67          74.3    74.3          8.51      8.45            155        169              13.5   13.5
+ss_hot   1   3.0           1.92    1.97          81.8    81.7          3.39      3.38            484        530              21.0   21.0
+ff_cold  0   6.9           10.05   10.74         69.1    69.1          13.52     13.40           120        106              9.9    9.9
+ff_cold  1   5.1           3.49    3.67          77.5    77.3          5.11      5.09            252        284              14.8   14.8
+ff_hot   0   6.0           7.46    7.91          70.6    70.6          10.92     10.79           151        128              12.6   12.6
+ff_hot   1   4.6           2.79    2.92          77.9    77.8          4.49      4.46            305        349              19.7   19.7
 =======  ==  ============  ======  ============  ======  ============  ========  ==============  =========  ===============  =====  ===========
 
-The model's closed-loop bandwidth is 3.1 to 6.9% above the transistors' in every case, against the row's 15%. Its loop matches the transistors' crossover within 0.02% and their phase margin within 0.15 degrees, and its offset run gives the transistors' offset within 1 nV. The noise agrees at 1 kHz and 100 kHz because both points are fitted. The slew rates agree within 1.3%. The settling times agree less well, from 15% fast (ff_hot, full mode) to 14% slow (ff_hot, LP mode), since two poles and a tanh cannot follow every slow tail of the transistors' last millivolt.
+The model's closed-loop bandwidth is 3.0 to 6.9% above the transistors' in every case, against the row's 15%. Its loop matches the transistors' crossover within 0.02% and their phase margin within 0.15 degrees, and its offset run gives the transistors' offset within 1 nV. The noise agrees at 1 kHz and 100 kHz because both points are fitted. The slew rates agree within 1.3%. The settling times agree less well, from 15% fast (ff_hot, full mode) to 14% slow (ff_hot, LP mode), since two poles and a tanh cannot follow every slow tail of the transistors' last millivolt.
 
 The fitted parameters, with divider_nv the divider's share of the 100 kHz noise:
 
 =======  ==  =====  ======  ======  ========  ======  ========  ==========  ==========
 corner   lp  a0_db  gm1_ms  p2_mhz  islew_ua  vos_mv  white_nv  flicker_uv  divider_nv
 =======  ==  =====  ======  ======  ========  ======  ========  ==========  ==========
-tt       0   77.4   0.739   24.1    87.4      -0.033  7.39      1.33        7.84
-tt       1   71.3   0.217   14.9    21.4      -0.011  15.22     1.44        7.84
-ss_cold  0   79.2   0.715   28.2    76.2      0.045   6.53      1.21        7.57
-ss_cold  1   72.7   0.206   18.8    19.1      0.067   13.42     1.33        7.57
-ss_hot   0   75.9   0.568   21.5    71.4      -0.031  8.77      1.44        9.23
-ss_hot   1   70.6   0.170   14.8    18.2      0.039   18.17     1.51        9.23
-ff_cold  0   78.4   0.980   27.0    106.8     -0.036  6.22      1.21        6.61
-ff_cold  1   71.6   0.290   15.6    25.9      -0.053  12.51     1.32        6.61
-ff_hot   0   76.1   0.746   20.7    97.5      -0.144  8.55      1.45        8.06
-ff_hot   1   69.5   0.234   12.6    25.3      -0.115  17.14     1.51        8.06
+tt       0   77.4   0.736   24.0    87.0      -0.033  7.41      1.33        7.84
+tt       1   71.2   0.215   14.8    21.3      -0.012  15.30     1.44        7.84
+ss_cold  0   79.2   0.714   28.1    76.1      0.045   6.54      1.21        7.57
+ss_cold  1   72.7   0.206   18.7    19.0      0.067   13.44     1.33        7.57
+ss_hot   0   75.8   0.566   21.5    71.2      -0.030  8.79      1.44        9.23
+ss_hot   1   70.6   0.169   14.6    18.0      0.039   18.26     1.51        9.23
+ff_cold  0   78.4   0.975   26.9    106.2     -0.036  6.24      1.21        6.61
+ff_cold  1   71.5   0.287   15.4    25.6      -0.054  12.58     1.32        6.61
+ff_hot   0   76.1   0.740   20.6    96.6      -0.142  8.60      1.45        8.06
+ff_hot   1   69.4   0.231   12.5    25.0      -0.117  17.28     1.52        8.06
 =======  ==  =====  ======  ======  ========  ======  ========  ==========  ==========
 
 gm1 comes out near the pair's own (0.74 mS at tt in full mode against 0.75 mS in the sizing budget). islew comes out below the tail current (87 against 100 uA at tt in full mode, 21 against 25 uA in LP mode), because cc is the drawn Cc alone and islew is whatever current gives the transistors' slope with it.
@@ -197,30 +198,30 @@ gm1 comes out near the pair's own (0.74 mS at tt in full mode against 0.75 mS in
 Wake-up and shutdown
 ~~~~~~~~~~~~~~~~~~~~
 
-The leaves' layouts do not hold the EN devices yet, so the wake fit has run only on the schematic so far, at three corners::
+The wake-up fit in the same CI run, in us:
 
-    signoff sim signoff/parvane.toml model --corner tt,ss_cold,ff_hot --schematic -j 2
+=======  ==  =======  =============  ======
+corner   lp  wake_us  wake_model_us  tau_us
+=======  ==  =======  =============  ======
+tt       0   0.569    0.569          3.61
+tt       1   1.157    1.156          3.91
+ss_cold  0   0.711    0.711          5.19
+ss_cold  1   1.486    1.485          6.57
+ss_hot   0   0.634    0.633          3.40
+ss_hot   1   1.239    1.238          3.31
+ff_cold  0   0.536    0.536          3.62
+ff_cold  1   1.053    1.053          3.79
+ff_hot   0   0.516    0.516          2.78
+ff_hot   1   0.792    0.792          1.42
+=======  ==  =======  =============  ======
 
-The transistors there are all four leaves from their schematics, and the model is fitted to them as above. wake_us and wake_model_us are in us, and bw_error_pct is that run's own figure on the schematic.
+The search met the transistors' wake time within 0.08% in every case. tau moves far more over the corners than the wake time does (1.4 to 6.6 us), since it also takes up the model's slew current and the transistors' wait for their bias lines. The defaults of tau_full and tau_lp are the tt rows, rounded. A run on the schematic before the EN weight was added and one after it gave the same bw_error_pct to every printed digit, because w sits at 1 with EN high and the other fits never see it.
 
-=======  ==  =======  =============  ======  ========  ============
-corner   lp  wake_us  wake_model_us  tau_us  islew_ua  bw_error_pct
-=======  ==  =======  =============  ======  ========  ============
-tt       0   0.536    0.536          3.37    91.9      4.89
-tt       1   1.101    1.100          3.81    22.9      2.67
-ss_cold  0   0.682    0.681          5.02    80.2      4.69
-ss_cold  1   1.439    1.437          6.78    20.8      2.30
-ff_hot   0   0.481    0.481          2.57    103.1     5.10
-ff_hot   1   0.753    0.752          1.41    27.1      3.39
-=======  ==  =======  =============  ======  ========  ============
-
-The search met the transistors' wake time within 0.1% in four model runs at every corner and mode. A run of the same command before the EN weight was added gave the same bw_error_pct to every printed digit, because w sits at 1 with EN high and the other fits never see it. On the schematic bw_error_pct reads 2.3 to 5.1%, against 3.1 to 6.9% with the leaves extracted in the CI run above. The defaults of tau_full and tau_lp are the tt rows, rounded. tau moves far more over the corners than the wake time does (1.4 to 6.8 us), since it also takes up the model's slew current and the transistors' wait for their bias lines.
-
-The fall has no fit. On the schematic at tt, the shutdown bench (``signoff sim signoff/parvane.toml shutdown --corner tt --schematic``) has OUT within 1 mV of VSS 1.02 us after EN falls in full mode and 0.87 us in LP mode. The same deck built for the model as the model bench builds it, with the defaults at tt and its transient lengthened to 100 us, gives 51.2 us and 57.7 us.
+The fall has no fit. In the CI run's shutdown bench at tt, OUT is within 1 mV of VSS 1.07 us after EN falls in full mode and 0.91 us in LP mode (``from_us`` less the 2 us at which EN falls). The same deck built for the model as the model bench builds it, with the fit at tt, gives 0.43 us in both modes. The model draws no supply current of its own: its top level keeps the bench's reference sink in range with a 50 kOhm resistor to VDD, which alone draws the 10 uA that the deck reads.
 
 Run time
 --------
 
-In the CI run above, with four runs side by side, each corner and mode took 14.5 to 17.5 s of wall time from its first deck to its last figure, as the times of its files show. About 7 to 9 s of that is the transistors' settle bench, and each of the model's own runs took under 1 s. That run does not record CPU time. In the earlier state with the core alone extracted, one corner in both modes took 30 to 35 CPU seconds including signoff's extraction of the core, and the five corners added about 3 CPU minutes to CI.
+In the CI run above, each corner and mode took 39 to 40 s of wall time from its first deck to its last figure, as the times of its files show, with the rest of CI running beside it on 8 cores. Before the wake fit, with four runs side by side, it took 14.5 to 17.5 s, of which about 7 to 9 s was the transistors' settle bench and under 1 s each of the model's own runs. That run does not record CPU time. In the earlier state with the core alone extracted, one corner in both modes took 30 to 35 CPU seconds including signoff's extraction of the core, and the five corners added about 3 CPU minutes to CI.
 
-The wake fit about doubles the bench. In the schematic runs above, with two runs side by side, each corner and mode took 12.1 to 13.2 s before the wake fit and 23.1 to 26.2 s with it. The transistors' wake run takes about 5.5 s of that, and each of the four model wake runs 0.9 to 1.7 s.
+The wake fit about doubles the bench. In schematic runs at tt, ss_cold and ff_hot, two side by side, each corner and mode took 12.1 to 13.2 s before the wake fit and 23.1 to 26.2 s with it. The transistors' wake run takes about 5.5 s of that, and each of the four model wake runs 0.9 to 1.7 s.

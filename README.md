@@ -1,8 +1,8 @@
 # Parvane
 
-Parvane is a low-noise, two-speed ADC driver IP for SKY130. It is a non-inverting amplifier with a gain of exactly 4 that drives the 2 pF sampling capacitor of a 10-bit, 1 MS/s SAR ADC, so an input of 87.5 to 337.5 mV becomes 0.35 to 1.35 V at the ADC. Inside is a two-stage Miller amplifier with a pfet_01v8 input pair, closed by a res_high_po divider. A static pin (LP) quarters every bias current for slow, duty-cycled readings and, in the same step, reselects the compensation capacitor Cc and the nulling resistor Rz, so each mode is compensated for its own gm1, gm6 and mirror pole.
+Parvane is a low-noise, two-speed ADC driver IP for SKY130. It is a non-inverting amplifier with a gain of exactly 4 that drives the 2 pF sampling capacitor of a 10-bit, 1 MS/s SAR ADC, so an input of 87.5 to 337.5 mV becomes 0.35 to 1.35 V at the ADC. Inside is a two-stage Miller amplifier with a pfet_01v8 input pair, closed by a res_high_po divider. A static pin (LP) quarters every bias current for slow, duty-cycled readings and, in the same step, reselects the compensation capacitor Cc and the nulling resistor Rz, so each mode is compensated for its own gm1, gm6 and mirror pole. A second pin (EN) shuts the whole IP down between readings, to 0.02 uA at tt, and wakes it within 1.5 us at every corner.
 
-Every block is drawn, and the four leaves are assembled into one macro, `parvane`, of 200 by 180 um with its pins on met3 and met4 at the boundary, a LEF abstract and a blackbox Verilog stub. Each leaf and the macro are clean in DRC and LVS and extracted. Every locked row of the specification runs with all four leaves extracted and is met at all five corners, and the main function row also runs on one extraction of the whole macro, wiring between the leaves included. The tail M5 and the load M7 hang on bias lines of their own, VBT and VBP, which the bias feeds one way, so the output's pull on M7's gates never reaches the tail current. That keeps the driver's own SNDR at 10-bit class up to 394.5 kHz. A Verilog-A model of the core and its bias (`model/parvane_amp.va`) is fitted to the transistors at each corner and matches their closed-loop bandwidth within 6.9% in both modes. All seven configurations in `signoff/` end in SIGNOFF PASS.
+Every block is drawn, and the four leaves are assembled into one macro, `parvane`, of 200 by 180 um with its seven pins on met3 and met4 at the boundary, a LEF abstract and a blackbox Verilog stub. Each leaf and the macro are clean in DRC and LVS and extracted. Every locked row of the specification runs with all four leaves extracted and is met at all five corners, and the main function row also runs on one extraction of the whole macro, wiring between the leaves included. The tail M5 and the load M7 hang on bias lines of their own, VBT and VBP, which the bias feeds one way, so the output's pull on M7's gates never reaches the tail current. That keeps the driver's own SNDR at 10-bit class up to 394.5 kHz at tt and ss_cold, the two corners where linearity has been run. The hot corners are the next step (see Open items). A Verilog-A model of the core and its bias (`model/parvane_amp.va`) is fitted to the transistors at each corner, matches their closed-loop bandwidth within 6.9% in both modes, and wakes on EN in the transistors' time. All seven configurations in `signoff/` end in SIGNOFF PASS.
 
 ## Block diagram
 
@@ -19,6 +19,7 @@ Every block is drawn, and the four leaves are assembled into one macro, `parvane
                     |                                               |
                     +---------- FB ----[ parvane_divider 3R : R ]---+
  LP pin --[ parvane_mode ]-- LP, LPB to the bias root and the Cc/Rz switches
+ EN pin --[ parvane_mode ]-- EN to the reference switch and the pull-ups in the bias, ENB to the n1 clamp
 ```
 
 ## Blocks
@@ -27,19 +28,20 @@ Each block is one hand-written SPICE subcircuit and one Magic Tcl script that dr
 
 | block | files | ports | content |
 |---|---|---|---|
-| parvane_bias | circuits/bias.spice, layout/bias.tcl | VDD VSS IREF LP LPB VBP VBT VPARK | lvt PMOS root at the pin, one unit in full mode and four in LP mode, each with its own switched cascode; reference filter; VPARK replica of n1; a long NMOS mirror that feeds the diodes of VBP (M7's line) and VBT (M5's line) one way |
-| parvane_ota | circuits/ota.spice, layout/ota.tcl | VDD VSS INP INN OUT VBP VBT VPARK LP LPB | tail M5 (40 fingers of 40/2.5 on VBT), pair M1/M2 (four fingers a side), lvt mirror M3/M4, M6, M7 (24 fingers of 40/2 on VBP), and the two Cc/Rz branches with their switches |
+| parvane_bias | circuits/bias.spice, layout/bias.tcl | VDD VSS IREF LP LPB VBP VBT VPARK EN | an nfet_01v8_lvt switch from the pin to the root's node ref; lvt PMOS root on ref, one unit in full mode and four in LP mode, each with its own switched cascode; reference filter; VPARK replica of n1; a long NMOS mirror that feeds the diodes of VBP (M7's line) and VBT (M5's line) one way; three PMOS pull-ups that take ref, VBT and VBP to VDD while EN is low |
+| parvane_ota | circuits/ota.spice, layout/ota.tcl | VDD VSS INP INN OUT VBP VBT VPARK LP LPB ENB | tail M5 (40 fingers of 40/2.5 on VBT), pair M1/M2 (four fingers a side), lvt mirror M3/M4, M6, M7 (24 fingers of 40/2 on VBP), the two Cc/Rz branches with their switches, and a minimum NMOS that clamps n1 while ENB is high |
 | parvane_divider | circuits/divider.spice, layout/divider.tcl | OUT FB VSS | four equal 4.9 kOhm res_high_po units, three above the tap, each drawn as two halves in common centroid |
-| parvane_mode | circuits/mode.spice, layout/mode.tcl | VDD VSS LP_IN LP LPB | two inverters |
-| parvane | circuits/parvane.spice, layout/parvane.tcl, circuits/parvane.v | VDD VSS INP OUT IREF LP | top level: the macro of 200 by 180 um with its supply rings and pins, its LEF abstract (`build/lef/parvane.lef`, from Magic's `lef write`) and its blackbox Verilog stub with power pins |
+| parvane_mode | circuits/mode.spice, layout/mode.tcl | VDD VSS LP_IN LP LPB EN_IN EN ENB | four inverters, two for each pin |
+| parvane | circuits/parvane.spice, layout/parvane.tcl, circuits/parvane.v | VDD VSS INP OUT IREF LP EN | top level: the macro of 200 by 180 um with its supply rings and pins, its LEF abstract (`build/lef/parvane.lef`, from Magic's `lef write`) and its blackbox Verilog stub with power pins |
 
 | port | range | note |
 |---|---|---|
 | VDD, VSS | 1.62 to 1.98 V | one supply |
 | INP | 87.5 to 337.5 mV | driven through 1 kOhm in every testbench |
 | OUT | 0.35 to 1.35 V | loads: the ADC's lvt sampling switch and 2 pF of cap_mim_m3_1 |
-| IREF | 10 uA sunk from the pin, which stays at 0.86 V or more | testbenches sink it with a kit NMOS mirror fed by an ideal 10 uA |
+| IREF | 10 uA sunk from the pin, which stays at 0.84 V or more | testbenches sink it with a kit NMOS mirror fed by an ideal 10 uA |
 | LP | 0 or VDD, static | 1 selects the low-power mode |
+| EN | 0 or VDD | 0 shuts the IP down; testbenches tie it to VDD through 1 kOhm where they do not toggle it |
 
 ## The two modes
 
@@ -47,13 +49,19 @@ Each block is one hand-written SPICE subcircuit and one Magic Tcl script that dr
 |---|---|---|
 | bias unit | 10 uA | 2.5 uA |
 | tail M5 | 100 uA (105 uA at tt) | 25 uA (29 uA at tt) |
-| load M7 | 480 uA (534 uA at tt) | 120 uA (148 uA at tt) |
+| load M7 | 480 uA (532 uA at tt) | 120 uA (146 uA at tt) |
 | Cc | Ca + Cb = 4 + 1.5 pF | Ca = 4 pF, Cb parked at VPARK |
 | Rz | 550 Ohm with Ca, 1.5 kOhm with Cb (about 400 Ohm for the pair) | 1.9 kOhm |
 | loop crossover at tt | 5.2 MHz | 2.1 MHz |
-| supply current at tt | 736 uA | 210 uA |
+| supply current at tt | 732 uA | 209 uA |
 
 Ca and its Rz are always in. In full mode an NMOS switch shorts part of Rz_a and a second one connects Cb through its own Rz_b. In LP mode Cb's inner node waits at VPARK, a diode at M6's current density, so that the change of mode moves little charge into n1. The switches are nfet_01v8_lvt because n1 sits near 0.8 V, where a regular transmission gate is off at ss_cold.
+
+## Shutdown
+
+EN low shuts the IP down between readings. The mode driver's EN opens the reference switch, an nfet_01v8_lvt between the IREF pin and the root's node ref, so the chip's sink pulls the pin to VSS and takes nothing from VDD. Three PMOS pull-ups take ref, VBT and VBP to VDD, which turns off every root unit, the tail M5 and the load M7. A minimum NMOS on ENB holds n1 at VSS, so M6 is off and OUT falls through the divider. The switch must be an NMOS, because at ss_cold the pin sits at 0.84 V, below a PMOS threshold. The root's gates sit on its inner side, so its drop costs only the pin's compliance: 21 mV at ss_cold, while at tt it runs as a follower and holds the pin at 1.10 V, 0.1 V below ref.
+
+What is left in shutdown is leakage, 0.020 uA at tt and 1.0 uA at ff_hot, nearly all of it in the 2560 um of lvt PMOS of M5 and M7 with their gates at VDD. When EN rises, the sink pulls ref down from VDD and the mirror pulls VBT and VBP down after it. OUT is within 1 mV of its final value 0.57 us after the edge in full mode and 1.16 us in LP mode at tt, and 0.71 and 1.49 us at ss_cold, the slowest corner. A reading in LP mode for 1% of the time, with the IP shut down for the rest, averages 0.01 x 0.376 mW + 0.99 x 1.8 V x 0.020 uA = 3.8 uW at tt. The datasheet shows the wake-up at ss_cold.
 
 ## Results
 
@@ -61,65 +69,68 @@ The locked rows and most of our own are judged by `signoff run signoff/parvane.t
 
 | row | limit | tt, full | tt, LP | worst over the corners | status |
 |---|---|---|---|---|---|
-| gain (open loop at 0.85 V out) | at least 65 dB | 77.4 | 71.3 | 69.5 at ff_hot, LP | met, extracted leaves |
-| settle_full (0.6 to 1.1 V, 1 mV) | at most 500 ns | 107.9 | | 154.2 at ss_hot | met, extracted leaves |
-| bandwidth_low (closed-loop -3 dB) | at least 0.8 MHz | | 2.53 | 1.93 at ss_hot | met, extracted leaves |
+| gain (open loop at 0.85 V out) | at least 65 dB | 77.4 | 71.2 | 69.4 at ff_hot, LP | met, extracted leaves |
+| settle_full (0.6 to 1.1 V, 1 mV) | at most 500 ns | 108.6 | | 155.1 at ss_hot | met, extracted leaves |
+| bandwidth_low (closed-loop -3 dB) | at least 0.8 MHz | | 2.51 | 1.92 at ss_hot | met, extracted leaves |
 | phase_margin (Tian's injection) | at least 55 deg | 72.0 | 80.0 | 69.1 at ff_cold, full | met, extracted leaves |
 | noise_full (100 kHz, source excluded) | at most 18 nV/rtHz | 11.6 | | 13.5 at ss_hot | met, extracted leaves |
-| offset (sigma, 30 samples) | at most 3 mV | 0.55 | 0.59 | (tt only) | met, extracted leaves |
+| offset (sigma, 30 samples) | at most 3 mV | 0.51 | 0.54 | (tt only) | met, extracted leaves |
 | power_full | at most 2.4 mW | 1.32 | | (tt only) | met, extracted leaves |
-| function_typical (worst ADC sample against 4 x input) | at most 6 mV | 0.57 | 0.87 | (tt only) | met, extracted leaves |
-| function | at most 6 mV | 0.57 | 0.87 | 1.00 at ss_hot, LP | met, extracted leaves |
-| function on the whole macro (`signoff/parvane_macro.toml`) | at most 6 mV | 0.57 | 0.87 | 1.01 at ss_hot, LP | met, extracted macro |
-| startup (from the end of a 1 us supply ramp, reference on time and 2 us late) | at most 20 us | 2.03 | 2.63 | 2.92 at ss_cold, LP | met, extracted leaves |
-| model_bandwidth (model against transistors, closed-loop -3 dB) | at most 15 % | 6.0 | 3.9 | 6.9 at ff_cold, full | met, extracted leaves and model |
+| function_typical (worst ADC sample against 4 x input) | at most 6 mV | 0.57 | 0.88 | (tt only) | met, extracted leaves |
+| function | at most 6 mV | 0.57 | 0.88 | 1.01 at ss_hot, LP | met, extracted leaves |
+| function on the whole macro (`signoff/parvane_macro.toml`) | at most 6 mV | 0.57 | 0.88 | 1.01 at ss_hot, LP | met, extracted macro |
+| startup (from the end of a 1 us supply ramp, reference on time and 2 us late) | at most 20 us | 2.03 | 2.64 | 2.93 at ss_cold, LP | met, extracted leaves |
+| model_bandwidth (model against transistors, closed-loop -3 dB) | at most 15 % | 5.9 | 3.9 | 6.9 at ff_cold, full | met, extracted leaves and model |
 | power_low (stretch) | at most 0.65 mW | | 0.38 | (tt only) | met, extracted leaves |
-| noise_low (stretch) | at most 30 nV/rtHz | | 17.7 | 20.9 at ss_hot | met, extracted leaves |
+| noise_low (stretch) | at most 30 nV/rtHz | | 17.8 | 21.0 at ss_hot | met, extracted leaves |
 
 The row on the whole macro runs the function bench on one extraction of `parvane`, so it holds the wiring between the leaves (FB, OUT, VBP, VBT, VPARK, LP and LPB) as drawn, at all five corners, ff_cold among them. The leaves' own rows run in their own configurations with that leaf extracted and the others from their schematics:
 
 | configuration | row | worst | status |
 |---|---|---|---|
-| signoff/parvane_ota.toml | phase_margin at tt, ss_hot and ff_cold | 69.1 deg at ff_cold, full | met |
-| signoff/parvane_bias.toml | startup at tt, ss_cold and ff_hot | 2.89 us at ss_cold, LP | met |
+| signoff/parvane_ota.toml | phase_margin at tt, ss_hot and ff_cold | 69.2 deg at ff_cold, full | met |
+| signoff/parvane_bias.toml | startup at tt, ss_cold and ff_hot | 2.90 us at ss_cold, LP | met |
 | signoff/parvane_divider.toml | noise_full at tt, ss_hot and ff_cold | 13.5 nV/rtHz at ss_hot | met |
 | signoff/parvane_divider.toml | closed_loop_gain (our own), both modes | 3.995 at ss_hot, LP | met |
-| signoff/parvane_mode.toml | bandwidth_low at tt, ss_hot and ff_cold | 2.03 MHz at ss_hot | met |
+| signoff/parvane_mode.toml | bandwidth_low at tt, ss_hot and ff_cold | 2.01 MHz at ss_hot | met |
 
 The model bench fits the model to the extracted leaves at each corner and mode and then compares the two closed loops. `doc/model.rst` has the model, its fit and every figure.
 
-The mean of the 30 offset samples, which holds the systematic part, is -0.11 mV in full mode and -0.17 mV in LP mode. The 30-sample sigma was 0.65 and 0.72 mV with the core alone extracted and is 0.55 and 0.59 mV with every leaf extracted, because the draws change whenever the set of devices under mismatch changes (here the drawn bias and the divider's eight halves). A run of 300 samples with the core alone extracted (`signoff sim signoff/parvane.toml offset --corner tt --samples 300`) gave 0.51 and 0.56 mV, so these moves are the spread of a 30-sample estimate. In the start-up row the late reference sets the figure at every corner, and with the reference on time OUT holds within 1 mV 0.04 to 0.97 us after the ramp.
+The mean of the 30 offset samples, which holds the systematic part, is 0.036 mV in full mode and 0.030 mV in LP mode. The 30-sample sigma was 0.65 and 0.72 mV with the core alone extracted, 0.55 and 0.59 mV with every leaf extracted, and is 0.51 and 0.54 mV with the shutdown devices drawn, because the draws change whenever the set of devices under mismatch changes (the drawn bias, the divider's eight halves, then the reference switch, the pull-ups, the clamp and the EN inverters). A run of 300 samples with the core alone extracted (`signoff sim signoff/parvane.toml offset --corner tt --samples 300`) gave 0.51 and 0.56 mV, so these moves are the spread of a 30-sample estimate. In the start-up row the late reference sets the figure at every corner, and with the reference on time OUT holds within 1 mV 0.04 to 0.97 us after the ramp.
 
-Each leaf's configuration and the macro's also judge the drawing: DRC in KLayout's deck and Magic's full rules (no violation), LVS against the leaf's or the top's schematic, and the extraction. The macro's configuration checks its LEF abstract against the layout too (size, six pins on their own nets' metal, every other piece of metal under an obstruction). The macro is 200 by 180 um, of which the core takes 156 by 134. Its wiring outside the leaves adds 2.6 fF to FB (budget 30) and 18.9 fF to OUT (budget 150). `doc/layout.rst` gives the floorplan of the macro and of each leaf, and each net's wiring.
+Each leaf's configuration and the macro's also judge the drawing: DRC in KLayout's deck and Magic's full rules (no violation), LVS against the leaf's or the top's schematic, and the extraction. The macro's configuration checks its LEF abstract against the layout too (size, seven pins on their own nets' metal, every other piece of metal under an obstruction). The macro is 200 by 180 um, of which the core takes 156 by 134. Its wiring outside the leaves adds 2.6 fF to FB (budget 30) and 18.9 fF to OUT (budget 150). `doc/layout.rst` gives the floorplan of the macro and of each leaf, and each net's wiring.
 
 Rows of our own hold the design review's rules. These are in `signoff/parvane.toml`, with every leaf extracted:
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
 | closed_loop_gain, INP source to OUT at 1 kHz | 3.99 to 4.01 | 3.998 and 3.996 | 3.995 at ff_hot, LP | met |
-| slew_current_low, the model's slew current fitted in LP mode | 15 to 26 uA | 21.4 | 18.2 at ss_hot, 25.9 at ff_cold | met |
-| mode_recovery, OUT within 1 mV after LP toggles | at most 1000 ns | 389 and 295 | 489 at ss_hot, from full mode | met |
-| overload_full, OUT within 1 mV after INP returns from 0.6 V or 0 V | at most 500 ns | 252 | 344 at ss_hot | met |
-| overload_low, the same in LP mode | at most 2500 ns | 570 | 646 at ss_hot | met |
+| slew_current_low, the model's slew current fitted in LP mode | 15 to 26 uA | 21.3 | 18.0 at ss_hot, 25.6 at ff_cold | met |
+| mode_recovery, OUT within 1 mV after LP toggles | at most 1000 ns | 392 and 296 | 492 at ss_hot, from full mode | met |
+| overload_full, OUT within 1 mV after INP returns from 0.6 V or 0 V | at most 500 ns | 253 | 345 at ss_hot | met |
+| overload_low, the same in LP mode | at most 2500 ns | 576 | 651 at ss_hot | met |
 | resistor_noise, res_high_po against 4kTR | 0.95 to 1.05 | 1.000 | 1.000 | met |
 | function_samples | exactly 19 | 19 | 19 | met |
+| shutdown_current_typical, supply current with EN low, reference sink connected | at most 1 uA at tt | 0.020 and 0.020 | (tt only) | met |
+| shutdown_current, the same at every corner | at most 5 uA | 0.020 and 0.020 | 1.00 at ff_hot, full | met |
+| wake, OUT within 1 mV after EN rises, 337.5 and 87.5 mV in | at most 5 us | 0.57 and 1.16 | 1.49 at ss_cold, LP | met |
 
 Where a row has two tt figures, they are full mode and then LP mode. The operating-point rows read devices of the core by name, which the extraction renumbers, so they run in `signoff/parvane_headroom.toml` on the schematic of every block. A C-only extraction does not move an operating point.
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
-| reference_compliance, V(IREF) | at least 0.3 V | 1.20 | 0.86 at ss_cold | met |
-| tail_headroom, M5's VSD less Vdsat at 337.5 mV in | at least 50 mV | 326 | 75.9 at ss_cold | met |
+| reference_compliance, V(IREF) | at least 0.3 V | 1.10 | 0.84 at ss_cold | met |
+| tail_headroom, M5's VSD less Vdsat at 337.5 mV in | at least 50 mV | 326 | 76.0 at ss_cold | met |
 | pair_headroom, INN-side VSD less 5 UT at 87.5 mV in | at least 0 mV | 287 | 160 at ss_hot | met |
-| load_headroom, M7's VSD less Vdsat at 1.35 V out | at least 0 mV | 249 | 54.0 at ss_hot | met |
-| rz_switch, Rz_a short | at most 55 Ohm | 8.9 | 26.4 at ss_hot | met |
-| cb_switch, Cb switch | at most 147 Ohm | 22.2 | 66.1 at ss_hot | met |
-| park_switch, Cb park switch in LP mode | at most 1500 Ohm | 287 | 639 at ss_hot | met |
+| load_headroom, M7's VSD less Vdsat at 1.35 V out | at least 0 mV | 249 | 54.4 at ss_hot | met |
+| rz_switch, Rz_a short | at most 55 Ohm | 8.9 | 26.3 at ss_hot | met |
+| cb_switch, Cb switch | at most 147 Ohm | 22.2 | 65.8 at ss_hot | met |
+| park_switch, Cb park switch in LP mode | at most 1500 Ohm | 286 | 638 at ss_hot | met |
 | adc_switch, ADC switch over 0.35 to 1.35 V | at most 2000 Ohm | 633 | 1723 at ss_cold | met |
 
-The crossings (mixed process corners at both temperatures and supplies, and the passives against the transistors) were run once outside CI by `make crossings`, with every leaf extracted and, for the operating-point rows, on the schematic. Every row holds there, tail_headroom with 52.3 mV at its least (fast NMOS, slow PMOS, 1.62 V and -20 C). `doc/crossings.rst` has the table.
+The crossings (mixed process corners at both temperatures and supplies, and the passives against the transistors) were run once outside CI by `make crossings`, with every leaf extracted and, for the operating-point rows, on the schematic. Every row holds there, the shutdown and wake rows among them, tail_headroom with 52.3 mV at its least (fast NMOS, slow PMOS, 1.62 V and -20 C) and shutdown_current with 2.9 uA at its most (slow NMOS, fast PMOS, 1.98 V and 85 C). `doc/crossings.rst` has the table.
 
-The linearity through the ADC's sampling, a full-scale sine of 0.96 V pp at OUT in full mode, was also run outside CI by `make linearity`, at tt and ss_cold with every leaf extracted. At OUT, SNDR is 84.3 dB at 50.8 kHz and 69.3 dB at 394.5 kHz at tt, and 62.1 dB at 394.5 kHz at ss_cold, so the driver alone stays at 10-bit class (62 dB) up to 394.5 kHz, at ss_cold with 0.06 dB to spare. Before M5 had its own line the same runs read 58.8 and 54.9 dB at 394.5 kHz. The second harmonic sets every figure. `doc/linearity.rst` has the tables, the held samples' figures and the one-change runs that found the cause.
+The linearity through the ADC's sampling, a full-scale sine of 0.96 V pp at OUT in full mode, was also run outside CI by `make linearity`, at tt and ss_cold with every leaf extracted. At OUT, SNDR is 84.3 dB at 50.8 kHz and 69.2 dB at 394.5 kHz at tt, and 62.05 dB at 394.5 kHz at ss_cold, so the driver alone stays at 10-bit class (62 dB) up to 394.5 kHz at these two corners, at ss_cold with 0.05 dB to spare. The other three corners were not run. Before M5 had its own line the same runs read 58.8 and 54.9 dB at 394.5 kHz. The second harmonic sets every figure. `doc/linearity.rst` has the tables, the held samples' figures and the one-change runs that found the cause.
 
 ## Getting started
 
@@ -136,7 +147,7 @@ make run
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/parvane.toml | models | every locked row of the whole circuit, with all four leaves extracted, our own rows that need no device by name, and the two circuit faults |
+| signoff/parvane.toml | models | every locked row of the whole circuit, with all four leaves extracted, our own rows that need no device by name (the shutdown and wake rows among them), and the three circuit faults |
 | signoff/parvane_ota.toml | analog | the drawn core: DRC, LVS, the extraction, its locked phase-margin row, and a fault in its script |
 | signoff/parvane_bias.toml | analog | the drawn bias and its locked start-up row |
 | signoff/parvane_divider.toml | analog | the drawn divider, its locked noise row and our own closed-loop gain row |
@@ -148,11 +159,11 @@ make run
 make test
 ```
 
-While designing, `make sim BENCH=loop CORNER=ss_hot` runs one testbench at one corner. `signoff extract signoff/parvane_bias.toml parvane_bias` checks a drawn leaf against its schematic in seconds and writes `build/extracted/parvane_bias.spice`, and likewise for the other leaves and for the macro (`signoff extract signoff/parvane_macro.toml parvane`). `make crossings` runs the short testbenches at the crossings (`sweeps/crossings.toml` on the extracted leaves and `sweeps/crossings_headroom.toml` on the schematic, outside CI) and prints their tables, `make linearity` runs the linearity bench at tt and ss_cold (six runs of about 2.5 minutes, two at a time, outside CI), `make startup-plot` redraws the start-up waveforms in `doc/`, `make plots` runs the curve benches at tt and redraws the datasheet's curves, and `make layout-plot` redraws the pictures of the core and of the macro.
+While designing, `make sim BENCH=loop CORNER=ss_hot` runs one testbench at one corner. `signoff extract signoff/parvane_bias.toml parvane_bias` checks a drawn leaf against its schematic in seconds and writes `build/extracted/parvane_bias.spice`, and likewise for the other leaves and for the macro (`signoff extract signoff/parvane_macro.toml parvane`). `make crossings` runs the short testbenches at the crossings (`sweeps/crossings.toml` on the extracted leaves and `sweeps/crossings_headroom.toml` on the schematic, outside CI) and prints their tables, `make linearity` runs the linearity bench at tt and ss_cold (six runs of about 2.5 minutes, two at a time, outside CI), `make startup-plot` and `make wake-plot` redraw the start-up and wake-up waveforms at ss_cold in `doc/`, `make plots` runs the curve benches at tt and redraws the datasheet's curves, and `make layout-plot` redraws the pictures of the core and of the macro.
 
 ## Testbenches
 
-Each testbench is a plain ngspice deck in `benches/`. Every deck reaches the circuit through `benches/leaves.spice`, which includes each leaf and the top once, because signoff drops only the copies of the cells that a configuration lists. Most include `benches/harness.spice`, which places the top level with its supply, its reference sink and its 1 kOhm source resistors, and the loop and offset benches include `benches/harness_open.spice`, which builds it from the leaves with the loop open between FB and INN and places the bias and the core through `benches/amplifier.spice`. The reference sink and the ADC's input are in `benches/fixture.spice`, and so is `bench_parvane`, the top level with its sink, source resistors and ADC load, for the decks that hold two copies (startup and overload).
+Each testbench is a plain ngspice deck in `benches/`. Every deck reaches the circuit through `benches/leaves.spice`, which includes each leaf and the top once, because signoff drops only the copies of the cells that a configuration lists. Most include `benches/harness.spice`, which places the top level with its supply, its reference sink, its 1 kOhm source resistors and EN tied to VDD through 1 kOhm, and the loop and offset benches include `benches/harness_open.spice`, which builds it from the leaves with the loop open between FB and INN and places the bias and the core through `benches/amplifier.spice`. The reference sink and the ADC's input are in `benches/fixture.spice`, and so is `bench_parvane`, the top level with its sink, source resistors (EN's among them) and ADC load, for the decks that hold two copies (startup, overload and wake) and for the shutdown deck, which drives EN.
 
 The measurements that decks share are includes: Tian's loop-gain injection (`tian.spice`), the input-referred noise (`input_noise.spice`), the input offset (`input_offset.spice`), the supply power (`supply_power.spice`), the switch resistance sweep (`switch_resistance.spice`), the supply rejection (`supply_rejection.spice`), the noise sweep (`noise_sweep.spice`), and the SAR clocks with the ADC's input that the function and linearity benches share (`sar_clocks.spice`). Decks that write tables leave their figures to `benches/post.tcl`, which uses the procedures in `benches/measure.tcl`. Each measurement and each fit of the model has known-answer tests in `tests/measure.test`, on small ideal decks in `tests/cases/`, including inputs that must fail. The model itself is tested there too, in an ideal gain-of-4 loop, which needs `make model` first. The headroom bench's margins are differences of operating-point values and have no test of their own.
 
@@ -169,6 +180,8 @@ The measurements that decks share are includes: Tian's loop-gain injection (`tia
 | headroom | iref_v, margins, switch resistances, tail and load currents | operating points at 212.5, 337.5 and 87.5 mV in, and a sweep of the ADC switch |
 | mode_change | recover_ns | the LP pin toggles away from mode lp at 2 us |
 | overload | recover_ns, recover_above_ns, recover_below_ns | two copies of the top level, INP driven for 10 us to 0.6 V in one and to 0 V in the other, then back to 337.5 and 87.5 mV with 1 ns edges; each time runs from the return until OUT stays within 1 mV of its final value, and recover_ns is the worse |
+| shutdown | current_ua, from_us, out_mv | EN falls at 2 us from a normal operating point; current_ua is the supply current averaged from the time OUT stays within 1 mV of its final value (from_us) to the end of a 30 us transient, with Gear integration, because the trapezoidal rule leaves the current ringing by 0.2 uA |
+| wake | wake_us, wake_top_us, wake_bottom_us | two copies of the top level from the operating point of a long shutdown, INP at 337.5 mV in one and 87.5 mV in the other; EN rises through 1 kOhm with a 1 ns edge at 1 us; each time runs from the edge until OUT stays within 1 mV of its final value, and wake_us is the worse |
 | resistor | res_noise_ratio | one res_high_po unit against 4kTR |
 | model | bw_error_pct, the model's figures against the transistors', the fitted parameters | command bench `benches/model.tcl`: runs loop, closed_loop, settle, offset, noise and wake on the transistors and on the model, fits the model between them (`benches/fit.tcl`), the lag of its EN weight included, and compares the closed-loop bandwidth; see `doc/model.rst` |
 | devices | gm/Id, Vth, noise, switch resistance | one instance of each device at its bias, described in `doc/devices.rst`; no row uses it, so it runs only by hand |
@@ -179,11 +192,11 @@ The measurements that decks share are includes: Tian's loop-gain injection (`tia
 
 ## Open items
 
-What is not met or not built is listed in `signoff/pending`, which CI prints. Every row of the seven configurations in `signoff/` is met. What stands there is the shutdown pin EN with its rows, model weight and fault (key `shutdown`).
+What is not met or not built is listed in `signoff/pending`, which CI prints. Every row of the seven configurations in `signoff/` is met. What stands there are the next two parts of the plan, not built yet: linearity at every corner with the larger divider units and their rows (key `linearity`), and the chopped mode (key `chopped`).
 
-Some margins are thin, and they are written down here rather than hidden. The driver's SNDR at ss_cold and 394.5 kHz meets the 62 dB target by 0.06 dB (no row of the specification bounds it), slew_current_low reads 25.9 uA at ff_cold against its 26 uA bound, and tail_headroom keeps 52.3 mV against 50 at the fast-NMOS, slow-PMOS crossing. M7 now runs at twice the unit density to leave room for M5, which took load_headroom from 109 to 54 mV at ss_hot.
+Some margins are thin, and they are written down here rather than hidden. The driver's SNDR at ss_cold and 394.5 kHz meets the 62 dB target by 0.05 dB (no row of the specification bounds it, and the hot corners were not run), slew_current_low reads 25.6 uA at ff_cold against its 26 uA bound, and tail_headroom keeps 52.3 mV against 50 at the fast-NMOS, slow-PMOS crossing. M7 now runs at twice the unit density to leave room for M5, which took load_headroom from 109 to 54 mV at ss_hot.
 
-Four faults are planted, each a patch in `tests/faults/` that a sign-off run applies to a copy of the project. Each redraws the layout in its copy, so a slip in a circuit is carried in the leaf's schematic and its script alike, LVS still matches, and the extraction holds the slip.
+Five faults are planted, each a patch in `tests/faults/` that a sign-off run applies to a copy of the project. Each redraws the layout in its copy, so a slip in a circuit is carried in the leaf's schematic and its script alike, LVS still matches, and the extraction holds the slip.
 
 | fault | slip | caught by |
 |---|---|---|
@@ -191,6 +204,7 @@ Four faults are planted, each a patch in `tests/faults/` that a sign-off run app
 | bias_root_unit | the fourth root unit of the bias left out of `circuits/bias.spice` and drawn as a dummy in `layout/bias.tcl`, so LP mode runs at a third of the full bias instead of a quarter | row slew_current_low, on the model's fitted slew current |
 | mirror_diode_strap | the strap that makes M3 a diode left out of `layout/ota.tcl` | LVS of the drawn core |
 | bias_mode_buses | the heights of the LP and LPB buses that leave the bias written the wrong way round in `layout/parvane.tcl` | LVS of the macro |
+| shutdown_pullup_pin | the pull-up xur drawn with its drain on the IREF pin instead of ref, in `circuits/bias.spice` and `layout/bias.tcl`, so with EN low the sink's 10 uA flows from VDD | row shutdown_current, 10.4 to 11.6 uA |
 
 ## Documents
 
@@ -200,7 +214,7 @@ Four faults are planted, each a patch in `tests/faults/` that a sign-off run app
 - `doc/crossings.rst`: the short benches at the mixed corners and passive extremes, run outside CI.
 - `doc/linearity.rst`: SNDR, THD and SFDR through the ADC's sampling, run outside CI, and the one-change runs that found the cause of the second harmonic (`sweeps/linearity_diagnosis.rst` has each case and run).
 - `doc/layout.rst`: the macro and its leaves as drawn, their floorplans, the wiring between the leaves against its budgets, and the core's extracted wiring.
-- `doc/datasheet.rst`: the datasheet for users of the IP, with the error budget of the ADC sample, supply rejection, linearity, the model and curves.
+- `doc/datasheet.rst`: the datasheet for users of the IP, with the error budget of the ADC sample, shutdown and wake-up, supply rejection, linearity, the model and curves.
 - `doc/model.rst`: the Verilog-A model, how the model bench fits it, and its figures against the transistors.
 
 The sizing follows the decomposition in "Basic op-amp topologies and specification decomposition" (section 4, the two-stage Miller steps: GBW = gm1/(2 pi Cc), slew = Itail/Cc and the pair's noise), and the gm/Id method of "Folded-cascode op-amp: a design guide from theory to practice" (section 3.1). Both articles are in Chinese and are cited here in translation.
