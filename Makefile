@@ -86,13 +86,21 @@ crossings:
 	  tclsh sweeps/crossings_table.tcl build/signoff/crossings_headroom/spec/values.csv sweeps/crossings_headroom.limits.toml; } \
 		> $(CROSSINGS)/table.rst && cat $(CROSSINGS)/table.rst && exit $$status
 
-# Linearity through the ADC's sampling in full mode, outside CI. Six
-# transients of about 260 us, two at a time, several minutes each.
+# Linearity through the ADC's sampling, outside CI: full mode at three
+# frequencies and LP mode at 78.9 kHz at every corner, then full mode at
+# 394.5 kHz at the crossings. A full-mode run takes three to four minutes and
+# an LP run, five times as long a record, about five times that.
 LINEARITY := build/signoff/linearity
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CROSSING_CORNERS := fn_sp_cold_1v62,fn_sp_cold_1v98,fn_sp_hot_1v62,fn_sp_hot_1v98,sn_fp_cold_1v62,sn_fp_cold_1v98,sn_fp_hot_1v62,sn_fp_hot_1v98,ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high
 
 linearity: all
-	$(SIGNOFF) sim $(CONFIG) linearity --corner tt,ss_cold --at lp=0 --at fin_k=13,51,101 \
-		-j 2 --out $(LINEARITY)
+	$(SIGNOFF) sim $(CONFIG) linearity --corner $(CORNERS) --at lp=0 --at fin_k=13,51,101 \
+		-j 4 --out $(LINEARITY)
+	$(SIGNOFF) sim $(CONFIG) linearity --corner $(CORNERS) --at lp=1 --at fin_k=101 \
+		-j 4 --out $(LINEARITY)_lp
+	$(SIGNOFF) sim sweeps/crossings.toml linearity --corner $(CROSSING_CORNERS) --at lp=0 --at fin_k=101 \
+		-j 4 --out $(LINEARITY)_crossings
 	tclsh doc/sndr_plot.tcl $(LINEARITY)/spec/linearity doc/sndr_full.png
 
 # start-up waveforms at ss_cold for the failure notes

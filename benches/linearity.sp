@@ -1,7 +1,7 @@
-* Parvane linearity: a coherent full-scale sine sampled by the ADC at 1 MS/s
+* Parvane linearity: a coherent full-scale sine sampled by the ADC at 1 MS/s, or 200 kS/s in LP mode
 .param lp = 0
 .param fin_k = 13
-.param per = 1u
+.param per = {1u + 4u*lp}
 .param lead = 4
 .include benches/harness.spice
 

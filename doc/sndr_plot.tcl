@@ -25,7 +25,7 @@ proc figures {folder} {
         }
     }
     close $channel
-    foreach name {fin_khz sndr_out_db sndr_held_db} {
+    foreach name {fin_khz sndr_out_db} {
         if {![dict exists $figures $name]} {
             error "$path: no figure $name"
         }
@@ -43,9 +43,8 @@ set sndrTicks {40 50 60 70 80 90}
 plot::grid $panel $freqTicks $sndrTicks
 plot::line $panel 0 62 450 62 gray40
 
-set entries {}
 set y [expr {$top + $height + 62}]
-foreach corner {tt ss_cold} colour {"#1f5fbf" "#d0602a"} {
+foreach corner {tt ss_cold ss_hot ff_cold ff_hot} colour {"#1f5fbf" "#d0602a" "#b0203a" "#2a9a4a" "#7a3fb0"} {
     set found [lsort -dictionary [glob -nocomplain -type d [file join $runs ${corner}_fin_k_*_lp_0*]]]
     if {[llength $found] < 2} {
         error "fewer than two linearity runs at $corner under $runs"
@@ -53,15 +52,13 @@ foreach corner {tt ss_cold} colour {"#1f5fbf" "#d0602a"} {
     set points {}
     foreach folder $found {
         set run [figures $folder]
-        lappend points [list [dict get $run fin_khz] [dict get $run sndr_out_db] [dict get $run sndr_held_db]]
+        lappend points [list [dict get $run fin_khz] [dict get $run sndr_out_db]]
     }
     set points [lsort -real -index 0 $points]
-    set freqs [lmap point $points {lindex $point 0}]
-    plot::trace $panel $freqs [lmap point $points {lindex $point 1}] $colour
-    plot::trace $panel $freqs [lmap point $points {lindex $point 2}] $colour
-    plot::legend $left $y [list $colour "$corner: OUT at the sampling instant (upper), held sample (lower)"]
+    plot::trace $panel [lmap point $points {lindex $point 0}] [lmap point $points {lindex $point 1}] $colour
+    plot::legend $left $y [list $colour $corner]
     incr y 18
 }
 plot::labels $panel $freqTicks $sndrTicks {format %g} {format %g}
-plot::titles $panel "SNDR (dB), full mode, 0.96 V pp at OUT, 1 MS/s; grey line 62 dB" "input frequency (kHz)"
+plot::titles $panel "SNDR at OUT at the sampling instant (dB), full mode, 0.96 V pp, 1 MS/s; grey line 62 dB" "input frequency (kHz)"
 plot::render $png [expr {$left + $width + 40}] $y
