@@ -12,7 +12,7 @@ The table below was printed by::
 
 which runs ``signoff run sweeps/crossings.toml -j 2`` and ``signoff run sweeps/crossings_headroom.toml -j 2`` (two ngspice runs at a time) and formats each run's ``spec/values.csv`` with ``sweeps/crossings_table.tcl``. Both configurations live outside signoff/ with their own limits files, which share the corners of ``sweeps/crossings.corners.toml``, so CI runs neither. ``sweeps/crossings.toml`` simulates all four leaves as extracted from their layouts, as CI does. The headroom bench reads devices of the core by ``@m``, which the extraction renumbers, so ``sweeps/crossings_headroom.toml`` runs it with every block from its schematic. A C-only extraction moves no operating point.
 
-The benches are loop, closed_loop, settle, startup, mode_change, overload, shutdown and wake on the extracted leaves, and headroom on the schematic. The crossing configurations hold the specification's bounds on gain, settle_full, bandwidth_low, phase_margin and startup, and the project's own headroom, switch, mode_recovery, overload, shutdown_current and wake rows, all copied unchanged.
+The benches are loop, closed_loop, settle, startup, mode_change, overload, shutdown and wake on the extracted leaves, and headroom on the schematic. ``sweeps/crossings.toml`` also carries function, linearity and linearity_diagnosis, which no row uses, so that they can be run by hand at a crossing (see Linearity, section The hot corners and the cold tail). The crossing configurations hold the specification's bounds on gain, settle_full, bandwidth_low, phase_margin and startup, and the project's own headroom, switch, mode_recovery, overload, shutdown_current and wake rows, all copied unchanged.
 
 Corners
 -------

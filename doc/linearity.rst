@@ -112,3 +112,57 @@ case  change to the repaired core                            tt SNDR   tt h2   t
 ====  =====================================================  ========  ======  ======  ========  ======  ======
 
 The tail's bias line is now nearly clean. What M5's gate still picks up comes from its own drain columns (case 8, 0.9 dB at tt), and the rest at ss_cold is M5's output characteristic (case 5). The design failures record the three attempts made on that last part.
+
+The hot corners and the cold tail
+---------------------------------
+
+With the repaired core, the linearity bench at 394.5 kHz in full mode, 0.96 V pp at OUT, reads 61.0 dB at OUT at ss_hot, 60.3 dB at the crossing with slow NMOS, fast PMOS, 1.62 V and 85 C (sn_fp_hot_1v62) and 61.7 dB at the crossing with fast NMOS, slow PMOS, 1.62 V and -20 C (fn_sp_cold_1v62), against 69.3 dB at tt. The spectra differ. Hot, h3 and h5 rise to meet h2, which is what a compression at one end of the swing gives. The suspect is the load M7 (24 fingers of 40/2 lvt on VBP, at twice the unit density), whose VSD shrinks toward its Vdsat as OUT rises to 1.35 V. Its ``load_headroom`` on the schematic is 31.3 mV at sn_fp_hot_1v62 and 54 mV at ss_hot (see Crossings). Cold, h2 leads as at ss_cold, and the suspect is again the tail M5, whose current changes with its VSD as the tail node follows the input.
+
+We ran the diagnosis bench with one change per case on the extracted leaves, as before. The crossings are corners of ``sweeps/crossings.toml``, which carries the ``linearity`` and ``linearity_diagnosis`` benches for this (no row uses them). At the hot corners the cases are M7 at the unit density, M7 replaced by an ideal current, the swing cut to 0.8 V pp and the supply at 1.8 V, plus VBP held stiff (case 2). After the repair VBP feeds only M7's gates, so case 2 now tells whether OUT reaches M7's current through its gate line, which the ideal M7 would remove together with M7's own output characteristic. At the cold crossing the cases are M5 at twice its length and the ideal tail. Each case is described in the diagnosis bench's own notes.
+
+The figures below are from the extracted leaves. SNDR at OUT is in dB and the harmonics at OUT in dBc:
+
+====  ====================================  ===============  ========  ======  ======  ======
+case  change                                corner           SNDR out  h2 out  h3 out  h5 out
+====  ====================================  ===============  ========  ======  ======  ======
+0     none                                  ss_hot           61.0      -64.5   -64.6   -72.4
+9     M7 at the unit density                ss_hot           63.5      -66.4   -67.3   -75.9
+10    ideal M7 current (522 uA)             ss_hot           68.1      -70.0   -74.3   -83.8
+11    swing cut to 0.8 V pp                 ss_hot           65.9      -67.3   -71.9   -83.5
+12    supply at 1.8 V                       ss_hot           67.2      -69.7   -71.8   -81.6
+2     VBP held stiff                        ss_hot           61.1      -64.6   -64.7   -72.5
+0     none                                  sn_fp_hot_1v62   60.3      -64.4   -63.8   -71.3
+9     M7 at the unit density                sn_fp_hot_1v62   63.6      -66.8   -67.1   -75.6
+10    ideal M7 current (490 uA)             sn_fp_hot_1v62   68.5      -70.2   -75.0   -85.2
+11    swing cut to 0.8 V pp                 sn_fp_hot_1v62   66.1      -68.0   -71.2   -82.5
+12    supply at 1.8 V                       sn_fp_hot_1v62   67.4      -69.7   -72.0   -82.4
+2     VBP held stiff                        sn_fp_hot_1v62   60.5      -64.6   -63.9   -71.5
+0     none                                  fn_sp_cold_1v62  61.7      -62.3   -71.7   -82.6
+13    M5 at twice its length                fn_sp_cold_1v62  64.9      -65.8   -73.3   -83.3
+5     ideal tail current (94.8 uA)          fn_sp_cold_1v62  73.5      -79.0   -76.0   -83.7
+====  ====================================  ===============  ========  ======  ======  ======
+
+They come from these commands, run from the project's root after ``make all``. They ran one after the other, except that the two runs at vdd = 1.8 V ran side by side, and so did the two of case 2, so that never more than two simulations ran at once::
+
+    signoff sim signoff/parvane.toml linearity_diagnosis --corner ss_hot --at lp=0 --at fin_k=101 --at case=0,9,10,11 -j 2 --out build/signoff/diag_hot
+    signoff sim sweeps/crossings.toml linearity_diagnosis --corner sn_fp_hot_1v62 --at lp=0 --at fin_k=101 --at case=0,9,10,11 -j 2 --out build/signoff/diag_crossing_hot
+    signoff sim signoff/parvane.toml linearity_diagnosis --corner ss_hot --at vdd=1.8 --at lp=0 --at fin_k=101 --at case=12 -j 1 --out build/signoff/diag_hot_vdd18
+    signoff sim sweeps/crossings.toml linearity_diagnosis --corner sn_fp_hot_1v62 --at vdd=1.8 --at lp=0 --at fin_k=101 --at case=12 -j 1 --out build/signoff/diag_crossing_hot_vdd18
+    signoff sim signoff/parvane.toml linearity_diagnosis --corner ss_hot --at lp=0 --at fin_k=101 --at case=2 -j 1 --out build/signoff/diag_hot_stiff
+    signoff sim sweeps/crossings.toml linearity_diagnosis --corner sn_fp_hot_1v62 --at lp=0 --at fin_k=101 --at case=2 -j 1 --out build/signoff/diag_crossing_hot_stiff
+    signoff sim sweeps/crossings.toml linearity_diagnosis --corner fn_sp_cold_1v62 --at lp=0 --at fin_k=101 --at case=0,13,5 -j 2 --out build/signoff/diag_crossing_cold
+
+Each run took 3.0 to 4.4 minutes on one thread. No case failed.
+
+What the cases show
+~~~~~~~~~~~~~~~~~~~
+
+The hot loss is M7 near its knee at the top of the swing. With an ideal M7 current (case 10), SNDR at OUT rises by 7.1 dB at ss_hot and 8.1 dB at the crossing, to 68.1 and 68.5 dB. h3 falls by 9.7 and 11.2 dB and h5 by 11.4 and 13.9 dB, and h2 by nearly 6 dB too, because a compression at one end of the swing makes even harmonics as well. Holding VBP stiff (case 2) gains only 0.1 dB, so M7's gate line stays clean after the repair and all of case 10's gain is M7's own drain characteristic as its VSD approaches Vdsat.
+
+The swing confirms where it happens. Cutting the amplitude by 1.6 dB (0.96 to 0.8 V pp, case 11) takes h3 down by 7.4 dB and h5 by 11 dB, where a smooth nonlinearity would give 3.2 and 6.3 dB. The distortion therefore grows much faster than the signal near the top of the swing, where OUT reaches 1.35 V and M7 has the least VSD. The supply at 1.8 V (case 12) gives M7 180 mV more VSD at the same OUT and gains 6.2 dB at ss_hot and 7.0 dB at the crossing. That is within about 1 dB of the ideal M7, with h3 2.6 to 3 dB above it, so 180 mV more leaves only a small share to M7.
+
+M7 at the unit density (case 9) is worth 2.5 dB at ss_hot and 3.2 dB at the crossing, which is less than half of case 10. It lowers M7's Vdsat by about 60 mV (``load_headroom`` at sn_fp_hot_1v62 was 93.5 mV at the unit density against 31.3 mV now, see Crossings) and takes the crossing to 63.6 dB, above 62 dB. At ss_hot, however, it stops at 63.5 dB, below the 64 dB we aim for at every CI corner, and h3 stays 7 to 8 dB above the ideal M7's. The density alone is therefore not the whole repair. The margin that M7 needs at 1.35 V out lies between the 60 mV that the density gives and the 180 mV of case 12.
+
+The cold loss is M5, as at ss_cold. An ideal tail current (case 5) gains 11.8 dB at fn_sp_cold_1v62, to 73.5 dB, and takes h2 down by 16.7 dB. M5 at twice its length at the same density (case 13, the VBT diode scaled alike) gains 3.2 dB, to 64.9 dB, and takes h2 down by only 3.5 dB, where twice the output resistance from channel-length modulation alone would give about 6 dB. At the top of the input range M5 keeps only 52.3 mV above its Vdsat at this crossing (``tail_headroom``, see Crossings), and close to the knee a longer channel helps less. M5's length is therefore a lever worth about 3 dB at the cold crossing, and the rest of the ideal tail's gain needs more headroom for M5 or a tail current that does not follow its VSD.
+
+The held samples read 52.6 to 60.9 dB over these runs and gain less than OUT in every case, because the ADC's sampling network limits them. The reference ADC behind an ideal gain of 4 reads 56.7 dB at ss_hot, 61.5 dB at sn_fp_hot_1v62 and 54.9 dB at fn_sp_cold_1v62 at the full swing and the corner's own supply.

@@ -20,15 +20,19 @@ set header [setting SIGNOFF_HEADER]
 set netlist [setting SIGNOFF_NETLIST]
 set folder [setting SIGNOFF_DIR]
 set vdd [setting SIGNOFF_VDD]
+set amplitude ""
 
 # The header sets lp, fin_k and case, so the deck's own settings of any of
 # them go. A control block in place of the bench's own, with every vector
 # saved, makes the op deck.
 proc write_deck {path cells {control {}}} {
-    global root header
+    global root header amplitude
     set map [dict create benches/leaves.spice [list \
         ".include $cells" ".include [file join $root circuits parvane.spice]"]]
     set lines [expand benches/linearity.sp $map]
+    if {$amplitude ne ""} {
+        set lines [set_amplitude $lines $amplitude]
+    }
 
     set names {}
     foreach line [read_lines $header] {
@@ -55,6 +59,19 @@ proc write_deck {path cells {control {}}} {
         ".include $header" {*}$kept .end]
 }
 
+# The input sine's amplitude in the deck copy, with its offset and frequency kept
+proc set_amplitude {lines amplitude} {
+    set found [lsearch -all -regexp $lines {(?i)^vin\s+src\s+0\s+sin\(}]
+    if {[llength $found] != 1} {
+        error "benches/linearity.sp: expected one sine source vin, found [llength $found]"
+    }
+    set index [lindex $found 0]
+    if {![regexp -nocase {^(vin\s+src\s+0\s+sin\(\s*\S+\s+)\S+(\s.*)$} [lindex $lines $index] -> head tail]} {
+        error "benches/linearity.sp: no amplitude in \"[lindex $lines $index]\""
+    }
+    return [lreplace $lines $index $index "$head$amplitude$tail"]
+}
+
 proc simulate {deck} {
     global folder
     return [run_ngspice $folder $deck {"set numdgt=10"}]
@@ -62,12 +79,12 @@ proc simulate {deck} {
 
 # Core edits
 
-# First and last line of the parvane_ota subcircuit
-proc core_range {lines} {
-    set first [lsearch -regexp $lines {(?i)^\.subckt\s+parvane_ota\s}]
-    set last [lsearch -regexp $lines {(?i)^\.ends\s+parvane_ota}]
+# First and last line of a subcircuit, the core by default
+proc core_range {lines {cell parvane_ota}} {
+    set first [lsearch -regexp $lines "(?i)^\\.subckt\\s+$cell\\s"]
+    set last [lsearch -regexp $lines "(?i)^\\.ends\\s+$cell"]
     if {$first < 0 || $last < $first} {
-        error "no parvane_ota subcircuit in the netlist"
+        error "no $cell subcircuit in the netlist"
     }
     return [list $first $last]
 }
@@ -95,6 +112,80 @@ proc tail_fingers {lines} {
         error "expected the 10 or 40 fingers of M5 on one gate net, found [llength $found]"
     }
     return $found
+}
+
+# Extracted devices of one model in a cell, on a given gate, with every net
+# of sides on their drain or source
+proc find_devices {lines cell model gate sides} {
+    lassign [core_range $lines $cell] first last
+    set found {}
+    for {set index $first} {$index < $last} {incr index} {
+        set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+        lassign $fields name drain terminal source bulk type
+        if {![string match -nocase x* $name] || $type ne $model || $terminal ne $gate} {
+            continue
+        }
+        set matched 1
+        foreach net $sides {
+            if {$net ni [list $drain $source]} {
+                set matched 0
+            }
+        }
+        if {$matched} {
+            lappend found $index
+        }
+    }
+    return $found
+}
+
+proc expect_count {found count what} {
+    if {[llength $found] != $count} {
+        error "expected $count $what, found [llength $found]"
+    }
+    return $found
+}
+
+# M7, 24 extracted fingers with one side on OUT
+proc load_fingers {lines} {
+    return [expect_count [find_devices $lines parvane_ota sky130_fd_pr__pfet_01v8_lvt VBP OUT] \
+        24 "fingers of M7 (lvt PMOS on VBP with a side on OUT)"]
+}
+
+# the bias's diodes for VBP (one device) and VBT (12 fingers)
+proc load_diode {lines} {
+    return [expect_count [find_devices $lines parvane_bias sky130_fd_pr__pfet_01v8_lvt VBP {VBP VDD}] \
+        1 "VBP diodes (lvt PMOS between VBP and VDD, gate VBP)"]
+}
+
+proc tail_diode {lines} {
+    return [expect_count [find_devices $lines parvane_bias sky130_fd_pr__pfet_01v8_lvt VBT {VBT VDD}] \
+        12 "fingers of the VBT diode (lvt PMOS between VBT and VDD, gate VBT)"]
+}
+
+# Multiplies instance parameters of a device line, each of which must be there.
+# Values keep their SPICE suffix.
+proc scale {line factors} {
+    set fields [regexp -all -inline {\S+} $line]
+    dict for {parameter factor} $factors {
+        set found [lsearch -all -regexp $fields "(?i)^$parameter="]
+        if {[llength $found] != 1} {
+            error "no single $parameter in \"$line\""
+        }
+        set index [lindex $found 0]
+        set value [lindex [split [lindex $fields $index] =] 1]
+        if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$} $value -> number suffix]} {
+            error "$parameter=$value in \"$line\" is not a number"
+        }
+        lset fields $index "$parameter=[format %.10g [expr {$number * $factor}]]$suffix"
+    }
+    return [join $fields " "]
+}
+
+proc scale_all {lines indices factors} {
+    foreach index $indices {
+        lset lines $index [scale [lindex $lines $index] $factors]
+    }
+    return $lines
 }
 
 proc tail_gate {lines} {
@@ -156,25 +247,39 @@ proc remove_coupling {lines a b} {
     return $kept
 }
 
-# M5's drain current at the operating point, with the input at its mid level
-proc tail_current {lines} {
+# Current through the 0 V source v${name}_sense at the operating point, with
+# the input at its mid level
+proc operating_current {lines name low high} {
     global folder
+    write_lines [file join $folder op_cells.spice] $lines
+    write_deck [file join $folder op.sp] [file join $folder op_cells.spice] [list \
+        op "let ${name}_current = i(v.xdut.xota.v${name}_sense)" "print ${name}_current"]
+    set log [simulate op.sp]
+    if {![regexp -line "^${name}_current\\s*=\\s*(\\S+)" $log -> current] || ![string is double -strict $current]} {
+        error "op.log: no ${name}_current"
+    }
+    if {$current < $low || $current > $high} {
+        error "op.log: $name current $current A is out of range"
+    }
+    return $current
+}
+
+# M5's drain current
+proc tail_current {lines} {
     foreach index [tail_fingers $lines] {
         lset lines $index [rewire [lindex $lines $index] supply tail_supply]
     }
     set lines [isolate_tail [add_to_core $lines {"vtail_sense VDD tail_supply 0"}]]
-    write_lines [file join $folder op_cells.spice] $lines
-    write_deck [file join $folder op.sp] [file join $folder op_cells.spice] {
-        op "let tail_current = i(v.xdut.xota.vtail_sense)" "print tail_current"
+    return [operating_current $lines tail 10e-6 1e-3]
+}
+
+# M7's drain current
+proc load_current {lines} {
+    foreach index [load_fingers $lines] {
+        lset lines $index [rewire [lindex $lines $index] supply load_supply]
     }
-    set log [simulate op.sp]
-    if {![regexp -line {^tail_current\s*=\s*(\S+)} $log -> current] || ![string is double -strict $current]} {
-        error "op.log: no tail_current"
-    }
-    if {$current < 10e-6 || $current > 1e-3} {
-        error "op.log: tail current $current A is out of range"
-    }
-    return $current
+    set lines [add_to_core $lines {"vload_sense VDD load_supply 0"}]
+    return [operating_current $lines load 50e-6 2e-3]
 }
 
 proc ideal_tail {lines current} {
@@ -184,12 +289,29 @@ proc ideal_tail {lines current} {
     return [add_to_core $lines [list [format "itail VDD tail dc %.9g" $current]]]
 }
 
+proc ideal_load {lines current} {
+    foreach index [lsort -integer -decreasing [load_fingers $lines]] {
+        set lines [lreplace $lines $index $index]
+    }
+    return [add_to_core $lines [list [format "iload VDD OUT dc %.9g" $current]]]
+}
+
+# The header's last vdd is the one the deck sees.
+proc require_supply {case supply} {
+    global vdd header
+    set found [lindex [regexp -all -inline -line {^\.param\s+vdd\s*=\s*(\S+)} \
+        [join [read_lines $header] \n]] end]
+    if {abs($vdd - $supply) > 1e-9 || $found eq "" || abs($found - $supply) > 1e-9} {
+        error "case $case runs at vdd=$supply, found SIGNOFF_VDD $vdd and .param vdd=$found"
+    }
+}
+
 # Cases
 
 proc edit {case lines} {
-    global vdd header
+    global amplitude
     set figures {}
-    if {$case < 0 || $case > 8} {
+    if {$case < 0 || $case > 13} {
         error "unknown case $case"
     }
     if {[is_schematic $lines] != ($case == 6)} {
@@ -207,12 +329,7 @@ proc edit {case lines} {
             set lines [remove_coupling $lines OUT VBP]
         }
         4 {
-            # The header's last vdd is the one the deck sees.
-            set supply [lindex [regexp -all -inline -line {^\.param\s+vdd\s*=\s*(\S+)} \
-                [join [read_lines $header] \n]] end]
-            if {abs($vdd - 1.8) > 1e-9 || $supply eq "" || abs($supply - 1.8) > 1e-9} {
-                error "case 4 runs at vdd=1.8, found SIGNOFF_VDD $vdd and .param vdd=$supply"
-            }
+            require_supply 4 1.8
             set lines [isolate_tail $lines]
         }
         5 {
@@ -225,6 +342,30 @@ proc edit {case lines} {
         }
         8 {
             set lines [remove_coupling $lines tail VBT]
+        }
+        9 {
+            set factors {w 2 ad 2 as 2 pd 2 ps 2}
+            set lines [scale_all $lines [load_fingers $lines] $factors]
+            set lines [scale_all $lines [load_diode $lines] $factors]
+        }
+        10 {
+            set current [load_current $lines]
+            set lines [ideal_load $lines $current]
+            dict set figures load_ua [expr {$current * 1e6}]
+        }
+        11 {
+            set amplitude 0.1
+        }
+        12 {
+            require_supply 12 1.8
+        }
+        13 {
+            if {[tail_gate $lines] ne "VBT"} {
+                error "case 13 needs M5 on VBT, found it on [tail_gate $lines]"
+            }
+            set factors {w 2 l 2 ad 2 as 2 pd 2 ps 2}
+            set lines [scale_all $lines [expect_count [tail_fingers $lines] 40 "fingers of M5"] $factors]
+            set lines [scale_all $lines [tail_diode $lines] $factors]
         }
     }
     return [list $lines $figures]

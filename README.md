@@ -188,7 +188,7 @@ The measurements that decks share are includes: Tian's loop-gain injection (`tia
 | psrr | psrr_db_100 to psrr_db_10m | AC from VDD and then from the input source, 100 Hz to 100 MHz; PSRR is their ratio in dB; run by hand for the datasheet |
 | noise_density | en_nv_1k, en_nv_100k, bw_mhz, out_noise_uv | `.noise` from 10 Hz to 100 MHz and the closed-loop response; out_noise_uv is OUT's noise integrated up to the -3 dB bandwidth; run by hand for the datasheet |
 | linearity | SNDR, THD, SFDR and harmonics 2 to 5 of OUT, of the held samples and of a reference ADC behind an ideal gain of 4 | a coherent sine at fin_k/256 MHz, 256 samples at 1 MS/s after four settling periods, 256-point DFT; no row uses it, so `make linearity` runs it |
-| linearity_diagnosis | the linearity bench's figures | command bench `sweeps/linearity_diagnosis.tcl`: the linearity deck with one change to the extracted core (`--at case=N`), such as M5's gate held by an ideal RC or an ideal tail current; diagnosis only, never the product, see `sweeps/linearity_diagnosis.rst` |
+| linearity_diagnosis | the linearity bench's figures | command bench `sweeps/linearity_diagnosis.tcl`: the linearity deck with one change to the extracted leaves or to the deck (`--at case=N`), such as M5's gate held by an ideal RC, an ideal tail or load current, M7 at the unit density or a smaller swing; diagnosis only, never the product; also in `sweeps/crossings.toml` for the crossings; see `sweeps/linearity_diagnosis.rst` |
 
 ## Open items
 
@@ -212,7 +212,7 @@ Five faults are planted, each a patch in `tests/faults/` that a sign-off run app
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/devices.rst`: the device data that the sizing rests on.
 - `doc/crossings.rst`: the short benches at the mixed corners and passive extremes, run outside CI.
-- `doc/linearity.rst`: SNDR, THD and SFDR through the ADC's sampling, run outside CI, and the one-change runs that found the cause of the second harmonic (`sweeps/linearity_diagnosis.rst` has each case and run).
+- `doc/linearity.rst`: SNDR, THD and SFDR through the ADC's sampling, run outside CI, and the one-change runs that found the cause of the second harmonic and of the losses at the hot corners and the cold crossing (`sweeps/linearity_diagnosis.rst` has each case and run).
 - `doc/layout.rst`: the macro and its leaves as drawn, their floorplans, the wiring between the leaves against its budgets, and the core's extracted wiring.
 - `doc/datasheet.rst`: the datasheet for users of the IP, with the error budget of the ADC sample, shutdown and wake-up, supply rejection, linearity, the model and curves.
 - `doc/model.rst`: the Verilog-A model, how the model bench fits it, and its figures against the transistors.
