@@ -75,11 +75,11 @@ xnl VBP nt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 xdt VBT VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=2.5 nf=12 ad=69.6 as=81.2 pd=492 ps=574
 
 * load line VBP
-* One unit at M7's density of 20 uA a unit. M7's drains couple OUT into
+* Two units at M7's density of 10 uA a unit. M7's drains couple OUT into
 * VBP, and this diode takes it, because the mirror above feeds VBP one way
 * only and keeps it off VBR and VBT. VBP and VBT settle in 20 to 35 ns, so
 * M5 and M7 move together when LP toggles.
-xdl VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdl VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=2 ad=17.4 as=23.2 pd=120.9 ps=161.2
 
 * shutdown pull-ups, on while EN is low
 * With the switch open, ref, VBT and VBP go to VDD, so every unit, the tail

@@ -36,10 +36,10 @@ xm4b n1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 p
 * systematic offset. gm6 near 3.5 mS, lvt to match the mirror.
 xm6 OUT n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* load M7, 24 units at twice the unit density
-* Half the fingers of a unit-density load leave room for M5, and M7 still
-* keeps over 50 mV above its Vdsat at 1.35 V out.
-xm7 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=960 l=2 nf=24 ad=140 as=140 pd=980 ps=980
+* load M7, 48 units at the unit density
+* At the unit density M7 keeps its VSD margin over Vdsat at 1.35 V out at
+* 85 C and 1.62 V.
+xm7 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1920 l=2 nf=48 ad=280 as=280 pd=1960 ps=1960
 
 * branch A, always in: Rz_a with Ca (8 x 0.5 pF)
 * Rz_a is 550 Ohm in full mode and 1.9 kOhm in LP mode, where gm6 is a

@@ -5,12 +5,12 @@ Parvane is drawn as one macro, ``parvane``, of four leaves, each drawn by its ow
 
 .. figure:: macro.png
 
-   The macro, generated from ``build/gds/parvane.gds`` by ``make layout-plot`` (``layout/plot.py``, KLayout in batch with the kit's layer colours). The core fills the upper right, with its load array at the top and the MIM array of its compensation at the right. The bias stands in the left column, the divider sits in the pocket left of the core's mirror, and the mode driver in the pocket below the compensation cell's switches. The bottom strip carries LP, LPB, VPARK and EN between the bias and the core or the mode driver, and the pins INP, IREF, LP and EN leave through it.
+   The macro, generated from ``build/gds/parvane.gds`` by ``make layout-plot`` (``layout/plot.py``, KLayout in batch with the kit's layer colours). The core fills the upper right, with its load array at the top and the MIM array of its compensation standing over the load's right part, M7. The bias stands in the left column, the divider sits in the pocket left of the core's mirror, and the mode driver in the pocket below the compensation cell's switches. The bottom strip carries LP, LPB, VPARK and EN between the bias and the core or the mode driver, and the pins INP, IREF, LP and EN leave through it.
 
 The macro
 ---------
 
-The macro is 200 by 180 um (36,000 um2, the ``parvane.area_um2`` figure of ``signoff run signoff/parvane_macro.toml``), the size the plan allows. The bias, the divider and the mode driver are drawn in the macro's own coordinates and placed at its origin, and the core is placed with its origin at (87.2, 51.0) um. The core takes 58% of the area. The bottom strip below the core is mostly wiring, so a later round could take about 25 um off the height by moving the bias's mirror and switches up beside its root row.
+The macro is 200 by 180 um (36,000 um2, the ``parvane.area_um2`` figure of ``signoff run signoff/parvane_macro.toml``), the size the plan allows. The bias, the divider and the mode driver are drawn in the macro's own coordinates and placed at its origin, and the core is placed with its origin at (87.2, 51.0) um. The core takes 52% of the area. M7's 48 fingers cost the macro no height, because the MIM array moved onto them (see The core, Floorplan), and the core now ends 15 um short of the right ring, so a strip 15 um wide is free above the mode driver. The bottom strip below the core is mostly wiring, so a later round could take about 25 um off the height by moving the bias's mirror and switches up beside its root row.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The macro is 200 by 180 um (36,000 um2, the ``parvane.area_um2`` figure of ``sig
      - Placement
      - Why
    * - core parvane_ota
-     - Upper right, x 38.5 to 194.3 and y 40.0 to 174.0 um
+     - Upper right, x 38.5 to 179.2 and y 40.0 to 174.0 um
      - The other leaves go where the core's pins face: VBT at the load array's left edge, INN at the pair's left end, LP and LPB under the compensation switches.
    * - bias parvane_bias
      - Left column, x 5.5 to 38.0 um, over the full height
@@ -88,8 +88,8 @@ The LEF abstract gives each pin its direction and use as the table has them. EN 
 The wiring between the leaves is:
 
 - VBT: one metal1 bridge from the bias's VBT strap onto the load's, at y 120 um.
-- VBP: met3 across the top of the load array at y 160 um, down through via2 and via1 onto the load's VBP strap where neither OUT's nor VDD's met2 bands cross it.
-- OUT: met4 from the foot of the core's OUT trunk along the mirror's bottom edge to the divider, and met3 from the compensation cell's OUT band straight up to the pin.
+- VBP: met3 across the top of the load array at y 161.5 um, 1.6 um above the MIM array's top edge, and down through via2 and via1 onto the load's VBP strap at its right edge, where neither OUT's nor VDD's met2 bands cross it.
+- OUT: met4 from the foot of the core's OUT trunk along the mirror's bottom edge to the divider, and met3 from the trunk's pad above the MIM array straight up to the pin. The trunk crosses VBP on met4 inside the core.
 - FB: metal2 from the divider's tap up the gap between the bias and the pair to INN.
 - LP, LPB and VPARK: met4 buses from the bias's right edge over the divider into the bottom strip, at y 25.4, 27.4 and 30.0 um. LP and VPARK climb on met3 beside the OUT trunk to the core's pins, and LP meets the mode driver's output on met3. LPB climbs on met4 and crosses over the mode driver on met3 to its LPB line.
 - EN (the mode driver's output, ``en_gate`` in the top level): a met4 bus at y 15.5 um, below the other three, from the bias's right edge to x 172 um, where it climbs on met3 into the mode driver's EN output. Every net it crosses on the way is on met3.
@@ -114,15 +114,15 @@ Each figure is a net's capacitance in the macro's extraction less its capacitanc
      - 30
      - 50.2 fF in all, 44.1 of it INN inside the core
    * - OUT
-     - 18.9
+     - 20.5
      - 150
-     - 472.5 fF in all, 450.8 of it inside the core. The met4 run to the divider adds 9.7 fF to VSS over the mirror's VSS line.
+     - 694.0 fF in all, 670.7 of it inside the core. The met4 run to the divider adds 9.7 fF to VSS over the mirror's VSS line.
    * - vbp
-     - 13.0
+     - 15.1
      -
      - mostly the met3 run across the load array, to VDD
    * - vbt
-     - 3.7
+     - 3.3
      -
      -
    * - vpark
@@ -163,8 +163,8 @@ The leaves
      - Placement and wiring
      - Why
    * - bias
-     - The seven 40/2 lvt units form one row of single fingers at a 2.9 um pitch in one VDD well, vertical as M5's and M7's are: dummy, xb1, xr1, xr0, xb2, xr2, xr3, xdl, dummy. Each unit's drain runs straight down on metal1 into its cascode, and the five cascodes stand below their units, each in its own well on its source. The VBPC diode xbc shares the row's well. The nine unit switches form one row at the lower right, the three NMOS first and then the six PMOS in their own well, over four met2 gate lines. A VSS ring at the bottom holds xnm1 and xnp and then the mirror xnr, xnt and xnl, all in one orientation with their diffusion tops level. The VBT diode xdt is two rows of six 40/2.5 fingers level with the load's rows, and the filter resistor xrf stands in the left column. The two MIM units lie over xdt with their bottom plates on VDD.
-     - The root centroid sits on the line unit xb2, so the root, the replica and the line unit see the same gradient. xdt matches M5's finger, orientation and rows.
+     - The eight 40/2 lvt units, two of them the VBP diode xdl, form one row of single fingers at a 2.9 um pitch in one VDD well, vertical as M5's and M7's are: dummy, xb1, xr1, xr0, xb2, xr2, xr3, xdl, xdl, dummy. Both fingers of xdl feed VBP's met2 line at y 80 um. Each unit's drain runs straight down on metal1 into its cascode, and the five cascodes stand below their units, each in its own well on its source. The VBPC diode xbc shares the row's well. The nine unit switches form one row at the lower right, the three NMOS first and then the six PMOS in their own well, over four met2 gate lines. A VSS ring at the bottom holds xnm1 and xnp and then the mirror xnr, xnt and xnl, all in one orientation with their diffusion tops level. The VBT diode xdt is two rows of six 40/2.5 fingers level with the load's rows, and the filter resistor xrf stands in the left column. The two MIM units lie over xdt with their bottom plates on VDD.
+     - The root centroid sits on the line unit xb2, so the root, the replica and the line unit see the same gradient. xdt matches M5's finger, orientation and rows, and xdl runs at M7's 10 uA a finger.
    * - divider
      - The eight halves and two dummies form one row of vertical res_high_po_1p41 bodies, 9.52 um long at a 1.89 um pitch: D 4b 3b 2b 1b 1a 2a 3a 4a D. A VSS ring encloses the row and the dummies are tied to it. Each unit's halves meet at their bottom ends through nested metal2 brackets, and FB, d1 and d2 join neighbouring tops on metal1.
      - Every unit is symmetric about the row's centre, so a linear gradient leaves the 3R:R ratio alone.
@@ -199,12 +199,12 @@ The core
 
 .. figure:: layout.png
 
-   The drawn core, generated from ``build/gds/parvane_ota.gds`` by ``make layout-plot`` (``layout/plot.py``, KLayout in batch with the kit's layer colours). The load array is at the top left, with M5's two blocks on its left and M7's block on its right, the input pair below it, the mirror with M6 at the bottom, and the compensation array on the right.
+   The drawn core, generated from ``build/gds/parvane_ota.gds`` by ``make layout-plot`` (``layout/plot.py``, KLayout in batch with the kit's layer colours). The load array fills the top, with M5's two blocks on its left and M7's two blocks on its right under the MIM array of Cc. The input pair is below it, the mirror with M6 at the bottom, and Rz with the switches of Cc at the lower right.
 
 Floorplan
 ~~~~~~~~~
 
-The core is 156 by 134 um (20,852 um2, the ``parvane_ota.area_um2`` figure of ``signoff run signoff/parvane_ota.toml``). It was 139 by 134 um before M5 moved to a line of its own at a third of the unit density, which took its area from 800 to 4,000 um2 of gate. M7 went to twice the unit density at the same time, which halved its area and kept the growth to 17 um of width.
+The core is 141 by 134 um (18,857 um2, the ``parvane_ota.area_um2`` figure of ``signoff run signoff/parvane_ota.toml``). M7 is 48 fingers of 40/2 at the unit density, 10 uA a finger, which keeps its VSD margin over Vdsat at 1.35 V out at 85 C and 1.62 V. The second block of 12 fingers in each row widened the load array by 28.6 um, so we moved the MIM array of Cc from the core's right edge onto M7's blocks, where met3 is free. The core came out 15 um narrower instead of 29 um wider, and the macro kept its height. A third row of M7's fingers was the other way to draw them, but it needs 41.5 um more height, and the macro may grow by only 20 um. The core was 156 by 134 um with M7 at twice the unit density and the MIM array beside the load, and 139 by 134 um before M5 moved to a line of its own at a third of the unit density.
 
 .. list-table::
    :header-rows: 1
@@ -220,16 +220,19 @@ The core is 156 by 134 um (20,852 um2, the ``parvane_ota.area_um2`` figure of ``
      - One row D A B B A D of 20/8 lvt fingers (A the diode M3, B the output M4), M6 as four 16/1 fingers at the row's end, all inside one VSS tap ring.
      - d1 and n1 see the same wiring, and VGS6 tracks VGS3.
    * - M5 and M7
-     - One VDD n-well, two rows of M5 10, M5 10, M7 12, with M5's fingers 40/2.5 and M7's 40/2, all in the same orientation, and an n-tap column beside every block. M5's gate bars end short of M7's and join on VBT at the left edge, M7's join on VBP at the right edge, and OUT's met2 bands run over M7's block alone.
-     - OUT stays off M5's gate, which leaves 0.09 fF between OUT and VBT. M5 sits over the pair, so tail runs straight up into both rows. No diffusion is more than 15 um from a tap.
-   * - Cc and Rz
-     - Eleven MIM units in three columns (Cb, then Ca twice) over one row of xsp, xrb, xsb, xra1, xra2 and xsa along the n1 edge.
-     - The MIM bottom plates (met3) are on OUT and the top plates on na2 and nb2, so the plate's substrate capacitance sits on the low-impedance side. n1 stays short.
+     - One VDD n-well, two rows of M5 10, M5 10, M7 12, M7 12, with M5's fingers 40/2.5 and M7's 40/2, all in the same orientation, and an n-tap column beside every block. M5's gate bars end short of M7's and join on VBT at the left edge, M7's join on VBP at the right edge, and OUT's met2 bands run over M7's blocks alone.
+     - OUT stays off M5's gate. M5 sits over the pair, so tail runs straight up into both rows. No diffusion is more than 15 um from a tap.
+   * - Cc
+     - Eleven MIM units in three columns (Ca twice, then Cb) over M7's two blocks, from x 13.3 to 68.7 um and y 40.0 to 108.4 um in the core's frame. Each column's bottom plates (met3, on OUT) reach the load's OUT bands through via2 in the plates' edge strip, 0.15 um clear of the MIM. An m4 bar under the array joins the Ca columns' top plates, and na2 reaches it on met3 under the OUT trunk. nb2 rises on m4 from xrb into Cb.
+     - Over M7, met3 is free, and the bottom plates face M7's own drains, VDD and VBP but no tail band, because the array keeps 1.7 um from the end of M5's tail bands. The bottom plates stay on OUT, so the plates' parasitic capacitance sits on the low-impedance side.
+   * - Rz and the switches of Cc
+     - One row of xsp, xrb, xsb, xra1, xra2 and xsa along the n1 edge, right of the OUT trunk and below the free corner right of the load array.
+     - n1 stays short.
    * - shutdown clamp xcl
      - Below the compensation cell, right of the OUT trunk, on n1's line (see The leaves, Shutdown devices).
      - n1 gains one via and no wiring near OUT.
 
-tail runs straight up from the pair on two met3 straps into the tail bands of both rows. n1 runs on met2 from the mirror to the compensation cell's bottom edge, away from OUT, and OUT climbs a 2 um met4 trunk between the amplifier and the MIM array. INP and INN leave the pair as mirror images of each other. Every port is labelled on metal in the top cell, ENB among them, and so are tail, d1 and n1.
+tail runs straight up from the pair on two met3 straps into the tail bands of both rows. n1 runs on met2 from the mirror to the compensation cell's bottom edge, away from OUT, and OUT climbs a 2 um met4 trunk from M6 between the pair and the compensation cell, then on up the gap between the second and third MIM columns, where it lies on the second column's bottom-plate strip. Above the array the trunk ends on a met3 pad for the macro's pin. INP and INN leave the pair as mirror images of each other. Every port is labelled on metal in the top cell, ENB among them, and so are tail, d1 and n1.
 
 Extracted wiring
 ~~~~~~~~~~~~~~~~
@@ -259,9 +262,9 @@ The schematic used to carry estimated wire loads of 15 to 20 fF on n1, d1, tail 
      - VSS 25.5, tail 24.0, INN 16.8
    * - tail
      - 15
-     - 548.8
+     - 549.7
      -
-     - VSS 170.1 (the pair's well), VBT 143.9, VDD 143.6
+     - VSS 170.1 (the pair's well), VBT 143.9, VDD 143.6, OUT 0.4
    * - INN
      -
      - 44.1
@@ -269,28 +272,30 @@ The schematic used to carry estimated wire loads of 15 to 20 fF on n1, d1, tail 
      - tail 21.3, d1 16.8 (INP likewise)
    * - OUT
      - 20
-     - 450.8
+     - 670.7
      - 200
-     - na2 191.8, VSS 84.6, nb2 71.3, VBP 55.8, VDD 43.0
+     - VDD 238.5, na2 191.2, VBP 138.8, nb2 72.5, VSS 24.0
    * - VBP
      -
-     - 201.7
+     - 415.2
      -
-     - VDD 131.8, OUT 55.8
+     - VDD 251.7, OUT 138.8
    * - VBT
      -
-     - 389.2
+     - 390.7
      -
-     - VDD 222.8, tail 143.9, OUT 0.1
+     - VDD 222.8, tail 143.9, OUT 1.2
 
 n1 and d1 are within their budgets. OUT is not, for two reasons:
 
-- 263 fF of it is to na2 and nb2, inside the MIM units. The kit's Magic rules extract the met4 top-plate strap over the met3 bottom plate as 22.7 fF of wiring for every 15.8 um unit, even for one bare unit from the generator. In silicon the MIM's own top plate lies between the two and the MIM model already holds that capacitance, so the extraction counts it twice and overstates Cc by about 5%. We left it in, because it errs on the slow side.
-- The remaining 188 fF is mostly M7's 12 drain columns, each 40 um of li beside its gate poly (55.8 fF to VBP), and the VDD and VSS straps beside OUT. The drain columns carry met1 only over their middle 8 um to keep that down, at the cost of a few millivolts of li drop at the fingers' far ends off M7's headroom, which the C-only extraction does not show. What is left is set by the 24 fingers that M7's 535 uA needs.
+- 264 fF of it is to na2 and nb2, inside the MIM units. The kit's Magic rules extract the met4 top-plate strap over the met3 bottom plate as 22.7 fF of wiring for every 15.8 um unit, even for one bare unit from the generator. In silicon the MIM's own top plate lies between the two and the MIM model already holds that capacitance, so the extraction counts it twice and overstates Cc by about 5%. We left it in, because it errs on the slow side.
+- The remaining 407 fF is mostly the load array under the MIM array. M7's 24 drain columns, each 40 um of li beside its gate poly, put 109 fF between OUT and VBP. The MIM's bottom plates add 151 fF to VDD, where they lie over the load's met2 VDD bands, and 30 fF to VBP over M7's gate poly. The drain columns carry met1 only over their middle 8 um to keep their part down, at the cost of a few millivolts of li drop at the fingers' far ends off M7's headroom, which the C-only extraction does not show. What is left is set by the 48 fingers that M7's 480 uA needs at the unit density.
+
+The array's parts are the difference against the same core drawn without the array (the ``place parvane_ota_cap`` line left out, and two met3 bridges from the OUT bands onto the trunk in its place), both extracted by Magic alone with ``extract all`` and ``ext2spice cthresh 0``, outside CI. The array's left edge also lies within Magic's 8 um fringe halo of M5's last fingers and the end of its tail bands, which puts 1.1 fF between OUT and VBT and 0.4 fF between OUT and tail. Against the 104 fF of OUT on VBP that set the second harmonic while VBP still fed M5 (Linearity, Where the second harmonic came from), both are small.
 
 OUT's pull on VBP does no harm now, because VBP feeds M7 alone and the bias feeds it one way. M5's own drain columns put 144 fF between tail and VBT, which costs 0.9 dB of SNDR at tt and 394.5 kHz (Linearity, Where the second harmonic came from).
 
-Against the 2 pF sampling capacitor and the divider, the real part adds about 9% to the output load. With the extraction, the full-mode crossover at ss_hot falls from 4.20 to 4.02 MHz and the phase margin from 74.4 to 74.3 degrees (``signoff sim signoff/parvane.toml loop --corner ss_hot``, with and without ``--schematic``), so we took no further step. The extraction holds no wire resistance (``parasitics = "c"``).
+Against the 2 pF sampling capacitor and the divider, the real part adds about 20% to the output load. With the extraction, the full-mode crossover at ss_hot falls from 4.17 to 3.97 MHz and the phase margin from 74.4 to 74.1 degrees (``signoff sim signoff/parvane.toml loop --corner ss_hot``, with and without ``--schematic``), so we took no further step. The extraction holds no wire resistance (``parasitics = "c"``).
 
 Checks
 ------
@@ -305,7 +310,7 @@ Each leaf has a configuration of its own that lists it alone, with its layout an
      - Area (um2)
      - Row on the extraction
    * - ``signoff/parvane_ota.toml``
-     - 20,852
+     - 18,857
      - phase_margin at tt, ss_hot and ff_cold, both modes (33 devices and 11 ports in LVS)
    * - ``signoff/parvane_bias.toml``
      - 5,463

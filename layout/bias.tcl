@@ -26,14 +26,14 @@ proc stack {x y} {
 }
 
 # root row
-# Nine 40/2 lvt fingers at a 2.9 um pitch in one VDD well, each on its own
+# Ten 40/2 lvt fingers at a 2.9 um pitch in one VDD well, each on its own
 # diffusion, gate contact on top, source on the left and drain on the right.
 # The drains of the four root units and of the line unit run straight down
 # in metal1 into their cascodes below.
 set pitch 2.9
-set order {D xb1 xr1 xr0 xb2 xr2 xr3 xdl D}
+set order {D xb1 xr1 xr0 xb2 xr2 xr3 xdl xdl D}
 set cascoded {xr0 xr1 xr2 xr3 xb2}
-for {set k 0} {$k < 9} {incr k} {
+for {set k 0} {$k < [llength $order]} {incr k} {
     set column($k) [expr {8.0 + $pitch * $k}]
 }
 set root_bottom 48.0
@@ -54,6 +54,7 @@ foreach k [lsort -integer [array names column]] {
         }
         xdl {
             rect metal1 [expr {$x + 0.9}] 87.8 [expr {$x + 1.26}] $pad_top
+            lappend diode_drains $right
         }
         xb1 - xb2 {
             rect metal1 [expr {$x - 0.2}] $pad_bottom [expr {$x + 0.2}] 90.65
@@ -82,7 +83,7 @@ foreach k [lsort -integer [array names column]] {
 # that the metal1 drains and gate stubs cross them. The left column runs on
 # down beside the VBPC diode, which shares the well.
 set row_left 6.2
-set row_right [expr {$column(8) + 1.29 + 0.34}]
+set row_right [expr {$column([expr {[llength $order] - 1}]) + 1.29 + 0.34}]
 tap_strip n $row_left 33.0 [expr {$row_left + 0.17}] 89.07
 tap_strip n $row_right 47.49 [expr {$row_right + 0.17}] 89.07
 tap_strip n [expr {$row_left + 0.17}] 47.49 $row_right 47.66 0
@@ -332,9 +333,11 @@ via via2 31.5 93.5 32.1 97.5
 rect metal3 18.6 84.5 19.6 93.5
 via via2 18.7 84.7 19.5 86.7
 
-# VBP from the diode unit and the mirror up to its port
-via_at via1 $drain(xdl) 80.0
-rect metal2 [expr {$drain(xdl) - 0.2}] 79.8 34.6 80.2
+# VBP from the diode's two fingers and the mirror up to its port
+foreach x $diode_drains {
+    via_at via1 $x 80.0
+}
+rect metal2 [expr {[lindex $diode_drains 0] - 0.2}] 79.8 34.6 80.2
 via_at via2 34.4 80.0
 rect metal3 34.0 11.75 34.8 162.0
 

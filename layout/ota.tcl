@@ -146,9 +146,9 @@ proc mirror {} {
     tap_ring p -27.4 -10.9 33.4 10.9
 }
 
-# M5 and M7 in one VDD n-well. Both rows read M5 10 | M5 10 | M7 12, with an
-# n-tap column before and after every block, so no diffusion is more than
-# 15 um from a tap. Even columns and taps go to VDD, odd columns to the
+# M5 and M7 in one VDD n-well. Both rows read M5 10 | M5 10 | M7 12 | M7 12,
+# with an n-tap column before and after every block, so no diffusion is more
+# than 15 um from a tap. Even columns and taps go to VDD, odd columns to the
 # block's drain, each through via1 into a met2 band. M5's fingers are
 # 40/2.5 and M7's 40/2. M5's gate bars stop
 # short of M7's and join on VBT at the left edge, M7's join on VBP at the
@@ -161,7 +161,7 @@ proc load_array {} {
 
     set row_pitch 41.5
     set left_tap 2.5
-    set blocks {M5 10 M5 10 M7 12}
+    set blocks {M5 10 M5 10 M7 12 M7 12}
     set lengths {M5 2.5 M7 2}
     set drains {M7 OUT M5 tail}
     set drain_metal {M7 20 M5 100}
@@ -193,7 +193,7 @@ proc load_array {} {
             if {$fingers == 0} break
 
             # M7's drain columns get met1 only around the OUT band. That takes
-            # about 5 fF off each of them, and their 40 uA drops at most 10 mV
+            # about 5 fF off each of them, and their 20 uA drops at most 5 mV
             # along the li at the far ends of the fingers. The generator calls
             # the odd columns sources, hence viasrc.
             set x [expr {$tap + 0.33}]
@@ -234,8 +234,6 @@ proc load_array {} {
     rect m2 $out_start 18.95 $right_edge 21.05
     rect m2 $out_start [expr {$top - 21.05}] $right_edge [expr {$top - 18.95}]
     rect m2 [expr {$right_edge - 4.0}] 18.95 $right_edge [expr {$top - 18.95}]
-    rect m3 [expr {$right_edge - 4.0}] 18.95 $right_edge [expr {$top - 18.95}]
-    via via2 [expr {$right_edge - 3.9}] 19.0 [expr {$right_edge - 0.1}] [expr {$top - 19.0}]
 
     # Tail bands over M5. The core's tail straps join the two rows.
     set tail_end [expr {$split - 0.3}]
@@ -246,13 +244,11 @@ proc load_array {} {
     pin VBT m1 0 20.0 1.2 21.0
     pin VBP m1 [expr {$right_tap + 0.5}] 20.0 [expr {$right_tap + 1.7}] 21.0
     pin tail m2 1.6 24.95 3.6 29.05
-    pin OUT m3 [expr {$right_edge - 4.0}] 40.0 $right_edge 43.0
+    pin OUT m2 [expr {$right_edge - 4.0}] 40.0 $right_edge 43.0
 }
 
-# Cc and Rz: three MIM columns (Cb, then Ca twice) over a row of the
-# resistors and switches, with n1 between xsb and xra1 at the bottom edge.
-# The MIM generator's columns join their top plates and, through the m4
-# strip on their right, their bottom plates.
+# Rz and the switches of Cc in one row, with n1 between xsb and xra1 at the
+# bottom edge. na2 and nb2 leave at the top for the MIM array.
 proc compensation {} {
     cellname create parvane_ota_comp
     load parvane_ota_comp
@@ -269,14 +265,6 @@ proc compensation {} {
         xsa nfet_01v8_lvt 34.0 {w 20 l 0.15 nf 8}
     } {
         generate sky130_fd_pr__$device $name $x 0 {*}$parameters guard 1 viagb 100
-    }
-
-    # MIM columns, each placed by its top unit
-    set array_bottom 27.0
-    set top [expr {$array_bottom + 68.4}]
-    foreach {name x units} {xcb 0.0 3 xca1 18.86 4 xca2 37.72 4} {
-        set y [expr {$array_bottom + 17.4 * ($units - 1)}]
-        generate sky130_fd_pr__cap_mim_m3_1 $name $x $y w 15.8 l 15.8 ny $units
     }
 
     # VSS along the guard rings
@@ -301,7 +289,7 @@ proc compensation {} {
     rect m2 1.3 3.35 13.7 4.45
     rect m2 5.5 1.15 7.5 4.45
 
-    # nb2 from xrb up to the Cb plates
+    # nb2 from xrb up to the top edge on m4
     via via1 5.5 15.0 7.5 16.0
     rect m2 5.5 14.95 7.5 26.0
     via via2 5.5 24.2 7.5 25.8
@@ -327,19 +315,15 @@ proc compensation {} {
     rect m2 19.9 11.3 38.2 12.8
     rect m2 29.3 1.15 30.7 12.8
 
-    # na2 from xra2 and the even columns of xsa up to both Ca columns
+    # na2 from xra2 and the even columns of xsa, up to met3 at the top
     via via1 29.3 13.6 30.7 14.6
     foreach k {0 2 4 6 8} {
         set x [expr {34.57 + 0.48 * $k}]
         via via1 [expr {$x - 0.13}] 16.6 [expr {$x + 0.13}] 17.9
     }
     rect m2 29.3 16.5 38.6 18.0
-    rect m2 29.3 13.55 30.7 26.0
-    via via2 29.3 24.2 30.7 25.8
-    via via3 29.3 24.2 30.7 25.8
-    rect m4 20.0 24.0 53.0 26.0
-    rect m4 20.0 25.9 34.0 28.0
-    rect m4 38.5 25.9 53.0 28.0
+    rect m2 29.3 13.55 30.7 23.15
+    via via2 29.3 22.2 30.7 23.0
 
     # LPB: gate bars of xsb and xsa, joined on met3, out at the bottom edge
     rect m1 11.665 0.395 14.8 0.625
@@ -356,32 +340,50 @@ proc compensation {} {
     via via1 39.62 1.0 39.88 1.6
     rect m2 39.5 -2.0 40.5 1.65
 
-    # OUT along the top, on the Ca plates and through via3 on the Cb strip
-    rect m3 0 $top 55.38 [expr {$top + 4.0}]
-    rect m4 17.14 [expr {$top - 17.4}] 17.66 [expr {$top + 2.6}]
-    via via3 17.24 [expr {$top + 0.6}] 17.56 [expr {$top + 2.6}]
-
     # pins, then the inner nodes
     foreach {name layer x1 y1 x2 y2} [list \
             n1 m2 16.0 -2.0 17.5 -1.0 \
-            OUT m3 25.0 [expr {$top + 3.0}] 30.0 [expr {$top + 4.0}] \
             LP m1 0 0.395 0.6 1.4 \
             LPB m2 39.5 -2.0 40.5 -1.0 \
             VPARK m2 0 1.95 0.5 3.05 \
             VSS m1 8.9 -2.0 10.4 -1.0] {
         pin $name $layer $x1 $y1 $x2 $y2
     }
-    foreach {name layer x y} {na1 m2 26.0 12.0 na2 m4 36.0 25.0 nb1 m2 9.0 3.9 nb2 m4 6.5 24.5} {
+    foreach {name layer x y} {na1 m2 26.0 12.0 na2 m2 30.0 20.0 nb1 m2 9.0 3.9 nb2 m4 6.5 27.0} {
         pin $name $layer $x $y $x $y 0
     }
+}
+
+# Cc as one MIM array of three columns, Ca twice and then Cb. It stands over
+# M7's part of the load array, where met3 is free, because a third row of
+# fingers would need 41.5 um more height and the macro may grow by only 20.
+# The generator's columns join their top plates and, through the m4 strip on
+# their right, their bottom plates. An m4 bar below the array joins the Ca
+# columns' top plates.
+proc capacitors {} {
+    cellname create parvane_ota_cap
+    load parvane_ota_cap
+    box 0 0 0 0
+
+    # columns, each placed by its top unit
+    foreach {name x units} {xca1 0.0 4 xca2 18.86 4 xcb 37.72 3} {
+        generate sky130_fd_pr__cap_mim_m3_1 $name $x [expr {17.4 * ($units - 1)}] \
+            w 15.8 l 15.8 ny $units
+    }
+
+    # na2 under the Ca columns
+    rect m4 0.395 -2.0 34.665 -1.0
+    rect m4 2.0 -1.0 14.2 0.6
+    rect m4 20.86 -1.0 33.06 0.6
 }
 
 # top cell
 # Mirror at the bottom, pair above it and load above the pair, with M5 over
 # the pair so that tail runs straight up into it. The compensation cell
 # stands to the right with its n1 edge level with the mirror's n1 line, and
-# OUT climbs a met4 trunk between the two to the load's OUT strap and the
-# MIM plates.
+# the MIM array stands over M7. OUT climbs a met4 trunk from M6 between the
+# pair and the compensation cell and on up the gap between the second and
+# third MIM columns.
 proc top {} {
     cellname create parvane_ota
     load parvane_ota
@@ -389,6 +391,11 @@ proc top {} {
     place parvane_ota_pair pair 0 24.6
     place parvane_ota_load load -48.7 40
     place parvane_ota_comp comp 51.5 11.5
+
+    # The MIM array keeps 1.7 um from the end of M5's tail bands, and its
+    # second column's bottom-plate strip lies under the OUT trunk.
+    set cap_x 13.3
+    place parvane_ota_cap cap $cap_x 40.0
 
     # d1 and n1 down to the mirror
     via_at via2 -3.485 13.5
@@ -418,18 +425,32 @@ proc top {} {
     rect metal2 0.25 35.8 0.65 37.6
     rect metal2 0.25 37.2 39.97 37.6
 
-    # OUT: M6's line, the trunk and the two branches
+    # OUT: M6's line and the trunk, which runs along the second column's
+    # bottom-plate strip and ends on a met3 pad above the array
     rect metal2 33.9 -8.955 50.5 -7.355
     via via2 48.7 -8.855 50.3 -7.455
     via via3 48.7 -8.855 50.3 -7.455
-    rect metal4 48.5 -9.0 50.5 111.0
+    rect metal4 48.5 -9.0 50.5 115.0
+    rect metal3 48.5 111.6 52.5 115.0
+    via via3 48.7 111.8 50.3 114.8
 
-    # The load's branch stops 1.2 um short of the MIM column, which keeps
-    # the kit's spacing from the MIM's own met3 edge.
-    rect metal3 45.5 60.0 50.3 62.0
-    via via3 48.7 60.2 50.2 61.8
-    rect metal3 48.5 107.0 52.5 110.9
-    via via3 48.7 107.2 50.3 110.7
+    # via2 from the load's OUT bands up into each column's bottom plates.
+    # They stand in the plates' edge strip, because via2 must keep 0.1 um
+    # from the MIM itself.
+    foreach {column rows} {0 {59.1 101.6} 1 {59.1 101.6} 2 59.1} {
+        set x [expr {$cap_x + 18.86 * $column + 16.15}]
+        foreach y $rows {
+            via via2 $x $y [expr {$x + 0.8}] [expr {$y + 1.8}]
+        }
+    }
+
+    # na2 on met3 under the trunk and nb2's riser to the Ca bar, nb2 up into
+    # the Cb column
+    via via2 80.9 33.7 82.1 34.5
+    rect metal3 45.965 33.6 82.2 34.6
+    via via3 46.165 33.7 47.765 34.5
+    rect metal4 45.965 33.6 47.965 38.5
+    rect metal4 56.5 39.0 59.5 42.0
 
     # VSS from the compensation cell's rail to the mirror's ring
     rect metal1 60.4 5.0 61.9 10.0
@@ -454,7 +475,7 @@ proc top {} {
     pin INP metal2 38.97 37.2 39.97 37.6
     pin INN metal2 -39.97 37.2 -38.97 37.6
     pin OUT metal4 48.5 20.0 50.5 22.0
-    pin VBP metal1 41.0 60.0 42.2 61.0
+    pin VBP metal1 69.62 60.0 70.82 61.0
     pin VBT metal1 -48.7 60.0 -47.5 61.0
     pin VPARK metal2 51.5 13.45 52.0 14.55
     pin LP metal1 51.5 11.9 52.1 12.9
@@ -469,6 +490,7 @@ pair
 mirror
 load_array
 compensation
+capacitors
 top
 write_gds $root parvane_ota
 quit -noprompt

@@ -87,12 +87,12 @@ to_ring VSS right 193.8 42.8 2.0
 # VBT: one metal1 bridge onto the load's strap
 rect metal1 37.9 120.0 38.7 121.0
 
-# VBP across the load on met3, down onto its strap between the OUT and VDD
-# bands
-rect metal3 37.0 159.5 129.5 160.5
-rect metal2 128.1 159.3 129.5 160.7
-via via2 128.2 159.5 129.4 160.5
-via via1 128.3 159.5 129.3 160.5
+# VBP across the load on met3 above the MIM array, down onto its strap
+# between the OUT and VDD bands
+rect metal3 37.0 161.0 158.02 162.0
+rect metal2 156.72 160.8 158.12 162.2
+via via2 156.82 161.0 158.02 162.0
+via via1 156.92 161.0 157.92 162.0
 
 # OUT along the mirror's bottom edge on met4 to the divider
 rect metal4 58.0 40.5 137.7 42.5
@@ -151,8 +151,8 @@ rect metal2 126.17 87.4 127.17 88.6
 via via2 126.27 87.5 127.07 88.5
 rect metal3 126.2 0 127.2 88.6
 
-# OUT from the compensation cell's top band to the top edge
-rect metal3 136.0 158.0 140.0 $height
+# OUT from the core's pad above the MIM array to the top edge
+rect metal3 136.0 162.6 140.0 $height
 
 # ports, in the order of the top level's subcircuit
 to_ring VDD top [expr {$height - 4.5}] 12.0 4.0
