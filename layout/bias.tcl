@@ -26,7 +26,7 @@ proc stack {x y} {
 }
 
 # root row
-# Ten 40/2 lvt fingers at a 2.9 um pitch in one VDD well, each on its own
+# Ten 40 um lvt fingers at a 2.9 um pitch in one VDD well, each on its own
 # diffusion, gate contact on top, source on the left and drain on the right.
 # The drains of the four root units and of the line unit run straight down
 # in metal1 into their cascodes below.
@@ -40,13 +40,21 @@ set root_bottom 48.0
 set pad_bottom 88.205
 set pad_top 88.435
 
+# The LP units xr1 to xr3 are 40/1.8, and each sits 0.1 um right of its
+# column, so that its drain stays in line with the others and its cascode.
 set unit [device sky130_fd_pr__pfet_01v8_lvt w 40 l 2 nf 1 guard 0 topc 1 botc 0]
+set unit_lp [device sky130_fd_pr__pfet_01v8_lvt w 40 l 1.8 nf 1 guard 0 topc 1 botc 0]
 foreach k [lsort -integer [array names column]] {
     set x $column($k)
     set kind [lindex $order $k]
-    finger $unit root_$k $x 68.0 top p
-    set left [expr {$x - 1.145}]
     set right [expr {$x + 1.145}]
+    if {$kind in {xr1 xr2 xr3}} {
+        finger $unit_lp root_$k [expr {$x + 0.1}] 68.0 top p
+        set left [expr {$x - 0.945}]
+    } else {
+        finger $unit root_$k $x 68.0 top p
+        set left [expr {$x - 1.145}]
+    }
     set drain($kind) $right
     switch $kind {
         D {
