@@ -145,3 +145,56 @@ proc fit::error_pct {model reference} {
     CheckPositive model $model reference $reference
     return [expr {100.0 * abs($model - $reference) / $reference}]
 }
+
+# Complex numbers as {re im}
+proc fit::Product {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc fit::Quotient {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        error "division by a complex zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+proc fit::Plus {a re} {
+    return [list [expr {[lindex $a 0] + $re}] [lindex $a 1]]
+}
+
+# Tail capacitance and mirror pole of the first stage, from how far the
+# closed loop H at fc departs from what its loop gain T gives. The tail's
+# current reaches n1 as x = k / (2 gm1) of the signal, and then
+# H = (1/beta) T/(1+T) (1+x)/(1-x), with 1/beta from H and T at a low
+# frequency. A tail capacitance seen through a mirror pole fm gives
+# x = -a / (1 + j fc/fm), with a = ctail (2 pi fc)^2 / (4 gm1 2 pi fm).
+# Each of low and high is a list {H T}, each a complex {re im}.
+proc fit::common_mode {low high fc gm1} {
+    CheckPositive fc $fc gm1 $gm1
+    foreach value [concat {*}$low {*}$high] {
+        if {![string is double -strict $value]} {
+            error "\"$value\" is not a number"
+        }
+    }
+    if {[llength [concat {*}$low]] != 4 || [llength [concat {*}$high]] != 4} {
+        error "expected H and T as two complex numbers each"
+    }
+    lassign $low h0 t0
+    lassign $high h t
+    set gain [Quotient [Product $h0 [Plus $t0 1.0]] $t0]
+    set ratio [Quotient [Product $h [Plus $t 1.0]] [Product $gain $t]]
+    lassign [Quotient [Plus $ratio -1.0] [Plus $ratio 1.0]] re im
+    if {!($re < 0) || !($im > 0)} {
+        error [format "the closed loop at %.4g Hz departs from its loop gain by x = %.4g%+.4gj, not as a tail capacitance would" $fc $re $im]
+    }
+    set r [expr {$im / -$re}]
+    set fmirror [expr {$fc / $r}]
+    set a [expr {-$re * (1 + $r * $r)}]
+    set pi [expr {acos(-1.0)}]
+    return [list [expr {4 * $a * $gm1 * $fmirror / (2 * $pi * $fc * $fc)}] $fmirror]
+}

@@ -120,13 +120,22 @@ proc loop_figures {side {parameters {}}} {
         [column $run loop.dat tre] [column $run loop.dat tim]]
     set gain [expr {hypot([lindex [column $run gain.dat are] 0], [lindex [column $run gain.dat aim] 0])}]
     dict set figures gain $gain
+    dict set figures run $run
     return $figures
 }
 
 proc bandwidth {side {parameters {}}} {
     set run [simulate closed_loop $side $parameters]
-    measure::bandwidth_3db [column $run closed.dat frequency] \
-        [column $run closed.dat hre] [column $run closed.dat him]
+    return [list [measure::bandwidth_3db [column $run closed.dat frequency] \
+        [column $run closed.dat hre] [column $run closed.dat him]] $run]
+}
+
+# A complex response of a sweep at one frequency
+proc response_at {run file prefix frequency} {
+    set freqs [column $run $file frequency]
+    lmap part {re im} {
+        measure::at_frequency $freqs [column $run $file $prefix$part] $frequency
+    }
 }
 
 # Settling time to 1 mV and slew rate over 2 ns windows, and the input step
@@ -183,7 +192,7 @@ proc fit_model {} {
 
     # transistors
     set loop [loop_figures transistors]
-    set closed [bandwidth transistors]
+    lassign [bandwidth transistors] closed closed_run
     set step [step_figures transistors]
     set vos [offset transistors]
     lassign [noise transistors] noise_low noise_high
@@ -192,7 +201,8 @@ proc fit_model {} {
     # Gain, and a two-pole start for the crossover and the margin. The
     # model's first pole is gm1/(2 pi a0 cc).
     set a0 [dict get $loop gain]
-    set parameters [dict create vos 0.0 a0 $a0 gm1 1e-3 cc $cc islew 1.0 p2 1e7 white 0.0 flicker 0.0]
+    set parameters [dict create vos 0.0 a0 $a0 gm1 1e-3 cc $cc islew 1.0 p2 1e7 white 0.0 flicker 0.0 \
+        ctail 0.0 fmirror 1e7]
     set target_fc [dict get $loop crossover_hz]
     set target_pm [dict get $loop pm_deg]
     set loop_gain [expr {pow(10.0, [dict get $loop dc_db] / 20.0)}]
@@ -200,20 +210,40 @@ proc fit_model {} {
     set aim_pm $target_pm
 
     # The model's own loop holds the divider, its tap and the load, so we
-    # correct the aim by what the last run missed, up to three times.
-    for {set attempt 0} {$attempt < 4} {incr attempt} {
-        lassign [fit::two_pole $loop_gain $aim_fc $aim_pm] p1 p2
-        dict set parameters gm1 [expr {2 * $pi * $p1 * $a0 * $cc}]
-        dict set parameters p2 $p2
-        set model_loop [loop_figures model $parameters]
-        set fc [dict get $model_loop crossover_hz]
-        set pm [dict get $model_loop pm_deg]
-        if {abs($fc / $target_fc - 1) < 0.005 && abs($pm - $target_pm) < 0.3} {
+    # correct the aim by what the last run missed, up to three times. The
+    # tail's term, fitted after the first pass, moves the loop too, so the
+    # second pass starts again from the measured aim.
+    foreach pass {two_pole tail} {
+        for {set attempt 0} {$attempt < 4} {incr attempt} {
+            lassign [fit::two_pole $loop_gain $aim_fc $aim_pm] p1 p2
+            dict set parameters gm1 [expr {2 * $pi * $p1 * $a0 * $cc}]
+            dict set parameters p2 $p2
+            set model_loop [loop_figures model $parameters]
+            set fc [dict get $model_loop crossover_hz]
+            set pm [dict get $model_loop pm_deg]
+            if {abs($fc / $target_fc - 1) < 0.005 && abs($pm - $target_pm) < 0.3} {
+                break
+            }
+            set aim_fc [expr {$aim_fc * $target_fc / $fc}]
+            set aim_pm [expr {$aim_pm + $target_pm - $pm}]
+            set loop_gain [expr {pow(10.0, [dict get $model_loop dc_db] / 20.0)}]
+        }
+        if {$pass eq "tail"} {
             break
         }
-        set aim_fc [expr {$aim_fc * $target_fc / $fc}]
-        set aim_pm [expr {$aim_pm + $target_pm - $pm}]
-        set loop_gain [expr {pow(10.0, [dict get $model_loop dc_db] / 20.0)}]
+
+        # Tail capacitance and mirror pole, from the transistors' closed
+        # loop against their loop gain an octave above the crossover. At the
+        # crossover itself the fitted mirror pole came out near 5 MHz, and
+        # the model's step then settled 23% slower than the transistors'.
+        set loop_run [dict get $loop run]
+        set lowest [lindex [column $closed_run closed.dat frequency] 0]
+        set low [list [response_at $closed_run closed.dat h $lowest] [response_at $loop_run loop.dat t $lowest]]
+        set fit_hz [expr {2 * $target_fc}]
+        set high [list [response_at $closed_run closed.dat h $fit_hz] [response_at $loop_run loop.dat t $fit_hz]]
+        lassign [fit::common_mode $low $high $fit_hz [dict get $parameters gm1]] ctail fmirror
+        dict set parameters ctail $ctail
+        dict set parameters fmirror $fmirror
     }
 
     # Offset, from the output's rest at mid-supply and one correction
@@ -248,7 +278,7 @@ proc fit_model {} {
     lassign [fit::log_secant [list wake_at_tau $parameters] $wake $wake 0.5 6 0.005] tau model_wake
     dict set parameters tau $tau
 
-    set model_closed [bandwidth model $parameters]
+    set model_closed [lindex [bandwidth model $parameters] 0]
 
     return [list \
         bw_error_pct [fit::error_pct $model_closed $closed] \
@@ -274,6 +304,8 @@ proc fit_model {} {
         a0_db [expr {20 * log10($a0)}] \
         gm1_ms [expr {[dict get $parameters gm1] * 1e3}] \
         p2_mhz [expr {[dict get $parameters p2] / 1e6}] \
+        ctail_pf [expr {[dict get $parameters ctail] * 1e12}] \
+        fmirror_mhz [expr {[dict get $parameters fmirror] / 1e6}] \
         islew_ua [expr {[dict get $parameters islew] * 1e6}] \
         vos_mv [expr {[dict get $parameters vos] * 1e3}] \
         white_nv [expr {$white * 1e9}] \

@@ -5,7 +5,7 @@
 module parvane_amp(VDD, VSS, INP, INN, OUT, LP, EN);
     inout VDD, VSS, INP, INN, OUT, LP, EN;
     electrical VDD, VSS, INP, INN, OUT, LP, EN;
-    electrical n1, n2, noise_in, wake;
+    electrical n1, n2, noise_in, wake, mirror;
 
     // Defaults are the fit at tt. The model bench overrides them per corner,
     // except cc (the drawn Cc) and cin (the pair's gate), which it keeps.
@@ -21,6 +21,8 @@ module parvane_amp(VDD, VSS, INP, INN, OUT, LP, EN);
     parameter real white_full = 7.41e-9 from [0:inf);
     parameter real flicker_full = 1.33e-6 from [0:inf);
     parameter real tau_full = 3.61e-6 from (0:inf);
+    parameter real ctail_full = 0 from [0:inf);
+    parameter real fmirror_full = 10e6 from (0:inf);
 
     // LP mode
     parameter real vos_lp = -12e-6 from [-0.1:0.1];
@@ -33,13 +35,15 @@ module parvane_amp(VDD, VSS, INP, INN, OUT, LP, EN);
     parameter real white_lp = 15.3e-9 from [0:inf);
     parameter real flicker_lp = 1.44e-6 from [0:inf);
     parameter real tau_lp = 3.91e-6 from (0:inf);
+    parameter real ctail_lp = 0 from [0:inf);
+    parameter real fmirror_lp = 10e6 from (0:inf);
 
     parameter real rout = 5 from (0:inf);
     parameter real lp_width = 0.05 from (0:inf);
     parameter real en_width = 0.05 from (0:inf);
     parameter real tau_off = 20e-9 from (0:inf);
 
-    real mode, vos, a0, gm1, cc, cin, islew, p2, white, flicker, tau;
+    real mode, vos, a0, gm1, cc, cin, islew, p2, white, flicker, tau, ctail, fmirror;
     real enable, awake, vid;
 
     analog begin
@@ -55,6 +59,8 @@ module parvane_amp(VDD, VSS, INP, INN, OUT, LP, EN);
         white = white_full + mode*(white_lp - white_full);
         flicker = flicker_full + mode*(flicker_lp - flicker_full);
         tau = tau_full + mode*(tau_lp - tau_full);
+        ctail = ctail_full + mode*(ctail_lp - ctail_full);
+        fmirror = fmirror_full + mode*(fmirror_lp - fmirror_full);
 
         // Every ddt takes a whole charge. Written as a mode-dependent factor
         // times ddt(V), the derivative becomes an unknown of its own, which
@@ -93,6 +99,17 @@ module parvane_amp(VDD, VSS, INP, INN, OUT, LP, EN);
         // leaves gm1 alone.
         I(VSS, n1) <+ awake*islew*tanh(gm1*vid/(awake*islew));
         I(n1, VSS) <+ V(n1, VSS)*gm1/a0 + ddt(cc*V(n1, VSS));
+
+        // tail capacitance through the mirror
+        // The tail follows the inputs' common mode, and its capacitance takes
+        // a current from both halves of the pair. The INP half's share reaches
+        // n1 at once and the INN half's only through the mirror, one pole
+        // later, so n1 keeps the difference. It makes the closed loop's
+        // response to INP fall faster than its loop gain, and the mirror
+        // carries it as 1 A a volt.
+        I(mirror, VSS) <+ V(mirror, VSS) - ddt(0.25*ctail*(V(INP, VSS) + V(INN, VSS)))
+            + ddt(V(mirror, VSS)/(`M_TWO_PI*fmirror));
+        I(VSS, n1) <+ ddt(0.25*ctail*(V(INP, VSS) + V(INN, VSS))) - V(mirror, VSS);
 
         // second pole
         I(n2, VSS) <+ V(n2, VSS) - V(n1, VSS) + ddt(V(n2, VSS)/(`M_TWO_PI*p2));
