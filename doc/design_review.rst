@@ -206,3 +206,50 @@ The third reading covered the plan for the drawn macro, the shutdown pin and the
      - The lock check of each configuration in CI.
 
 The same reading checked the shutdown pin's budgets by hand, and the built pin bears them out. It put the leakage with EN low at about 0.6 uA at ff_hot (M7 0.44, M5 0.09 and the rest 0.05 uA) and about 1 nA at tt. The shutdown bench reads 1.00 uA at ff_hot and 0.020 uA at tt (CI, extracted), within the rows' 5 and 1 uA, and 2.9 uA at the slow-NMOS, fast-PMOS crossing at 85 C and 1.98 V, which the reading did not work through. It took the late-reference start-up (2.5 to 2.9 us) as a conservative estimate of the wake-up, and the wake bench reads 1.49 us at its worst (ss_cold, LP mode).
+
+A fourth reading covered the plan for linearity at every corner and for the chopped mode, with the landed netlists, benches, CI figures and the kit's model cards, before either was built. The reader ran no simulation. It found seven cases. N4 and N7 belong to linearity at every corner and are done. N1, N2, N3, N5 and N6 belong to the chopped mode, which is not built yet, and stand here as the rules it is to be built by. signoff/pending lists the chopped mode under the key ``chopped``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - At tt in full mode the closed loop has about 7 MHz of bandwidth ahead of the sampler, so all of the driver's white noise folds into the codes' 0 to 500 kHz, about 59 nV/rtHz at the input with kT/C. A continuous-time estimate of a chopped noise (white floor and unchopped flicker) gives 15 to 18 and would pass a bound of 40.
+     - serious
+     - Rule for the chopped mode: chop_noise is what the codes hold near DC, the output spectrum without the chopped devices' flicker, integrated to ten times the bandwidth, with kT/C, folded into 500 kHz and referred to the input, bounded at 80 nV/rtHz, with the continuous-time figure printed beside it.
+     - The chop_noise row, when the chopped mode is built.
+   * - N2
+     - The pair device on INP has its drain on n1 in both phases, so the systematic part of the offset keeps its sign through the chopped average. The model bench's nominal offsets reach 0.105 mV at ff_hot in full mode, where a sigma taken at tt would pass whatever that floor is.
+     - serious
+     - Rule for the chopped mode: a row of our own on the chopped average with nominal devices at every corner in both modes, chop_offset_nominal, at most 100 uV.
+     - That row, when the chopped mode is built.
+   * - N3
+     - The model's fitted offset is that systematic part. Flipped by PH, two model samples would average to zero where the transistors give two equal samples.
+     - serious
+     - Rule for the chopped mode: the fitted offset stays unflipped, and a second offset term, zero in the fit and set by the user for a mismatch draw, follows the PH weight.
+     - The model bench's chopped function beside the transistors', when the chopped mode is built.
+   * - N4
+     - The divider's units were two halves of res_high_po_1p41 at 9.52 um. On the kit's mismatch cards a unit matched to about 0.49%, which gives the gain a sigma of about 0.017, outside closed_loop_gain's 3.99 to 4.01 for most parts and more than the amplifier's offset at the ADC. The function and gain rows ran on nominal devices.
+     - serious
+     - Done. DIVIDER_FIX
+     - Row ``gain_sigma`` in ``signoff/parvane.toml`` (30 mismatch samples at tt in both modes, at most 0.004), the divider's term in the datasheet's error budget, and the ``divider_unit_width`` fault. DIVIDER_RUN
+   * - N5
+     - Every leaf is extracted in ``signoff/parvane.toml`` and Magic renumbers the core's devices, so a chop_noise deck that names the pair and mirror devices finds no noise vectors.
+     - serious
+     - Rule for the chopped mode: the row runs in a schematic configuration, or a command bench finds the devices by the nets they join.
+     - The chop_noise row at every corner, when the chopped mode is built.
+   * - N6
+     - The output chopper's switches carry no DC, only signal current, but were sized for a 10 mV drop.
+     - minor
+     - Rule for the chopped mode: their size is set by the mirror pole (Ron well under 1/gm3, about 1.6 kOhm) and by their charge on n1.
+     - phase_margin and chop_function, when the chopped mode is built.
+   * - N7
+     - The plan's table of hot-corner SNDR had the two mixed crossings' names swapped, so the hot figures seemed not to follow the load M7's margin.
+     - minor
+     - Done. With the names as the crossings have them, the one-change runs show the hot loss to be M7 near its knee at the top of the swing (an ideal M7 current gains 7.1 dB at ss_hot and 8.1 dB at sn_fp_hot_1v62, VBP held stiff 0.1 dB) and the cold loss to be the tail M5 (an ideal tail gains 11.8 dB at fn_sp_cold_1v62, M5 at twice its length 3.2 dB). M7 now runs at the unit density, 48 fingers of 40/2.
+     - The diagnosis runs in the linearity notes (The hot corners and the cold tail), the ``sndr_out`` row at the five corners in CI, and ``make linearity`` at the crossings.

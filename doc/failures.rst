@@ -184,3 +184,37 @@ A model that held OUT after EN fell
 -----------------------------------
 
 The model's first EN weight followed the pin through one lag of time constant tau both ways, fitted to the wake bench (3.4 us at tt on the schematic). On EN's fall the output's drive decays with that same tau, and OUT only lets go once the weight is below rout over the divider's 19.6 kOhm, so in the shutdown deck built for the model OUT took 51 us in full mode and 58 us in LP mode to reach 1 mV of VSS at tt, where the transistors take about 1 us. The lag now falls with a time constant of its own, tau_off (20 ns), which follows the pull-ups that take the transistors' bias lines to VDD, and the model's OUT is within 1 mV of VSS 0.43 us after EN falls at tt. The wake fit sees only the rising lag, so its figures did not move.
+
+Linearity at the hot corners
+----------------------------
+
+With M7 at twice the unit density, SNDR at OUT at 394.5 kHz in full mode read 61.0 dB at ss_hot and 60.3 dB at the slow-NMOS, fast-PMOS crossing at 85 C and 1.62 V, with h3 and h5 as large as h2 (extracted leaves, ``signoff sim signoff/parvane.toml linearity --corner ss_hot --at lp=0 --at fin_k=101``). The one-change runs in the linearity notes (The hot corners and the cold tail) put it on M7's own drain characteristic near its knee, where OUT reaches 1.35 V: an ideal M7 current gains 7.1 dB and VBP held stiff 0.1 dB. M7 is now 48 fingers of 40/2 at the unit density, drawn with the MIM array of Cc over it, and its diode on VBP has two fingers. The target at every CI corner is 64 dB, and ss_hot stays short of it. Three further attempts were made on top of that change, each at ss_hot on the schematic (``signoff sim signoff/parvane.toml linearity --corner ss_hot --at lp=0 --at fin_k=101 --schematic``), where the repaired core reads 64.5 dB against 61.7 before:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 15 30
+
+   * - Attempt, on top of M7 at the unit density
+     - ss_hot, SNDR at OUT (dB)
+     - What it costs
+   * - 1. M7 at L = 2.5 at the unit density, 60 fingers of 40/2.5
+     - 64.8
+     - a quarter more load-array area, which the macro does not have
+   * - 2. M6 1.5 times as wide (96/1)
+     - 65.6
+     - n1 sits lower than d1, and the nominal offset moves by 0.2 mV at tt and 0.35 mV at ff_hot (offset bench, schematic)
+   * - 3. as 2, with the mirror 1.5 times as wide (30/8), which puts n1 back level with d1
+     - 64.9
+     - the mirror pole falls, and the phase margin at ff_cold with it by 1.0 degrees in full mode and 1.8 in LP mode (loop bench, schematic)
+
+None was kept. The schematic runs read about 1 dB above the extracted leaves at ss_hot, so none of them would have reached 64 dB on the drawn core by a clear margin, and each costs a row or area that the next step, the chopped mode, needs (its nominal offset floor in particular). The drawn core reads 63.5 dB at ss_hot, 62.7 dB at ss_cold and 69.3, 71.9 and 69.3 dB at tt, ff_cold and ff_hot (extracted leaves, ``signoff sim signoff/parvane.toml linearity --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lp=0 --at fin_k=101``). At ss_cold M7's change is worth 0.7 dB, and what is left there is the tail: on the schematic at ss_cold, attempt 1 reads 63.6 dB and attempt 2 63.4 dB against 63.4 dB for the landed core, so neither lever reaches the cold loss. M5 at twice its length gains 3.2 dB at the fast-NMOS, slow-PMOS crossing at -20 C, and would need twice M5's area, the load array's largest part already.
+
+LP mode at more than a quarter
+------------------------------
+
+With every root unit at 40/2, LP mode ran the tail at 29.0 uA and the load at 146.5 uA at tt against 104.7 and 531.9 uA in full mode, 27.5% instead of a quarter (headroom bench, schematic). The lines' mirrors run at a quarter of their current in LP mode, and their outputs sit higher above their diodes there. The fitted LP slew current then read 25.6 uA at ff_cold against the slew_current_low row's 26, and 26.5 uA once the model gained its tail term. The three LP units of the root are now 40/1.8, 11% stronger, and LP mode carries 24.9 to 25.5% of full mode's currents from ss_cold to ff_cold and 26.7% at ff_hot. The fitted LP slew current now reads 17.0 to 23.7 uA.
+
+The model's bandwidth since VBT
+-------------------------------
+
+Once M5 had its line of its own, the model's closed-loop bandwidth came out 3 to 6.9% above the transistors' while its crossover and phase margin still matched within 0.02% and 0.15 degrees. The transistors' closed loop fell below what their own loop gain gives: at tt in full mode it was 0.29 dB lower at 10 MHz with 1.9 degrees of lead. The tail follows the inputs' common mode, and its 1.5 pF (M5's forty drains and their wiring) takes a current from both halves of the pair. The INP half's share reaches n1 at once and the INN half's only through the mirror, so n1 keeps a part that grows as the square of frequency. The model now carries that term, with the tail capacitance and the mirror pole fitted from the transistors' closed loop against their loop gain an octave above the crossover, and its bandwidth is within 3.4% at every corner in both modes. Fitted at the crossover itself, in the state before M7's change, the mirror pole came out near 5 MHz and the model settled to 1 mV 23% slower than the transistors at tt in full mode, against 12% with the fit an octave higher.
