@@ -7,87 +7,105 @@ cellname create parvane_divider
 load parvane_divider
 box 0 0 0 0
 
-# Each unit is two straight halves in series. Halves of one unit stand
-# mirrored about the row's centre, so a linear gradient shifts every unit
-# alike and the 3R:R ratio stays put.
-set body(1) [device sky130_fd_pr__res_high_po_1p41 l 9.52 guard 0]
-set body(2) $body(1)
-set body(3) $body(1)
-set body(4) [device sky130_fd_pr__res_high_po_1p41 l 9.52 guard 0]
-set body(dummy) $body(1)
-
-# row D 4b 3b 2b 1b 1a 2a 3a 4a D, at the generator's own nx pitch
-set pitch 1.89
-set first 40.245
-set middle 35.2
-set order {dummy 4 3 2 1 1 2 3 4 dummy}
-for {set k 0} {$k < 10} {incr k} {
-    set x($k) [expr {$first + $pitch * $k}]
-    place $body([lindex $order $k]) half_$k $x($k) $middle
+# One row of 23 vertical segments at the generator's nx pitch, across the
+# bottom strip. R1 to R3 fill the middle nine columns and R4's two strings
+# the six on either side, so the top leg and R4 share the row's centre and
+# a linear gradient leaves the ratio alone.
+set top [device sky130_fd_pr__res_high_po_5p73 l 27.79 guard 0]
+set bottom [device sky130_fd_pr__res_high_po_5p73 l 27.79 guard 0]
+set pitch 6.21
+set centre 110.925
+set middle 18.625
+for {set k -11} {$k <= 11} {incr k} {
+    set x($k) [expr {$centre + $pitch * $k}]
+    set cell [expr {abs($k) <= 4 ? $top : $bottom}]
+    place $cell segment_[expr {$k + 11}] $x($k) $middle
 }
 
-# substrate ring on VSS, 0.48 um clear of the bodies
-set ring_x0 [expr {$x(0) - 1.355}]
-set ring_x1 [expr {$x(9) + 1.355}]
-set ring_y0 [expr {$middle - 7.49}]
-set ring_y1 [expr {$middle + 7.49}]
+# heads, with the met1 pads of the generator between these heights
+set low0 2.9
+set low1 4.5
+set high0 32.7
+set high1 34.3
+
+# substrate ring on VSS, 0.48 um clear of the cells
+set ring_x0 [expr {$x(-11) - 3.515}]
+set ring_x1 [expr {$x(11) + 3.515}]
+set ring_y0 [expr {$middle - 16.625}]
+set ring_y1 [expr {$middle + 16.625}]
 tap_ring p $ring_x0 $ring_y0 $ring_x1 $ring_y1
 
-# dummies shorted to the ring
-foreach k {0 9} {
-    rect metal1 [expr {$x($k) - 0.4}] [expr {$middle + 6.7}] [expr {$x($k) + 0.4}] [expr {$ring_y1 - 0.1}]
-    rect metal1 [expr {$x($k) - 0.4}] [expr {$ring_y0 + 0.1}] [expr {$x($k) + 0.4}] [expr {$middle - 6.7}]
+# dummies tied to the ring at both ends
+foreach k {-11 11} {
+    rect metal1 [expr {$x($k) - 1.0}] [expr {$ring_y0 + 0.1}] [expr {$x($k) + 1.0}] $low1
+    rect metal1 [expr {$x($k) - 1.0}] $high0 [expr {$x($k) + 1.0}] [expr {$ring_y1 - 0.1}]
 }
 
-# top ends: FB, d1 and d2 each join two neighbours
-foreach {left right} {1 2 3 4 6 7} {
-    rect metal1 $x($left) 40.5 $x($right) 41.4
+# Serpentine links between neighbours, centre to centre. R1 to R3 run from
+# OUT at column 4 down to the tap at column -4; each string of R4 runs from
+# the tap outwards to VSS at the row's ends.
+proc link {from to y0 y1} {
+    global x
+    set ends [lsort -real [list $x($from) $x($to)]]
+    rect metal1 [lindex $ends 0] $y0 [lindex $ends 1] $y1
+}
+foreach {a b} {4 3 2 1 0 -1 -2 -3 -4 -5 -6 -7 -8 -9 6 7 8 9} {
+    link $a $b $low0 $low1
+}
+foreach {a b} {3 2 1 0 -1 -2 -3 -4 -5 -6 -7 -8 -9 -10 5 6 7 8 9 10} {
+    link $a $b $high0 $high1
 }
 
-# Middle of each unit: the bottom ends of its halves, nested on metal2 with
-# the inner unit nearest the row
-foreach unit {1 2 3 4} level {26.9 26.1 25.3 24.5} {
-    set left [expr {5 - $unit}]
-    set right [expr {4 + $unit}]
-    foreach k [list $left $right] {
-        via via1 [expr {$x($k) - 0.13}] 28.6 [expr {$x($k) + 0.13}] 29.6
-        rect metal2 [expr {$x($k) - 0.2}] $level [expr {$x($k) + 0.2}] 29.6
-    }
-    rect metal2 [expr {$x($left) - 0.2}] $level [expr {$x($right) + 0.2}] [expr {$level + 0.5}]
+# The tap feeds string e on met2 below the ring. The jumper is on FB, so it
+# keeps clear of the ring's metal, and 1 um wide it adds 1.8 Ohm to R4.
+foreach k {-4 5} {
+    via via1 [expr {$x($k) - 1.0}] 3.0 [expr {$x($k) + 1.0}] 4.4
+    rect metal2 [expr {$x($k) - 1.1}] 0.2 [expr {$x($k) + 1.1}] 4.5
 }
+rect metal2 [expr {$x(-4) - 1.1}] 0.2 [expr {$x(5) + 1.1}] 1.2
 
-# FB up to the top edge
-set fb_x [expr {($x(1) + $x(2)) / 2.0}]
-via via1 [expr {$fb_x - 0.13}] 40.6 [expr {$fb_x + 0.13}] 41.3
-rect metal2 [expr {$fb_x - 0.25}] 40.55 [expr {$fb_x + 0.25}] 63.8
+# FB is sensed at the tap and carries no current, so it climbs the gap
+# between columns -5 and -4 on 0.3 um of met3 and turns left above the ring
+# for the pocket, where it rises on met2.
+set fb_x [expr {$x(-5) + $pitch / 2.0}]
+via_at via1 $fb_x 3.7
+via_at via2 $fb_x 3.7
+rect metal2 [expr {$fb_x - 0.25}] 3.4 [expr {$fb_x + 0.25}] 4.0
+rect metal3 [expr {$fb_x - 0.2}] 3.4 [expr {$fb_x + 0.2}] 4.0
+rect metal3 [expr {$fb_x - 0.15}] 3.4 [expr {$fb_x + 0.15}] 36.15
+rect metal3 45.75 35.85 [expr {$fb_x + 0.15}] 36.15
+via_at via2 45.95 36.0
+rect metal3 45.75 35.8 46.15 36.2
+rect metal2 45.75 35.8 46.15 36.2
+rect metal2 45.8 35.8 46.1 45.0
 
-# OUT from the top of 1a to the right edge on met4
-set out_x $x(5)
-foreach kind {via1 via2 via3} {
-    via $kind [expr {$out_x - 0.3}] 40.4 [expr {$out_x + 0.3}] 41.6
+# OUT up from column 4 on met3, under the core's OUT trunk
+set out_x $x(4)
+via via1 [expr {$out_x - 1.2}] 32.8 [expr {$out_x + 1.2}] 34.2
+via via2 [expr {$out_x - 1.0}] 32.8 [expr {$out_x + 1.0}] 34.2
+rect metal2 [expr {$out_x - 1.3}] 32.7 [expr {$out_x + 1.3}] 34.3
+rect metal3 [expr {$out_x - 1.2}] 32.7 [expr {$out_x + 1.2}] 34.3
+rect metal3 135.9 32.7 137.5 41.2
+
+# VSS: each string's end goes down to met3. String d's runs on met3 along
+# the bottom edge to x 82, where the macro joins it to the VSS ring, which
+# keeps it off the stretch of ring that carries the core's current.
+foreach k {-10 10} {
+    rect metal1 [expr {$x($k) - 1.0}] [expr {$ring_y0 + 0.1}] [expr {$x($k) + 1.0}] $low1
+    via via1 [expr {$x($k) - 1.8}] 3.0 [expr {$x($k) + 1.8}] 4.4
+    via via2 [expr {$x($k) - 1.6}] 3.0 [expr {$x($k) + 1.6}] 4.4
+    rect metal2 [expr {$x($k) - 1.9}] 2.9 [expr {$x($k) + 1.9}] 4.5
 }
-rect metal4 [expr {$out_x - 0.5}] 40.5 59.0 42.5
-
-# VSS: the top of 4a and both lower corners of the ring down to one met3 strip
-set vss_x $x(8)
-via via1 [expr {$vss_x - 0.3}] 40.4 [expr {$vss_x + 0.3}] 41.6
-rect metal2 [expr {$vss_x - 0.35}] 40.35 58.6 41.65
-via via2 56.4 40.45 58.4 41.55
-rect metal3 56.2 20.0 58.6 41.75
-foreach {x0 x1} [list [expr {$ring_x0 - 0.03}] 41.3 56.2 [expr {$ring_x1 + 0.03}]] {
-    rect metal1 $x0 24.0 $x1 [expr {$ring_y0 + 0.2}]
-    via via1 [expr {$x0 + 0.35}] 24.4 [expr {$x1 - 0.35}] 25.6
-    via via2 [expr {$x0 + 0.35}] 24.4 [expr {$x1 - 0.35}] 25.6
-}
-rect metal3 [expr {$ring_x0 - 0.03}] 20.0 41.3 26.0
-rect metal3 [expr {$ring_x0 - 0.03}] 20.0 [expr {$ring_x1 + 0.03}] 22.5
+rect metal3 [expr {$x(-10) - 1.9}] 0.3 [expr {$x(-10) + 1.9}] 4.5
+rect metal3 [expr {$x(-10) - 1.9}] 0.3 82.0 2.3
+rect metal3 [expr {$x(10) - 1.9}] 0.3 [expr {$x(10) + 0.6}] 4.5
 
 # ports, then the inner nets
-pin OUT metal4 58.0 40.5 59.0 42.5
-pin FB metal2 [expr {$fb_x - 0.25}] 62.8 [expr {$fb_x + 0.25}] 63.8
-pin VSS metal3 39.0 20.0 58.0 22.0
-pin d1 metal1 $x(3) 40.5 $x(4) 41.4 0
-pin d2 metal1 $x(6) 40.5 $x(7) 41.4 0
+pin OUT metal3 135.9 40.2 137.5 41.2
+pin FB metal2 45.8 44.0 46.1 45.0
+pin VSS metal3 80.0 0.3 82.0 2.3
+pin d1 metal1 $x(1) $low0 $x(2) $low1 0
+pin d2 metal1 $x(-2) $high0 $x(-1) $high1 0
 
 write_gds $root parvane_divider
 quit -noprompt

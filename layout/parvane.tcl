@@ -62,16 +62,21 @@ proc to_ring {net side from across {w 2.0}} {
 }
 
 # core supplies: the load's top VDD band up to the ring, the mirror's VSS
-# line down to it
+# line onto a met3 bus under the mirror
 foreach x {45 60 75 90 105 120} {
     via via2 [expr {$x - 0.9}] 167.0 [expr {$x + 0.9}] 173.5
     to_ring VDD top 167.0 $x
 }
 foreach x {66 90 114} {
-    rect metal2 [expr {$x - 1.0}] 36.0 [expr {$x + 1.0}] 41.645
-    via via2 [expr {$x - 0.9}] 36.1 [expr {$x + 0.9}] 37.9
-    to_ring VSS bottom 38.0 $x
+    rect metal2 [expr {$x - 1.0}] 39.8 [expr {$x + 1.0}] 41.645
+    via via2 [expr {$x - 0.9}] 39.9 [expr {$x + 0.9}] 41.5
 }
+rect metal3 41.9 39.7 115.0 41.7
+
+# The divider fills the bottom strip, so the core's VSS comes down over the
+# divider's left dummy, 3.3 um wide for the core's 0.6 mA.
+rect metal3 41.9 0 45.2 41.7
+via via3 42.1 0.3 45.0 1.7
 
 # leaf supplies out to the rings
 foreach y {8.25 14.25} {
@@ -80,9 +85,12 @@ foreach y {8.25 14.25} {
 foreach y {51.0 85.0} {
     to_ring VDD left 5.5 $y 3.0
 }
-to_ring VSS bottom 20.0 48.5 6.0
 to_ring VDD right 193.8 50.4 2.0
 to_ring VSS right 193.8 42.8 2.0
+
+# the divider's two string ends onto the VSS ring
+via via3 80.1 0.4 81.9 1.6
+via via3 171.2 0.4 173.5 1.6
 
 # VBT: one metal1 bridge onto the load's strap
 rect metal1 37.9 120.0 38.7 121.0
@@ -94,25 +102,40 @@ rect metal2 128.1 159.3 129.5 160.7
 via via2 128.2 159.5 129.4 160.5
 via via1 128.3 159.5 129.3 160.5
 
-# OUT along the mirror's bottom edge on met4 to the divider
-rect metal4 58.0 40.5 137.7 42.5
+# OUT from the foot of the core's trunk down to the divider
+rect metal4 135.7 40.2 137.7 42.5
+via via3 136.0 40.4 137.4 41.0
 
-# FB from the divider's tap up the core's left side to INN
-rect metal2 42.83 63.8 43.33 88.6
-rect metal2 42.83 88.2 47.7 88.6
+# FB from the divider up the core's left side to INN
+rect metal2 45.8 44.0 46.1 88.6
+rect metal2 45.8 88.2 47.7 88.6
 
-# LP, LPB, VPARK and EN leave the bias on met4, over the divider
-foreach {net y right} {LP 25.4 134.8 LPB 27.4 140.8 VPARK 30.0 133.6 EN 15.5 172.2} {
+# LP, LPB, VPARK and EN leave the bias on met4, rise on met3 over the
+# divider's left dummy and run right on met4 in the strip between the
+# divider and the mirror. VPARK's track lies between LP's and LPB's, so
+# their opposite edges at a change of mode kick it by about equal amounts
+# of opposite sign.
+foreach {net y x track right} {
+    VPARK 30.0 38.7 38.85 133.6
+    LPB 27.4 39.5 39.65 140.8
+    LP 25.4 40.3 38.05 134.8
+    EN 15.5 41.1 37.25 172.2
+} {
     via via3 37.1 [expr {$y - 0.4}] 37.9 [expr {$y + 0.4}]
-    rect metal4 37.0 [expr {$y - 0.5}] $right [expr {$y + 0.5}]
-    set bus($net) $y
+    rect metal4 37.0 [expr {$y - 0.5}] [expr {$x + 0.3}] [expr {$y + 0.5}]
+    foreach level [list $y $track] {
+        via via3 [expr {$x - 0.2}] [expr {$level - 0.2}] [expr {$x + 0.2}] [expr {$level + 0.2}]
+    }
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$track + 0.3}]
+    rect metal4 [expr {$x - 0.3}] [expr {$track - 0.25}] $right [expr {$track + 0.25}]
+    set bus($net) $track
 }
 
-# A bus climbs on met3 from its met4 height to y, then runs right onto a
+# A bus climbs on met3 from its met4 track to y, then runs right onto a
 # met2 pad at the core's left edge
 proc climb {x bus y pad_low pad_high} {
-    via via3 [expr {$x - 0.2}] [expr {$bus - 0.4}] [expr {$x + 0.2}] [expr {$bus + 0.4}]
-    rect metal3 [expr {$x - 0.3}] [expr {$bus - 0.5}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    via via3 [expr {$x - 0.2}] [expr {$bus - 0.2}] [expr {$x + 0.2}] [expr {$bus + 0.2}]
+    rect metal3 [expr {$x - 0.3}] [expr {$bus - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] 138.5 [expr {$y + 0.3}]
     rect metal2 137.7 $pad_low 138.8 $pad_high
     via via2 137.8 [expr {$y - 0.4}] 138.4 [expr {$y + 0.4}]
@@ -128,8 +151,7 @@ climb 133.3 $bus(VPARK) 65.0 64.45 65.55
 
 # LPB: up on met4 beside the OUT trunk, then over the mode driver to its
 # LPB line, which joins the core's pin above it
-via via3 140.1 [expr {$bus(LPB) - 0.4}] 140.7 [expr {$bus(LPB) + 0.4}]
-rect metal4 140.0 [expr {$bus(LPB) - 0.5}] 140.8 56.0
+rect metal4 140.0 [expr {$bus(LPB) - 0.25}] 140.8 56.0
 via via3 140.1 55.1 140.7 55.9
 rect metal3 140.0 55.0 179.0 56.0
 via via2 178.45 55.1 178.95 55.9
@@ -137,30 +159,39 @@ rect metal2 178.45 59.5 178.95 60.6
 
 # EN from the bus up into the mode driver's output, ENB from the mode
 # driver's top onto the core's pin
-via via3 171.3 [expr {$bus(EN) - 0.4}] 172.1 [expr {$bus(EN) + 0.4}]
-rect metal3 171.2 [expr {$bus(EN) - 0.5}] 172.2 41.0
+via via3 171.3 [expr {$bus(EN) - 0.2}] 172.1 [expr {$bus(EN) + 0.2}]
+rect metal3 171.2 [expr {$bus(EN) - 0.3}] 172.2 41.0
 rect metal2 168.45 59.5 168.95 60.6
 
-# IREF, LP and EN down to the bottom edge
+# IREF down to the bottom edge. LP and EN cross the divider to their
+# pins, LP over the right dummy and EN on 0.3 um in the gap between columns
+# 8 and 9, so no metal lies over a working segment.
 rect metal3 8.0 0 9.0 6.0
-rect metal3 174.25 0 175.25 41.0
-rect metal3 164.25 0 165.25 41.0
+foreach {x0 x1 over0 over1} {174.25 175.25 177.5 178.5 164.25 165.25 163.56 163.86} {
+    rect metal3 $x0 0 $x1 2.0
+    rect metal3 [expr {min($x0, $over0)}] 1.0 [expr {max($x1, $over1)}] 2.0
+    rect metal3 $over0 1.0 $over1 36.4
+    rect metal3 [expr {min($x0, $over0)}] 35.6 [expr {max($x1, $over1)}] 36.4
+    rect metal3 $x0 35.6 $x1 41.0
+}
 
-# INP from the core's pin straight down to the bottom edge
+# INP from the core's pin down to the bottom edge, 0.3 um wide over the gap
+# between the divider's columns 2 and 3
 rect metal2 126.17 87.4 127.17 88.6
 via via2 126.27 87.5 127.07 88.5
-rect metal3 126.2 0 127.2 88.6
+rect metal3 126.2 35.6 127.2 88.6
+rect metal3 126.3 0 126.6 36.4
+rect metal3 126.2 0 127.2 1.0
 
 # OUT from the compensation cell's top band to the top edge
 rect metal3 136.0 158.0 140.0 $height
 
-# ports, in the order of the top level's subcircuit
-to_ring VDD top [expr {$height - 4.5}] 12.0 4.0
-rect metal3 10.0 [expr {$height - 2.5}] 14.0 $height
+# Ports, in the order of the top level's subcircuit. VDD and VSS are pieces
+# of their rings, which a chip's grid straps to from met5.
 set top_edge [expr {$height - 1.0}]
 foreach {name layer x0 y0 x1 y1 class use} [list \
-        VDD metal3 10.0 $top_edge 14.0 $height inout power \
-        VSS metal4 95.0 0 105.0 2.0 inout ground \
+        VDD metal4 95.0 [expr {$height - 4.5}] 100.0 [expr {$height - 2.5}] inout power \
+        VSS metal4 95.0 0 100.0 2.0 inout ground \
         INP metal3 126.2 0 127.2 1.0 input analog \
         OUT metal3 136.0 $top_edge 140.0 $height output analog \
         IREF metal3 8.0 0 9.0 1.0 inout analog \
