@@ -681,6 +681,10 @@ The function row holds the worst ADC sample to within 6 mV of 4 x input in each 
      - 0.32
      - 0.67
      - CI, closed_loop, ss_hot (full) and ff_hot (LP)
+   * - divider ratio sigma at 1.35 V
+     - 0.79
+     - 0.78
+     - gain_sigma run, closed_loop, tt
    * - settling
      - 1.00
      - 1.00
@@ -694,21 +698,22 @@ The function row holds the worst ADC sample to within 6 mV of 4 x input in each 
      - 0.13
      - datasheet, noise_density, ff_hot
    * - total
-     - 4.52
-     - 4.74
+     - 5.31
+     - 5.52
      -
 
 The terms are found like this:
 
 - Offset is measured with OUT at 0.85 V, where the error at the capacitor is 4 x offset because the divider's four units are equal.
 - So the gain term only counts the 0.5 V from 0.85 V to either end of the output range, as 0.5 V x (1 - G/4) with G the closed-loop gain at 1 kHz.
+- The divider's ratio mismatch is a gain error of its own, which the offset bench does not see because it reads V(INP) - V(INN). Its term is the sigma of the closed-loop gain at 1 kHz over the 30 fixed-seed mismatch samples at tt, with every leaf extracted, times the 337.5 mV input at the top of the range. That sigma is 0.00234 in full mode and 0.00230 in LP mode (``signoff sim signoff/parvane.toml closed_loop --corner tt --at lp=0,1 --samples 30``, the run of the gain_sigma row). With the earlier divider of two 1.41 um halves a unit the same run gave 0.0136, which would have been 4.6 mV here.
 - Settling is taken as the settle row's whole 1 mV band. OUT is inside it 155.1 ns after a 0.5 V step in full mode, of 500 ns of tracking, and 484.1 ns after it in LP mode, of 2.5 us.
 - The ADC switch's error is the held sample against OUT 5 ns before the track edge (the ``switch_mv`` figure of the function bench). The bottom switch opens 3 ns before that edge and fixes the charge, and at the edge itself the top switch's charge kicks OUT.
 - Noise adds kT/C of the 2 pF at 85 C (49.7 uV) to the amplifier's output noise from ``.noise``, integrated from 10 Hz to the closed-loop -3 dB bandwidth (126.7 uV in full mode, 121.5 uV in LP mode, both at ff_hot). Noise above the -3 dB bandwidth is left out. For a single pole it would add a quarter to the amplifier's part.
 
 Both totals are within 6 mV. The systematic terms alone add to 2.32 mV in full mode and 2.47 mV in LP mode, against the function row's 0.69 and 1.01 mV measured on the same circuit, so the split is conservative.
 
-The random offset sets the margin. Counted at three sigma, with noise at three sigma too, the totals are 8.92 mV in full mode and 9.28 mV in LP mode, over the limit. The 6 mV then holds for an offset up to 0.81 mV in full mode and 0.78 mV in LP mode (1.6 and 1.5 sigma). A system that needs the 6 mV on nearly every part must trim the offset or calibrate it out at system level.
+The random terms set the margin. Counted at three sigma, with the divider and noise at three sigma too, the totals are 11.29 mV in full mode and 11.62 mV in LP mode, over the limit. The 6 mV then holds for an offset up to 0.22 mV in full mode and 0.20 mV in LP mode (0.4 sigma). A system that needs the 6 mV on nearly every part must trim the offset or calibrate it out at system level. With the offset taken out, the rest at three sigma adds to 5.11 mV in full mode and 5.20 mV in LP mode, within 6 mV.
 
 The budget takes the 30-sample sigma of CI, and a sample of 30 moves with its draws. With the core alone extracted and the other leaves from their schematics, CI gave 0.647 mV in full mode and 0.724 mV in LP mode, and with every leaf extracted before the shutdown devices were added, 0.553 and 0.587 mV. Drawing the bias and the divider's eight halves, and then the shutdown devices, changed the set of devices under mismatch, and so the draws. A run of 300 samples in the first of those states (``signoff sim signoff/parvane.toml offset --corner tt --samples 300``) gave 0.513 mV in full mode and 0.563 mV in LP mode. It has not been repeated since.
 

@@ -5,12 +5,12 @@ Parvane is drawn as one macro, ``parvane``, of four leaves, each drawn by its ow
 
 .. figure:: macro.png
 
-   The macro, generated from ``build/gds/parvane.gds`` by ``make layout-plot`` (``layout/plot.py``, KLayout in batch with the kit's layer colours). The core fills the upper right, with its load array at the top and the MIM array of its compensation at the right. The bias stands in the left column, the divider sits in the pocket left of the core's mirror, and the mode driver in the pocket below the compensation cell's switches. The bottom strip carries LP, LPB, VPARK and EN between the bias and the core or the mode driver, and the pins INP, IREF, LP and EN leave through it.
+   The macro, generated from ``build/gds/parvane.gds`` by ``make layout-plot`` (``layout/plot.py``, KLayout in batch with the kit's layer colours). The core fills the upper right, with its load array at the top and the MIM array of its compensation at the right. The bias stands in the left column, the divider's row of 23 segments fills the bottom strip under the core, and the mode driver sits in the pocket below the compensation cell's switches. LP, LPB, VPARK and EN run from the bias to the core or the mode driver in the narrow strip between the divider and the core's mirror, and INP, LP and EN cross the divider to their pins at the bottom edge.
 
 The macro
 ---------
 
-The macro is 200 by 180 um (36,000 um2, the ``parvane.area_um2`` figure of ``signoff run signoff/parvane_macro.toml``), the size the plan allows. The bias, the divider and the mode driver are drawn in the macro's own coordinates and placed at its origin, and the core is placed with its origin at (87.2, 51.0) um. The core takes 58% of the area. The bottom strip below the core is mostly wiring, so a later round could take about 25 um off the height by moving the bias's mirror and switches up beside its root row.
+The macro is 200 by 180 um (36,000 um2, the ``parvane.area_um2`` figure of ``signoff run signoff/parvane_macro.toml``), the size the plan allows. The bias, the divider and the mode driver are drawn in the macro's own coordinates and placed at its origin, and the core is placed with its origin at (87.2, 51.0) um. The core takes 58% of the area, and the divider 18% (its ``parvane_divider.area_um2`` figure of 6,447 um2 covers its ring and its OUT and FB wiring). The space above the core, which a macro of 200 by 200 um would add, is kept for the core's load array.
 
 .. list-table::
    :header-rows: 1
@@ -26,19 +26,19 @@ The macro is 200 by 180 um (36,000 um2, the ``parvane.area_um2`` figure of ``sig
      - Left column, x 5.5 to 38.0 um, over the full height
      - Its VBT diode stands level with M5's two rows, so VBT joins the load's strap by one metal1 bridge. VBP leaves at the top.
    * - divider parvane_divider
-     - In the pocket left of the mirror, x 38.9 to 59.0 and y 20.0 to 63.8 um
-     - FB runs 25 um up the core's left side to INN.
+     - The bottom strip, its ring from x 39.1 to 182.8 and y 2.0 to 35.3 um, with FB's climb in the pocket left of the mirror up to y 45
+     - The one place in the macro with room for 23 segments of 5.73 by 27.79 um. Its bottom heads lie under the two rings.
    * - mode parvane_mode
      - In the pocket below the compensation cell, x 157.5 to 193.8 and y 40.5 to 60.0 um
      - LPB and ENB rise straight into the core's pins above it, and EN leaves for the bias under the other buses.
    * - supplies
-     - A VSS ring (outside) and a VDD ring (inside) on met4, 2 um wide. Each leaf brings its supplies to met3 pieces at its edge, and short met3 straps with via3 join them to the rings. The core joins VDD through six straps from its load array's top band and VSS through three from its mirror's VSS line.
-     - Met4 rings leave met3 free to carry the signals out under them.
+     - A VSS ring (outside) and a VDD ring (inside) on met4, 2 um wide. Each leaf brings its supplies to met3 pieces at its edge, and short met3 straps with via3 join them to the rings. The core joins VDD through six straps from its load array's top band. Its mirror's VSS line joins a met3 bus under the mirror at three points, and the bus comes down to the VSS ring over the divider's left dummy, 3.3 um wide for the core's 0.6 mA.
+     - Met4 rings leave met3 free to carry the signals out under them. The core's VSS current stays off the divider's own VSS straps, which reach the ring apart from it (see The leaves).
    * - pins
-     - The seven pins in the table below, labelled in the top cell in the order of ``circuits/parvane.spice``. VSS is a 10 um piece of the outer ring on met4, and the others are met3 at the edges.
-     - A chip team reaches them on met3 or met4 from outside the rings.
+     - The seven pins in the table below, labelled in the top cell in the order of ``circuits/parvane.spice``. VDD and VSS are pieces of their rings on met4, and the other five are met3 at the edges.
+     - A chip's power grid straps onto the two ring pieces from met5, and its signals reach the other pins on met3 from outside the rings.
 
-The LEF abstract gives each pin its direction and use as the table has them. EN sits 10 um left of LP, so the two static control pins can be reached together.
+The LEF abstract gives each pin its direction and use as the table has them, and the extents are its own. The supply pins end at the ring's via3s on either side. EN sits 10 um left of LP, so the two static control pins can be reached together.
 
 .. list-table::
    :header-rows: 1
@@ -50,14 +50,14 @@ The LEF abstract gives each pin its direction and use as the table has them. EN 
      - Extent (um)
      - Direction and use
    * - VDD
-     - met3
-     - top
-     - x 10.0 to 14.0
+     - met4
+     - top side of the inner ring
+     - x 90.9 to 104.1, y 175.5 to 177.5
      - inout, power
    * - VSS
      - met4
-     - bottom
-     - x 95.0 to 105.0
+     - bottom side of the outer ring
+     - x 81.9 to 171.2, y 0 to 2.0
      - inout, ground
    * - INP
      - met3
@@ -89,17 +89,17 @@ The wiring between the leaves is:
 
 - VBT: one metal1 bridge from the bias's VBT strap onto the load's, at y 120 um.
 - VBP: met3 across the top of the load array at y 160 um, down through via2 and via1 onto the load's VBP strap where neither OUT's nor VDD's met2 bands cross it.
-- OUT: met4 from the foot of the core's OUT trunk along the mirror's bottom edge to the divider, and met3 from the compensation cell's OUT band straight up to the pin.
-- FB: metal2 from the divider's tap up the gap between the bias and the pair to INN.
-- LP, LPB and VPARK: met4 buses from the bias's right edge over the divider into the bottom strip, at y 25.4, 27.4 and 30.0 um. LP and VPARK climb on met3 beside the OUT trunk to the core's pins, and LP meets the mode driver's output on met3. LPB climbs on met4 and crosses over the mode driver on met3 to its LPB line.
-- EN (the mode driver's output, ``en_gate`` in the top level): a met4 bus at y 15.5 um, below the other three, from the bias's right edge to x 172 um, where it climbs on met3 into the mode driver's EN output. Every net it crosses on the way is on met3.
+- OUT: one via3 from the foot of the core's OUT trunk onto the divider's met3, which rises from the top of its column 4 straight below the trunk, and met3 from the compensation cell's OUT band straight up to the pin.
+- FB: met3 from the divider's tap up the gap between its columns -5 and -4 and left above its ring, then metal2 up the pocket left of the mirror to INN (the divider draws it up to y 45 um).
+- LP, LPB, VPARK and EN (the mode driver's output, ``en_gate`` in the top level): short met4 stubs from the bias's right edge at the heights where they leave it (y 15.5 to 30.0 um), met3 risers over the divider's left dummy, and 0.5 um met4 tracks in the strip between the divider and the mirror, EN lowest at y 37.25 um, then LP, VPARK and LPB at 0.8 um steps. VPARK lies between the two mode lines, whose opposite edges at a change of mode kick it by about equal amounts. LP and VPARK climb on met3 beside the OUT trunk to the core's pins, and LP meets the mode driver's output on met3. LPB climbs on met4 and crosses over the mode driver on met3 to its LPB line. EN climbs on met3 at x 172 um into the mode driver's EN output.
 - ENB (``enb_gate``): a met2 stub from the mode driver's ENB line onto the core's ENB pin, 10 um left of LPB's.
-- INP: met3 from the core's pin straight down to the bottom edge. IREF, LP and EN leave the bias and the mode driver on met3 to the bottom edge, EN straight up from its pin into the mode driver's EN_IN.
+- INP: met3 from the core's pin down to the bottom edge, 0.3 um wide where it crosses the divider, over the 0.48 um gap between its columns 2 and 3.
+- IREF leaves the bias on met3 to the bottom edge. LP and EN come up from their pins on met3 into the mode driver's LP_IN and EN_IN. They cross the divider, LP over the right dummy and EN on 0.3 um over the gap between columns 8 and 9, and step aside to those places just above the pin and just above the divider's ring.
 
 Wiring outside the leaves
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each figure is a net's capacitance in the macro's extraction less its capacitance in the leaves' own extractions, from ``signoff extract`` of each configuration and the ``awk`` sum given under The core, Extracted wiring (C only). The budgets are the plan's. FB's budget keeps the tap's pole above 1 GHz with its 3.75 kOhm, and OUT's costs 1 to 2 degrees of phase margin.
+Each figure is a net's capacitance in the macro's extraction less its capacitance in the leaves' own extractions, from ``signoff extract`` of each configuration and the ``awk`` sum given under The core, Extracted wiring (C only). The budgets are the plan's and hold FB's and OUT's wiring outside the core, the divider's own included, so the notes give that figure too. OUT's budget costs 1 to 2 degrees of phase margin. FB's budget was set to keep the tap's pole above 1 GHz with its 3.7 kOhm. The divider's bodies now carry about 20 fF each to the substrate, which the kit's model holds and the extraction does not, so they set the tap's pole and FB's wiring adds little to it. With them the full-mode phase margin is 70.1 degrees at tt and 67.5 at ff_cold, against 72.0 and 69.1 with the divider of two 1.41 um halves a unit (``signoff sim signoff/parvane.toml loop --corner tt,ff_cold --at lp=0,1``, extracted leaves, before and after).
 
 .. list-table::
    :header-rows: 1
@@ -110,15 +110,15 @@ Each figure is a net's capacitance in the macro's extraction less its capacitanc
      - Budget (fF)
      - Note
    * - fb
-     - 2.6
+     - 7.9
      - 30
-     - 50.2 fF in all, 44.1 of it INN inside the core
+     - 71.8 fF in all, 44.1 of it INN inside the core and 19.9 in the divider, so 27.7 fF outside the core. Most of the divider's part is the three heads on the tap and the 58 um jumper to string e.
    * - OUT
-     - 18.9
+     - 10.0
      - 150
-     - 472.5 fF in all, 450.8 of it inside the core. The met4 run to the divider adds 9.7 fF to VSS over the mirror's VSS line.
+     - 464.0 fF in all, 450.8 of it inside the core and 3.2 in the divider, so 13.2 fF outside the core
    * - vbp
-     - 13.0
+     - 13.1
      -
      - mostly the met3 run across the load array, to VDD
    * - vbt
@@ -126,29 +126,29 @@ Each figure is a net's capacitance in the macro's extraction less its capacitanc
      -
      -
    * - vpark
-     - 17.6
+     - 29.1
      -
-     -
+     - 12.5 fF to LP's track and 11.6 to LPB's on either side of it
    * - lp_gate, lpb_gate
-     - 23.2, 21.9
+     - 33.1, 30.5
      -
      - static
    * - en_gate
-     - 16.2
+     - 23.3
      -
-     - static, the 135 um met4 bus, nearly all of it to VSS
+     - static, the 131 um track, 13.4 fF of it to VSS and 11.7 to LP's track
    * - enb_gate
      - 0.2
      -
      - static
    * - EN
-     - 4.8
+     - 5.0
      -
      - the pin's met3 run up to the mode driver
    * - INP
-     - 12.1
+     - 11.1
      -
-     - the met3 run from the pair to the bottom edge, 0.3 fF of it where the EN bus crosses
+     - the met3 run from the pair to the bottom edge
 
 n1 and d1 stay inside the core. The macro's function row (below) is the run that holds the wiring between the leaves at every corner, ff_cold among them, where the phase margin is least.
 
@@ -166,8 +166,8 @@ The leaves
      - The seven 40/2 lvt units form one row of single fingers at a 2.9 um pitch in one VDD well, vertical as M5's and M7's are: dummy, xb1, xr1, xr0, xb2, xr2, xr3, xdl, dummy. Each unit's drain runs straight down on metal1 into its cascode, and the five cascodes stand below their units, each in its own well on its source. The VBPC diode xbc shares the row's well. The nine unit switches form one row at the lower right, the three NMOS first and then the six PMOS in their own well, over four met2 gate lines. A VSS ring at the bottom holds xnm1 and xnp and then the mirror xnr, xnt and xnl, all in one orientation with their diffusion tops level. The VBT diode xdt is two rows of six 40/2.5 fingers level with the load's rows, and the filter resistor xrf stands in the left column. The two MIM units lie over xdt with their bottom plates on VDD.
      - The root centroid sits on the line unit xb2, so the root, the replica and the line unit see the same gradient. xdt matches M5's finger, orientation and rows.
    * - divider
-     - The eight halves and two dummies form one row of vertical res_high_po_1p41 bodies, 9.52 um long at a 1.89 um pitch: D 4b 3b 2b 1b 1a 2a 3a 4a D. A VSS ring encloses the row and the dummies are tied to it. Each unit's halves meet at their bottom ends through nested metal2 brackets, and FB, d1 and d2 join neighbouring tops on metal1.
-     - Every unit is symmetric about the row's centre, so a linear gradient leaves the 3R:R ratio alone.
+     - 23 vertical res_high_po_5p73 segments, 27.79 um long, in one row at the generator's 6.21 um pitch inside a VSS ring, with a dummy at each end tied to the ring. Columns -4 to 4 hold R1 to R3, nine segments in series from OUT at the top of column 4 to the tap at the bottom of column -4. R4 is two strings of six in parallel, string d on columns -5 to -10 and string e on columns 5 to 10, each from the tap out to VSS at the row's end. Neighbours join on metal1 at alternate ends, and a 1 um met2 jumper below the ring takes the tap to string e. String d's VSS runs on met3 along the bottom edge to x 82 um before it meets the ring, and string e's meets it below its own column.
+     - Every segment is the same, so the ratio holds at every corner. R4 has four times a top unit's area because the gain is three times as sensitive to it, which makes the gain's sigma 0.0024 on the kit's cards. Both legs centre on the row's middle, so a linear gradient leaves the ratio alone. No metal crosses a working segment, and the core's VSS current stays off string d's strap. The jumper adds 1.8 Ohm to R4, 0.04%, which the capacitance-only extraction does not show.
    * - mode
      - Four minimum inverters side by side at a 5 um pitch in one substrate ring, EN's pair (xmn3/xmp3, then xmn4/xmp4) left of LP's, the PMOS in one n-well with one tap strip. LP_IN and EN_IN come up on met3 from the bottom edge, LPB and ENB leave upward on met2, LP leaves left on met3, and EN runs down on met2 under LP to a met3 pad at the bottom edge.
      - The EN pair repeats the LP pair's drawing, and the driver kept its outline.
@@ -311,14 +311,14 @@ Each leaf has a configuration of its own that lists it alone, with its layout an
      - 5,463
      - startup at tt, ss_cold and ff_hot, both modes (35 devices and 9 ports in LVS)
    * - ``signoff/parvane_divider.toml``
-     - 886
+     - 6,447
      - noise_full at tt, ss_hot and ff_cold, and our own closed_loop_gain in both modes, which LVS cannot stand in for because it does not compare resistor bodies
    * - ``signoff/parvane_mode.toml``
      - 708
      - bandwidth_low at tt, ss_hot and ff_cold (8 devices and 8 ports in LVS)
    * - ``signoff/parvane_macro.toml``
      - 36,000
-     - function at all five corners in both modes, on one extraction of the whole macro through the harness (84 devices and 7 ports in LVS). It also checks the LEF abstract against the layout.
+     - function at all five corners in both modes, on one extraction of the whole macro through the harness (97 devices and 7 ports in LVS). It also checks the LEF abstract against the layout.
 
 With every leaf extracted, the supply current with EN low reads 0.020 uA at tt in both modes (``signoff sim signoff/parvane.toml shutdown --corner tt``, 0.018 uA on the schematic), and OUT settles within 1 mV 0.71 us after EN rises in full mode and 1.49 us after it in LP mode at ss_cold (``signoff sim signoff/parvane.toml wake --corner ss_cold``).
 
@@ -343,7 +343,7 @@ Each fault is a patch that signoff applies to a copy of the project, which then 
      - The fourth root unit is left out, in ``circuits/bias.spice`` and as a dummy in ``layout/bias.tcl`` alike, so LVS still matches and the extraction holds the slip.
      - slew_current_low in ``signoff/parvane.toml``
    * - ``divider_unit_width``
-     - Both halves of the bottom unit take the 0.69 um cell at the length for 1.41 um, in the schematic and the script alike.
+     - The twelve segments of the bottom unit take the 2.85 um cell at the length for 5.73 um, in the schematic and the script alike.
      - closed_loop_gain in ``signoff/parvane.toml``
    * - ``bias_mode_buses``
      - The heights of the LP and LPB buses that leave the bias are written the wrong way round in ``layout/parvane.tcl``, so the bias selects its units for the wrong mode.

@@ -2,7 +2,7 @@
 
 Parvane is a low-noise, two-speed ADC driver IP for SKY130. It is a non-inverting amplifier with a gain of exactly 4 that drives the 2 pF sampling capacitor of a 10-bit, 1 MS/s SAR ADC, so an input of 87.5 to 337.5 mV becomes 0.35 to 1.35 V at the ADC. Inside is a two-stage Miller amplifier with a pfet_01v8 input pair, closed by a res_high_po divider. A static pin (LP) quarters every bias current for slow, duty-cycled readings and, in the same step, reselects the compensation capacitor Cc and the nulling resistor Rz, so each mode is compensated for its own gm1, gm6 and mirror pole. A second pin (EN) shuts the whole IP down between readings, to 0.02 uA at tt, and wakes it within 1.5 us at every corner.
 
-Every block is drawn, and the four leaves are assembled into one macro, `parvane`, of 200 by 180 um with its seven pins on met3 and met4 at the boundary, a LEF abstract and a blackbox Verilog stub. Each leaf and the macro are clean in DRC and LVS and extracted. Every locked row of the specification runs with all four leaves extracted and is met at all five corners, and the main function row also runs on one extraction of the whole macro, wiring between the leaves included. The tail M5 and the load M7 hang on bias lines of their own, VBT and VBP, which the bias feeds one way, so the output's pull on M7's gates never reaches the tail current. That keeps the driver's own SNDR at 10-bit class up to 394.5 kHz at tt and ss_cold, the two corners where linearity has been run. The hot corners are the next step (see Open items). A Verilog-A model of the core and its bias (`model/parvane_amp.va`) is fitted to the transistors at each corner, matches their closed-loop bandwidth within 6.9% in both modes, and wakes on EN in the transistors' time. All seven configurations in `signoff/` end in SIGNOFF PASS.
+Every block is drawn, and the four leaves are assembled into one macro, `parvane`, of 200 by 180 um with its five signal pins on met3 at the boundary and its supply pins on pieces of its met4 rings, a LEF abstract and a blackbox Verilog stub. Each leaf and the macro are clean in DRC and LVS and extracted. Every locked row of the specification runs with all four leaves extracted and is met at all five corners, and the main function row also runs on one extraction of the whole macro, wiring between the leaves included. The tail M5 and the load M7 hang on bias lines of their own, VBT and VBP, which the bias feeds one way, so the output's pull on M7's gates never reaches the tail current. That keeps the driver's own SNDR at 10-bit class up to 394.5 kHz at tt and ss_cold, the two corners where linearity has been run. The hot corners are the next step (see Open items). A Verilog-A model of the core and its bias (`model/parvane_amp.va`) is fitted to the transistors at each corner, matches their closed-loop bandwidth within 7.2% in both modes, and wakes on EN in the transistors' time. All seven configurations in `signoff/` end in SIGNOFF PASS.
 
 ## Block diagram
 
@@ -30,7 +30,7 @@ Each block is one hand-written SPICE subcircuit and one Magic Tcl script that dr
 |---|---|---|---|
 | parvane_bias | circuits/bias.spice, layout/bias.tcl | VDD VSS IREF LP LPB VBP VBT VPARK EN | an nfet_01v8_lvt switch from the pin to the root's node ref; lvt PMOS root on ref, one unit in full mode and four in LP mode, each with its own switched cascode; reference filter; VPARK replica of n1; a long NMOS mirror that feeds the diodes of VBP (M7's line) and VBT (M5's line) one way; three PMOS pull-ups that take ref, VBT and VBP to VDD while EN is low |
 | parvane_ota | circuits/ota.spice, layout/ota.tcl | VDD VSS INP INN OUT VBP VBT VPARK LP LPB ENB | tail M5 (40 fingers of 40/2.5 on VBT), pair M1/M2 (four fingers a side), lvt mirror M3/M4, M6, M7 (24 fingers of 40/2 on VBP), the two Cc/Rz branches with their switches, and a minimum NMOS that clamps n1 while ENB is high |
-| parvane_divider | circuits/divider.spice, layout/divider.tcl | OUT FB VSS | four equal 4.9 kOhm res_high_po units, three above the tap, each drawn as two halves in common centroid |
+| parvane_divider | circuits/divider.spice, layout/divider.tcl | OUT FB VSS | four 4.95 kOhm units of equal res_high_po_5p73 segments, three units of three segments in series above the tap and two strings of six in parallel below it, in one common-centroid row |
 | parvane_mode | circuits/mode.spice, layout/mode.tcl | VDD VSS LP_IN LP LPB EN_IN EN ENB | four inverters, two for each pin |
 | parvane | circuits/parvane.spice, layout/parvane.tcl, circuits/parvane.v | VDD VSS INP OUT IREF LP EN | top level: the macro of 200 by 180 um with its supply rings and pins, its LEF abstract (`build/lef/parvane.lef`, from Magic's `lef write`) and its blackbox Verilog stub with power pins |
 
@@ -61,26 +61,26 @@ Ca and its Rz are always in. In full mode an NMOS switch shorts part of Rz_a and
 
 EN low shuts the IP down between readings. The mode driver's EN opens the reference switch, an nfet_01v8_lvt between the IREF pin and the root's node ref, so the chip's sink pulls the pin to VSS and takes nothing from VDD. Three PMOS pull-ups take ref, VBT and VBP to VDD, which turns off every root unit, the tail M5 and the load M7. A minimum NMOS on ENB holds n1 at VSS, so M6 is off and OUT falls through the divider. The switch must be an NMOS, because at ss_cold the pin sits at 0.84 V, below a PMOS threshold. The root's gates sit on its inner side, so its drop costs only the pin's compliance: 21 mV at ss_cold, while at tt it runs as a follower and holds the pin at 1.10 V, 0.1 V below ref.
 
-What is left in shutdown is leakage, 0.020 uA at tt and 1.0 uA at ff_hot, nearly all of it in the 2560 um of lvt PMOS of M5 and M7 with their gates at VDD. When EN rises, the sink pulls ref down from VDD and the mirror pulls VBT and VBP down after it. OUT is within 1 mV of its final value 0.57 us after the edge in full mode and 1.16 us in LP mode at tt, and 0.71 and 1.49 us at ss_cold, the slowest corner. A reading in LP mode for 1% of the time, with the IP shut down for the rest, averages 0.01 x 0.376 mW + 0.99 x 1.8 V x 0.020 uA = 3.8 uW at tt. The datasheet shows the wake-up at ss_cold.
+What is left in shutdown is leakage, 0.020 uA at tt and 1.0 uA at ff_hot, nearly all of it in the 2560 um of lvt PMOS of M5 and M7 with their gates at VDD. When EN rises, the sink pulls ref down from VDD and the mirror pulls VBT and VBP down after it. OUT is within 1 mV of its final value 0.59 us after the edge in full mode and 1.15 us in LP mode at tt, and 0.70 and 1.47 us at ss_cold, the slowest corner. A reading in LP mode for 1% of the time, with the IP shut down for the rest, averages 0.01 x 0.376 mW + 0.99 x 1.8 V x 0.020 uA = 3.8 uW at tt. The datasheet shows the wake-up at ss_cold.
 
 ## Results
 
-The locked rows and most of our own are judged by `signoff run signoff/parvane.toml`, the run that CI makes. It simulates all four leaves as extracted from their layouts (capacitance only), each from its own configuration's layout key, with the top level and the benches wiring them. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ss_hot (1.62 V, 85 C) with high resistance and capacitance, and ff_cold and ff_hot (1.98 V, -20 and 85 C) with low resistance and capacitance. Offset is the sigma of 30 fixed-seed mismatch samples at tt. Noise comes from `.noise`. signoff's tables mark these figures "configured", which means the layouts that the configuration lists. Every figure below is from one CI run (`.ci/run`) of these circuits, testbenches and layouts on a clean clone.
+The locked rows and most of our own are judged by `signoff run signoff/parvane.toml`, the run that CI makes. It simulates all four leaves as extracted from their layouts (capacitance only), each from its own configuration's layout key, with the top level and the benches wiring them. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ss_hot (1.62 V, 85 C) with high resistance and capacitance, and ff_cold and ff_hot (1.98 V, -20 and 85 C) with low resistance and capacitance. Offset is the sigma of 30 fixed-seed mismatch samples at tt. Noise comes from `.noise`. signoff's tables mark these figures "configured", which means the layouts that the configuration lists. Every figure below is from one run of each configuration in `signoff/` on these circuits, testbenches and layouts, the runs that CI makes (`signoff run signoff/parvane.toml -j 2` and likewise for the others).
 
 | row | limit | tt, full | tt, LP | worst over the corners | status |
 |---|---|---|---|---|---|
 | gain (open loop at 0.85 V out) | at least 65 dB | 77.4 | 71.2 | 69.4 at ff_hot, LP | met, extracted leaves |
-| settle_full (0.6 to 1.1 V, 1 mV) | at most 500 ns | 108.6 | | 155.1 at ss_hot | met, extracted leaves |
-| bandwidth_low (closed-loop -3 dB) | at least 0.8 MHz | | 2.51 | 1.92 at ss_hot | met, extracted leaves |
-| phase_margin (Tian's injection) | at least 55 deg | 72.0 | 80.0 | 69.1 at ff_cold, full | met, extracted leaves |
-| noise_full (100 kHz, source excluded) | at most 18 nV/rtHz | 11.6 | | 13.5 at ss_hot | met, extracted leaves |
-| offset (sigma, 30 samples) | at most 3 mV | 0.51 | 0.54 | (tt only) | met, extracted leaves |
+| settle_full (0.6 to 1.1 V, 1 mV) | at most 500 ns | 147.4 | | 152.0 at ff_hot | met, extracted leaves |
+| bandwidth_low (closed-loop -3 dB) | at least 0.8 MHz | | 2.56 | 1.95 at ss_hot | met, extracted leaves |
+| phase_margin (Tian's injection) | at least 55 deg | 70.1 | 79.2 | 67.5 at ff_cold, full | met, extracted leaves |
+| noise_full (100 kHz, source excluded) | at most 18 nV/rtHz | 11.6 | | 13.6 at ss_hot | met, extracted leaves |
+| offset (sigma, 30 samples) | at most 3 mV | 0.51 | 0.53 | (tt only) | met, extracted leaves |
 | power_full | at most 2.4 mW | 1.32 | | (tt only) | met, extracted leaves |
 | function_typical (worst ADC sample against 4 x input) | at most 6 mV | 0.57 | 0.88 | (tt only) | met, extracted leaves |
 | function | at most 6 mV | 0.57 | 0.88 | 1.01 at ss_hot, LP | met, extracted leaves |
 | function on the whole macro (`signoff/parvane_macro.toml`) | at most 6 mV | 0.57 | 0.88 | 1.01 at ss_hot, LP | met, extracted macro |
-| startup (from the end of a 1 us supply ramp, reference on time and 2 us late) | at most 20 us | 2.03 | 2.64 | 2.93 at ss_cold, LP | met, extracted leaves |
-| model_bandwidth (model against transistors, closed-loop -3 dB) | at most 15 % | 5.9 | 3.9 | 6.9 at ff_cold, full | met, extracted leaves and model |
+| startup (from the end of a 1 us supply ramp, reference on time and 2 us late) | at most 20 us | 2.03 | 2.63 | 2.92 at ss_cold, LP | met, extracted leaves |
+| model_bandwidth (model against transistors, closed-loop -3 dB) | at most 15 % | 6.4 | 4.3 | 7.2 at ff_cold, full | met, extracted leaves and model |
 | power_low (stretch) | at most 0.65 mW | | 0.38 | (tt only) | met, extracted leaves |
 | noise_low (stretch) | at most 30 nV/rtHz | | 17.8 | 21.0 at ss_hot | met, extracted leaves |
 
@@ -88,32 +88,33 @@ The row on the whole macro runs the function bench on one extraction of `parvane
 
 | configuration | row | worst | status |
 |---|---|---|---|
-| signoff/parvane_ota.toml | phase_margin at tt, ss_hot and ff_cold | 69.2 deg at ff_cold, full | met |
-| signoff/parvane_bias.toml | startup at tt, ss_cold and ff_hot | 2.90 us at ss_cold, LP | met |
-| signoff/parvane_divider.toml | noise_full at tt, ss_hot and ff_cold | 13.5 nV/rtHz at ss_hot | met |
+| signoff/parvane_ota.toml | phase_margin at tt, ss_hot and ff_cold | 67.9 deg at ff_cold, full | met |
+| signoff/parvane_bias.toml | startup at tt, ss_cold and ff_hot | 2.89 us at ss_cold, LP | met |
+| signoff/parvane_divider.toml | noise_full at tt, ss_hot and ff_cold | 13.6 nV/rtHz at ss_hot | met |
 | signoff/parvane_divider.toml | closed_loop_gain (our own), both modes | 3.995 at ss_hot, LP | met |
-| signoff/parvane_mode.toml | bandwidth_low at tt, ss_hot and ff_cold | 2.01 MHz at ss_hot | met |
+| signoff/parvane_mode.toml | bandwidth_low at tt, ss_hot and ff_cold | 2.05 MHz at ss_hot | met |
 
 The model bench fits the model to the extracted leaves at each corner and mode and then compares the two closed loops. `doc/model.rst` has the model, its fit and every figure.
 
-The mean of the 30 offset samples, which holds the systematic part, is 0.036 mV in full mode and 0.030 mV in LP mode. The 30-sample sigma was 0.65 and 0.72 mV with the core alone extracted, 0.55 and 0.59 mV with every leaf extracted, and is 0.51 and 0.54 mV with the shutdown devices drawn, because the draws change whenever the set of devices under mismatch changes (the drawn bias, the divider's eight halves, then the reference switch, the pull-ups, the clamp and the EN inverters). A run of 300 samples with the core alone extracted (`signoff sim signoff/parvane.toml offset --corner tt --samples 300`) gave 0.51 and 0.56 mV, so these moves are the spread of a 30-sample estimate. In the start-up row the late reference sets the figure at every corner, and with the reference on time OUT holds within 1 mV 0.04 to 0.97 us after the ramp.
+The mean of the 30 offset samples, which holds the systematic part, is 0.036 mV in full mode and 0.030 mV in LP mode. The 30-sample sigma was 0.65 and 0.72 mV with the core alone extracted, 0.55 and 0.59 mV with every leaf extracted, 0.51 and 0.54 mV with the shutdown devices drawn, and is 0.51 and 0.53 mV with the divider's 21 segments, because the draws change whenever the set of devices under mismatch changes (the drawn bias, the divider's eight halves, then the reference switch, the pull-ups, the clamp and the EN inverters, then the new divider). A run of 300 samples with the core alone extracted (`signoff sim signoff/parvane.toml offset --corner tt --samples 300`) gave 0.51 and 0.56 mV, so these moves are the spread of a 30-sample estimate. In the start-up row the late reference sets the figure at every corner, and with the reference on time OUT holds within 1 mV 0.08 to 1.03 us after the ramp.
 
-Each leaf's configuration and the macro's also judge the drawing: DRC in KLayout's deck and Magic's full rules (no violation), LVS against the leaf's or the top's schematic, and the extraction. The macro's configuration checks its LEF abstract against the layout too (size, seven pins on their own nets' metal, every other piece of metal under an obstruction). The macro is 200 by 180 um, of which the core takes 156 by 134. Its wiring outside the leaves adds 2.6 fF to FB (budget 30) and 18.9 fF to OUT (budget 150). `doc/layout.rst` gives the floorplan of the macro and of each leaf, and each net's wiring.
+Each leaf's configuration and the macro's also judge the drawing: DRC in KLayout's deck and Magic's full rules (no violation), LVS against the leaf's or the top's schematic, and the extraction. The macro's configuration checks its LEF abstract against the layout too (size, seven pins on their own nets' metal, every other piece of metal under an obstruction). The macro is 200 by 180 um, of which the core takes 156 by 134. Outside the core, FB carries 27.7 fF of wiring, the divider's own included (budget 30), and OUT 13.2 fF (budget 150). `doc/layout.rst` gives the floorplan of the macro and of each leaf, and each net's wiring.
 
 Rows of our own hold the design review's rules. These are in `signoff/parvane.toml`, with every leaf extracted:
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
 | closed_loop_gain, INP source to OUT at 1 kHz | 3.99 to 4.01 | 3.998 and 3.996 | 3.995 at ff_hot, LP | met |
-| slew_current_low, the model's slew current fitted in LP mode | 15 to 26 uA | 21.3 | 18.0 at ss_hot, 25.6 at ff_cold | met |
-| mode_recovery, OUT within 1 mV after LP toggles | at most 1000 ns | 392 and 296 | 492 at ss_hot, from full mode | met |
-| overload_full, OUT within 1 mV after INP returns from 0.6 V or 0 V | at most 500 ns | 253 | 345 at ss_hot | met |
-| overload_low, the same in LP mode | at most 2500 ns | 576 | 651 at ss_hot | met |
+| gain_sigma, that gain's sigma over 30 mismatch samples | at most 0.004 | 0.0023 and 0.0023 | (tt only) | met |
+| slew_current_low, the model's slew current fitted in LP mode | 15 to 26 uA | 21.4 | 18.2 at ss_hot, 25.7 at ff_cold | met |
+| mode_recovery, OUT within 1 mV after LP toggles | at most 1000 ns | 390 and 295 | 488 at ss_hot, from full mode | met |
+| overload_full, OUT within 1 mV after INP returns from 0.6 V or 0 V | at most 500 ns | 248 | 347 at ss_hot | met |
+| overload_low, the same in LP mode | at most 2500 ns | 582 | 640 at ss_hot | met |
 | resistor_noise, res_high_po against 4kTR | 0.95 to 1.05 | 1.000 | 1.000 | met |
 | function_samples | exactly 19 | 19 | 19 | met |
 | shutdown_current_typical, supply current with EN low, reference sink connected | at most 1 uA at tt | 0.020 and 0.020 | (tt only) | met |
 | shutdown_current, the same at every corner | at most 5 uA | 0.020 and 0.020 | 1.00 at ff_hot, full | met |
-| wake, OUT within 1 mV after EN rises, 337.5 and 87.5 mV in | at most 5 us | 0.57 and 1.16 | 1.49 at ss_cold, LP | met |
+| wake, OUT within 1 mV after EN rises, 337.5 and 87.5 mV in | at most 5 us | 0.59 and 1.15 | 1.47 at ss_cold, LP | met |
 
 Where a row has two tt figures, they are full mode and then LP mode. The operating-point rows read devices of the core by name, which the extraction renumbers, so they run in `signoff/parvane_headroom.toml` on the schematic of every block. A C-only extraction does not move an operating point.
 
@@ -192,15 +193,15 @@ The measurements that decks share are includes: Tian's loop-gain injection (`tia
 
 ## Open items
 
-What is not met or not built is listed in `signoff/pending`, which CI prints. Every row of the seven configurations in `signoff/` is met. What stands there are the next two parts of the plan, not built yet: linearity at every corner with the larger divider units and their rows (key `linearity`), and the chopped mode (key `chopped`).
+What is not met or not built is listed in `signoff/pending`, which CI prints. Every row of the seven configurations in `signoff/` is met. What stands there are the next two parts of the plan, not built yet: linearity at every corner and its sndr_out row (key `linearity`), and the chopped mode (key `chopped`).
 
-Some margins are thin, and they are written down here rather than hidden. The driver's SNDR at ss_cold and 394.5 kHz meets the 62 dB target by 0.05 dB (no row of the specification bounds it, and the hot corners were not run), slew_current_low reads 25.6 uA at ff_cold against its 26 uA bound, and tail_headroom keeps 52.3 mV against 50 at the fast-NMOS, slow-PMOS crossing. M7 now runs at twice the unit density to leave room for M5, which took load_headroom from 109 to 54 mV at ss_hot.
+Some margins are thin, and they are written down here rather than hidden. The driver's SNDR at ss_cold and 394.5 kHz meets the 62 dB target by 0.05 dB (no row of the specification bounds it, and the hot corners were not run), slew_current_low reads 25.7 uA at ff_cold against its 26 uA bound, and tail_headroom keeps 52.3 mV against 50 at the fast-NMOS, slow-PMOS crossing. M7 now runs at twice the unit density to leave room for M5, which took load_headroom from 109 to 54 mV at ss_hot.
 
 Five faults are planted, each a patch in `tests/faults/` that a sign-off run applies to a copy of the project. Each redraws the layout in its copy, so a slip in a circuit is carried in the leaf's schematic and its script alike, LVS still matches, and the extraction holds the slip.
 
 | fault | slip | caught by |
 |---|---|---|
-| divider_unit_width | both halves of the divider's bottom unit on the 0.69 um resistor cell with the length meant for 1.41 um, in `circuits/divider.spice` and `layout/divider.tcl` | row closed_loop_gain |
+| divider_unit_width | the twelve segments of the divider's bottom unit on the 2.85 um resistor cell with the length meant for 5.73 um, in `circuits/divider.spice` and `layout/divider.tcl` | row closed_loop_gain |
 | bias_root_unit | the fourth root unit of the bias left out of `circuits/bias.spice` and drawn as a dummy in `layout/bias.tcl`, so LP mode runs at a third of the full bias instead of a quarter | row slew_current_low, on the model's fitted slew current |
 | mirror_diode_strap | the strap that makes M3 a diode left out of `layout/ota.tcl` | LVS of the drawn core |
 | bias_mode_buses | the heights of the LP and LPB buses that leave the bias written the wrong way round in `layout/parvane.tcl` | LVS of the macro |
