@@ -192,7 +192,7 @@ The third reading covered the plan for the drawn macro, the shutdown pin and the
    * - M5
      - The macro's function row was planned at four corners without ff_cold, where the phase margin is least, and the loop bench never places the top.
      - minor
-     - Done. ``signoff/parvane_macro.toml`` runs function on one extraction of the whole macro at all five corners in both modes, and the layout notes report the wiring outside the leaves: 2.6 fF on FB against 30 and 18.9 fF on OUT against 150.
+     - Done. ``signoff/parvane_macro.toml`` runs function on one extraction of the whole macro at all five corners in both modes, and the layout notes report the wiring outside the leaves: 7.9 fF on FB against 30 and 11.5 fF on OUT against 150 (27.7 and 14.7 fF outside the core, the divider included).
      - The macro's function row at ff_cold, and the table of wiring outside the leaves in the layout notes.
    * - M6
      - At ss_cold the IREF pin sits at 0.86 V, below the PMOS threshold, so a PMOS or transmission-gate series switch for the shutdown pin is off there.

@@ -114,15 +114,15 @@ Each figure is a net's capacitance in the macro's extraction less its capacitanc
      - 30
      - 71.8 fF in all, 44.1 of it INN inside the core and 19.9 in the divider, so 27.7 fF outside the core. Most of the divider's part is the three heads on the tap and the 58 um jumper to string e.
    * - OUT
-     - OUT_WIRING
+     - 11.5
      - 150
-     - OUT_NOTE
+     - 685.4 fF in all, 670.7 of it inside the core and 3.2 in the divider, so 14.7 fF outside the core
    * - vbp
-     - VBP_WIRING
+     - 15.1
      -
      - mostly the met3 run across the load array, to VDD
    * - vbt
-     - 3.3
+     - 3.2
      -
      -
    * - vpark

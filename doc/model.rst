@@ -24,12 +24,16 @@ Each mode has its own parameter set. A smooth weight picks between them, with no
 
     vid    = V(INP) - V(INN) + vos + vn
     i1     = w islew tanh(gm1 vid / (w islew))
-    cc dv1/dt = i1 - v1 gm1/a0                        R1 = a0/gm1, C1 = cc
+    it     = ctail d((V(INP) + V(INN))/2)/dt / 2
+    im + dim/dt / (2 pi fmirror) = it
+    cc dv1/dt = i1 + it - im - v1 gm1/a0              R1 = a0/gm1, C1 = cc
     v2 + dv2/dt / (2 pi p2) = v1
     V(OUT) = V(VDD)/2 + v2 - (rout/w) I(OUT)
     I(INP to INN) = cin d(V(INP) - V(INN))/dt
 
 The first stage is a tanh transconductor into R1 parallel C1, so the DC gain is a0, the unity-gain frequency is gm1/(2 pi cc) and the output slews at islew/cc, as in the two-stage Miller amplifier. The second stage has a gain of 1, so v1 carries the output swing itself. Only a0, gm1/cc and islew/cc reach the ports, so any other split of the gain between the stages would fit the same figures. The output rests at mid-supply for zero input, and the fitted vos takes up the rest. It is driven through 5 Ohm, far below 1/gm6, so the bench's 2 pF load adds no pole near the loop's crossover. cin is the pair's gate capacitance (Cgs and Cgb of eight fingers a side, the two sides in series through the tail), which puts the divider tap's pole where the transistors have it.
+
+The tail follows the inputs' common mode, and its capacitance ctail (M5's forty drains and their wiring) takes a current from both halves of the pair, it from each. The INP half's share reaches n1 at once, and the INN half's only through the mirror, as im one pole later, so v1 keeps it - im, which grows as the square of frequency up to fmirror. In the transistors this makes the closed loop's response to INP fall faster than its loop gain gives (0.29 dB lower at 10 MHz at tt in full mode, with 1.9 degrees of lead, before the term was added), which a model with two poles alone cannot follow, and its bandwidth came out up to 6.9% high.
 
 The input noise vn is the voltage across an internal 1 Ohm node fed by ``white_noise`` and ``flicker_noise``, so its power density is white^2 + flicker^2/f, with flicker given as the density at 1 Hz. ngspice 45 shows both in ``.noise``.
 
@@ -91,6 +95,14 @@ Every parameter below exists once for each mode, as ``NAME_full`` and ``NAME_lp`
      - s
      - time constant of the EN weight's lag
      - wake bench, searched so that the model's wake time is the transistors'
+   * - ctail
+     - F
+     - the tail's capacitance, seen by the pair's halves
+     - transistors' closed loop against their own loop gain, an octave above the crossover
+   * - fmirror
+     - Hz
+     - the mirror's pole
+     - as ctail
    * - cc
      - F
      - compensation capacitance, 5.5 pF (Ca + Cb) and 4 pF (Ca)
@@ -111,7 +123,7 @@ The steps at each corner and mode are:
 
 1. Run loop, closed_loop, settle, offset, noise and wake on the transistors. The noise deck's measure is replaced by ``benches/noise_spectrum.spice``, which writes the input-referred noise at 1, 10 and 100 kHz.
 2. Take a0 from the loop bench's gain at 1 Hz.
-3. Solve a two-pole loop with the transistors' loop gain, crossover and phase margin for p1 and p2 (``fit::two_pole``), and set gm1 = 2 pi a0 cc p1. Run the model's loop bench, correct the aim by what it missed (the crossover in ratio, the margin in degrees) and solve again, up to three times, until the crossover is within 0.5% and the margin within 0.3 degrees. The correction takes up what the two poles leave out: the divider, the tap's pole and the load.
+3. Solve a two-pole loop with the transistors' loop gain, crossover and phase margin for p1 and p2 (``fit::two_pole``), and set gm1 = 2 pi a0 cc p1. Run the model's loop bench, correct the aim by what it missed (the crossover in ratio, the margin in degrees) and solve again, up to three times, until the crossover is within 0.5% and the margin within 0.3 degrees. The correction takes up what the two poles leave out: the divider, the tap's pole and the load. Then take ctail and fmirror from the transistors' own runs (``fit::common_mode``): with H the closed loop and T the loop gain, H = (1/beta) T/(1+T) (1+x)/(1-x), where the tail's term gives x = -a/(1 + j f/fmirror) and a = ctail (2 pi f)^2/(4 gm1 2 pi fmirror). 1/beta comes from H and T at 1 kHz, and the ratio at f = twice the crossover gives a and fmirror. The bench fails if the ratio there is not of that form. The tail's term moves the model's loop too, so the loop's fit runs once more from the measured aim with it in place.
 4. Start vos from the output's rest at mid-supply, (0.85 V - VDD/2)/a0 less the transistors' offset, run the model's offset bench and correct it once.
 5. Solve islew tanh(gm1 vstep/islew) = SR cc for islew by bisection (``fit::slew_current``), with vstep the settle bench's 125 mV step and SR the transistors' slew rate. The bench fails if the slope is beyond gm1 vstep/cc, where no islew exists. Run the model's settle bench and scale the aimed slew rate by the transistors' over the model's, up to two times. The slew rate is the largest rise over 2 ns once OUT has moved 10% of its step, which leaves out the kick that the input edge couples to OUT.
 6. Run the model's noise bench with its own noise at zero. What it reads is the divider's noise (with the mode driver's) as the model's loop refers it to the input. Take it out of the transistors' noise in power at 1 kHz and 100 kHz (``fit::noise_less``) and split the rest into white and flicker (``fit::noise_split``).
@@ -147,7 +159,7 @@ Printed figures
      - wake time of the wake bench, the worse of its two inputs
    * - offset_mv, offset_model_mv
      - vinp - vinn of the offset bench
-   * - a0_db, gm1_ms, p2_mhz, islew_ua, vos_mv, white_nv, flicker_uv, tau_us
+   * - a0_db, gm1_ms, p2_mhz, ctail_pf, fmirror_mhz, islew_ua, vos_mv, white_nv, flicker_uv, tau_us
      - fitted parameters
 
 Results
