@@ -236,8 +236,8 @@ A fourth reading covered the plan for linearity at every corner and for the chop
    * - N4
      - The divider's units were two halves of res_high_po_1p41 at 9.52 um. On the kit's mismatch cards a unit matched to about 0.49%, which gives the gain a sigma of about 0.017, outside closed_loop_gain's 3.99 to 4.01 for most parts and more than the amplifier's offset at the ADC. The function and gain rows ran on nominal devices.
      - serious
-     - Done. DIVIDER_FIX
-     - Row ``gain_sigma`` in ``signoff/parvane.toml`` (30 mismatch samples at tt in both modes, at most 0.004), the divider's term in the datasheet's error budget, and the ``divider_unit_width`` fault. DIVIDER_RUN
+     - Done. The divider is now 21 equal res_high_po_5p73 segments of 27.79 um: R1 to R3 three in series each, and R4 two strings of six in parallel, so every unit stays 4.95 kOhm. The gain is three times as sensitive to R4 as to each upper unit, so R4 has four times their area. On the kit's cards a segment matches to 0.18%, the upper units to 0.11% and R4 to 0.05%, which gives the gain a sigma of 0.0024. The row of 23 columns, dummies included, fills the macro's bottom strip. Its bodies' capacitance to the substrate puts the tap's pole near 0.22 GHz, and the full-mode phase margin at ff_cold fell from 69.1 to 67.5 degrees.
+     - Row ``gain_sigma`` in ``signoff/parvane.toml`` (30 mismatch samples at tt in both modes, at most 0.004), the divider's term in the datasheet's error budget, and the ``divider_unit_width`` fault. The run at tt (``signoff run signoff/parvane.toml``, extracted leaves) gives 0.0023 in both modes, where the old divider gave 0.0136. The error budget's divider term is 0.79 mV at 1.35 V out.
    * - N5
      - Every leaf is extracted in ``signoff/parvane.toml`` and Magic renumbers the core's devices, so a chop_noise deck that names the pair and mirror devices finds no noise vectors.
      - serious
