@@ -119,11 +119,13 @@ wake-plot:
 	tclsh doc/waveform_plot.tcl wake doc/wake_ss_cold.png \
 		$(WAKE)/ss_cold_lp_0/wake.dat $(WAKE)/ss_cold_lp_1/wake.dat
 
-# datasheet curves at tt in both modes, from one run of their benches
+# Datasheet curves at tt in both modes, from one run of their benches with
+# nominal devices. The gain_sigma row would otherwise add 30 mismatch runs of
+# closed_loop to each mode, which curves.tcl cannot tell from the nominal one.
 CURVES := build/signoff/parvane.curves
 
 plots: all
-	$(SIGNOFF) sim $(CONFIG) loop closed_loop settle noise_density psrr --corner tt --at lp=0,1 -j 2 --out $(CURVES)
+	$(SIGNOFF) sim $(CONFIG) loop closed_loop settle noise_density psrr --corner tt --at lp=0,1 --samples 0 -j 2 --out $(CURVES)
 	tclsh doc/curves.tcl $(CURVES)/spec tt doc
 
 clean:

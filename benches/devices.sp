@@ -8,10 +8,14 @@
 * sizes (um) and drain currents at full bias
 .param pair_w = 75 pair_l = 1 pair_id = 12.5u pair_vsd = 0.3
 .param mirror_w = 20 mirror_l = 8 mirror_id = 25u
-.param m6_w = 64 m6_l = 1 m6_id = 440u m6_vds = 0.85
+.param m6_w = 64 m6_l = 1 m6_vds = 0.85
 .param unit_w = 40 unit_l = 2 unit_id = 10u
 .param switch_a_w = 160 switch_a_nf = 8 switch_b_w = 64 switch_b_nf = 4
 .param switch_l = 0.15 switch_v = 0.73 switch_dv = 1m
+
+* M6 takes the load's 48 units less the divider's current at 0.85 V out
+* (19.8 kOhm), which stays the same in LP mode.
+.param m6_load_id = 480u m6_divider_id = 43u
 
 * Each device sits in its own bias loop. Its drain is held by a voltage
 * source, a CCCS compares the drain current with the bias current at node
@@ -77,7 +81,7 @@ vm6_sense m6_dsrc m6_d 0
 xm6 m6_d m6_g 0 0 sky130_fd_pr__nfet_01v8_lvt w={m6_w} l={m6_l}
 + ad={m6_w*0.29} as={m6_w*0.29} pd={2*(m6_w+0.29)} ps={2*(m6_w+0.29)}
 fm6 m6_x 0 vm6_sense 1
-im6 0 m6_x {m6_id*(1 - 0.75*lp)}
+im6 0 m6_x {m6_load_id*(1 - 0.75*lp) - m6_divider_id}
 rm6 m6_x 0 1e12 noisy=0
 lm6 m6_x m6_g 1e9
 cm6 m6_g m6_in 1
@@ -102,17 +106,15 @@ hunit unit_out 0 vunit_sense 1
 
 * Rz_a short and Cb switch, nfet_01v8_lvt, gate at vdd
 * Both ends sit at 0.73 V, the highest level at which n1 rests in full mode
-* (VGS6 at ss_cold). Fingers and diffusions are as in the schematic.
+* (VGS6 at ss_cold). Fingers and diffusions are those of xsa and xsb.
 vswitch_g switch_g 0 {vdd}
 vswitch_s switch_s 0 {switch_v - switch_dv/2}
 vswitch_a_d switch_a_d 0 {switch_v + switch_dv/2}
 xswitch_a switch_a_d switch_g switch_s 0 sky130_fd_pr__nfet_01v8_lvt
-+ w={switch_a_w} l={switch_l} nf={switch_a_nf}
-+ ad={0.15*switch_a_w} as={0.15*switch_a_w} pd={1.1*switch_a_w} ps={1.1*switch_a_w}
++ w={switch_a_w} l={switch_l} nf={switch_a_nf} ad=23.2 as=26.1 pd=180 ps=200
 vswitch_b_d switch_b_d 0 {switch_v + switch_dv/2}
 xswitch_b switch_b_d switch_g switch_s 0 sky130_fd_pr__nfet_01v8_lvt
-+ w={switch_b_w} l={switch_l} nf={switch_b_nf}
-+ ad={0.15*switch_b_w} as={0.15*switch_b_w} pd={1.1*switch_b_w} ps={1.1*switch_b_w}
++ w={switch_b_w} l={switch_l} nf={switch_b_nf} ad=9.3 as=11.6 pd=75 ps=90
 
 .control
 save pair_d pair_g pair_s half_g half_s mirror_d mirror_g m6_g unit_d unit_g unit_s

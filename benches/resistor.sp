@@ -3,13 +3,17 @@
 * KLU gives wrong .noise results, so keep the sparse solver
 .options sparse
 
-.param res_w = 1 res_l = 14 res_i = 10u
+* one divider unit, three res_high_po_5p73 segments in series, at the
+* divider's current with OUT at 0.85 V
+.param res_l = 27.79 res_i = 43u
 
 * An ideal current source drives the resistor, so the only noise at node
 * top is the resistor's own open-circuit noise voltage.
 ires 0 feed dc {res_i} ac 1
 vsense feed top 0
-xres top 0 0 sky130_fd_pr__res_high_po w={res_w} l={res_l}
+xres1 top mid1 0 sky130_fd_pr__res_high_po_5p73 l={res_l}
+xres2 mid1 mid2 0 sky130_fd_pr__res_high_po_5p73 l={res_l}
+xres3 mid2 0 0 sky130_fd_pr__res_high_po_5p73 l={res_l}
 
 * simulation temperature as a node voltage
 btemp celsius 0 v = temper

@@ -182,11 +182,14 @@ Each figure names the run that made it. Extracted means that all four leaves (pa
    * - datasheet
      - ``signoff sim signoff/parvane.toml function offset power settle noise_density psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lp=0,1 --samples 0 -j 5 --out build/signoff/parvane.datasheet``, with nominal devices
      - extracted
+   * - corners
+     - ``signoff sim signoff/parvane.toml loop closed_loop settle noise_density noise psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lp=0,1 --samples 0 -j 2 --out build/signoff/parvane.corners``, with nominal devices, on the present circuits
+     - extracted
    * - curves
-     - ``make plots``, which is ``signoff sim signoff/parvane.toml loop closed_loop settle noise_density psrr --corner tt --at lp=0,1`` and ``doc/curves.tcl``
+     - ``make plots``, which is ``signoff sim signoff/parvane.toml loop closed_loop settle noise_density psrr --corner tt --at lp=0,1 --samples 0 -j 2`` and ``doc/curves.tcl``, on the present circuits
      - extracted
 
-Where CI and the datasheet run share a figure, they agree to every printed digit.
+Where two runs share a figure, they agree to every printed digit. The corners and curves runs, the 300-sample offset run and the crossings were made on the present circuits, with M7 as 48 fingers at the unit density and the LP units of the root at L = 1.8. The figures marked CI or datasheet were made before those two changes and have not been rerun on the present circuits. That covers the offset, power, function, start-up, mode change, overload, shutdown and wake-up figures, the currents under Function, the model's figures and the linearity.
 
 Electrical characteristics
 --------------------------
@@ -207,100 +210,100 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - Run
    * - open-loop DC gain, OUT at 0.85 V
      - full
-     - 75.8
-     - 77.4
-     - 79.2
+     - 75.1
+     - 76.6
+     - 78.5
      - dB
      - at least 65
-     - CI, loop
+     - corners, loop
    * -
      - LP
-     - 69.4
-     - 71.2
-     - 72.7
+     - 68.5
+     - 70.2
+     - 71.6
      - dB
      - at least 65
-     - CI, loop
+     - corners, loop
    * - closed-loop gain at 1 kHz
      - full
-     - 3.9974
-     - 3.9978
-     - 3.9983
+     - 3.9972
+     - 3.9976
+     - 3.9981
      -
      - 3.99 to 4.01
-     - CI, closed_loop
+     - corners, closed_loop
    * -
      - LP
-     - 3.9946
-     - 3.9956
-     - 3.9963
+     - 3.9940
+     - 3.9950
+     - 3.9958
      -
      - 3.99 to 4.01
-     - CI, closed_loop
+     - corners, closed_loop
    * - closed-loop -3 dB bandwidth
      - full
-     - 5.40
-     - 7.29
-     - 10.05
+     - 5.62
+     - 7.56
+     - 10.33
      - MHz
      -
-     - CI, closed_loop
+     - corners, closed_loop
    * -
      - LP
-     - 1.92
-     - 2.51
-     - 3.49
+     - 1.80
+     - 2.33
+     - 3.20
      - MHz
      - at least 0.8
-     - CI, closed_loop
+     - corners, closed_loop
    * - loop crossover
      - full
-     - 4.01
-     - 5.18
-     - 6.79
+     - 3.96
+     - 5.11
+     - 6.71
      - MHz
      -
-     - CI, loop
+     - corners, loop
    * -
      - LP
-     - 1.67
-     - 2.11
-     - 2.81
+     - 1.52
+     - 1.91
+     - 2.52
      - MHz
      -
-     - CI, loop
+     - corners, loop
    * - phase margin
      - full
-     - 69.1
-     - 72.0
-     - 74.3
+     - 67.4
+     - 70.0
+     - 72.2
      - deg
      - at least 55
-     - CI, loop
+     - corners, loop
    * -
      - LP
-     - 77.5
-     - 80.0
-     - 81.8
+     - 76.6
+     - 79.0
+     - 80.6
      - deg
      - at least 55
-     - CI, loop
+     - corners, loop
    * - settling, 0.6 to 1.1 V at OUT, to 1 mV
      - full
-     - 108.6
-     - 108.6
-     - 155.1
+     - 128.8
+     - 166.4
+     - 202.1
      - ns
      - at most 500
-     - CI, settle
+     - corners, settle
    * -
      - LP
-     - 252.5
-     - 364.0
-     - 484.1
+     - 312.3
+     - 369.5
+     - 485.8
      - ns
      -
-     - datasheet, settle
+     - corners, settle
    * - input noise at 1 kHz
      - full
      - 39.4
@@ -308,47 +311,47 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - 47.4
      - nV/rtHz
      -
-     - datasheet, noise_density
+     - corners, noise_density
    * -
      - LP
-     - 44.1
-     - 48.7
-     - 52.1
+     - 44.7
+     - 49.3
+     - 52.5
      - nV/rtHz
      -
-     - datasheet, noise_density
+     - corners, noise_density
    * - input noise at 100 kHz, source excluded
      - full
-     - 9.87
+     - 9.85
      - 11.58
-     - 13.54
+     - 13.56
      - nV/rtHz
      - at most 18
-     - CI, noise
+     - corners, noise
    * -
      - LP
-     - 14.81
-     - 17.79
-     - 21.01
+     - 15.43
+     - 18.52
+     - 21.83
      - nV/rtHz
      - at most 30
-     - CI, noise
+     - corners, noise
    * - output noise, 10 Hz to the -3 dB bandwidth
      - full
-     - 101.4
-     - 113.5
-     - 126.7
+     - 104.3
+     - 115.9
+     - 128.2
      - uV rms
      -
-     - datasheet, noise_density
+     - corners, noise_density
    * -
      - LP
-     - 90.0
-     - 104.0
-     - 121.5
+     - 89.5
+     - 103.2
+     - 120.4
      - uV rms
      -
-     - datasheet, noise_density
+     - corners, noise_density
    * - input offset, sigma of 30 samples
      - full
      -
@@ -541,7 +544,7 @@ LP may be at either level in shutdown. The supply current is then leakage, nearl
      - 0.019
      - 0.98
 
-The project's own rows hold it to 1 uA at tt and 5 uA at every corner. At the crossings, which were run once outside CI, it is largest with slow NMOS and fast PMOS at 85 C and 1.98 V, 2.9 uA, where M7 and M5 leak about 1.1 and 1.3 uA on the schematic (see Crossings).
+The project's own rows hold it to 1 uA at tt and 5 uA at every corner. At the crossings, which were run outside CI on the present circuits (``make crossings``, extracted), it is largest with slow NMOS and fast PMOS at 85 C and 1.98 V, 3.97 uA. With M7 at half its present width, M7 and M5 leaked about 1.1 and 1.3 uA of 2.9 uA there on the schematic, and that split has not been rerun (see Crossings).
 
 When EN rises, the sink pulls the root's node down from VDD and the bias mirror pulls VBT and VBP after it. OUT first rises to about half the supply as M7 turns on ahead of the tail, and then settles to its final value. The wake-up time runs from the middle of EN's edge until OUT stays within 1 mV of its final value, after a shutdown long enough for every node to reach its leakage level, with the reference on throughout (bench ``wake``, CI, extracted):
 
@@ -606,55 +609,55 @@ PSRR is the gain from the INP source to OUT over the gain from VDD to OUT, at ea
      - LP, max
      - Unit
    * - 100 Hz
-     - 82.7
-     - 88.0
-     - 90.5
-     - 92.9
-     - 99.2
-     - 106.8
+     - 83.9
+     - 90.7
+     - 93.8
+     - 98.8
+     - 105.8
+     - 122.6
      - dB
    * - 1 kHz
-     - 82.7
-     - 87.9
-     - 90.5
-     - 92.9
-     - 99.2
-     - 106.8
+     - 83.9
+     - 90.7
+     - 93.7
+     - 98.8
+     - 105.8
+     - 120.0
      - dB
    * - 10 kHz
-     - 82.2
-     - 86.4
-     - 88.4
-     - 92.9
-     - 99.2
-     - 106.9
+     - 83.3
+     - 88.2
+     - 90.2
+     - 98.7
+     - 104.0
+     - 104.0
      - dB
    * - 100 kHz
-     - 70.3
-     - 71.5
-     - 72.5
-     - 89.9
-     - 101.6
-     - 106.9
+     - 70.5
+     - 71.7
+     - 72.7
+     - 83.2
+     - 88.4
+     - 93.4
      - dB
    * - 1 MHz
-     - 50.2
-     - 51.5
-     - 52.5
-     - 58.8
-     - 60.3
-     - 62.3
+     - 50.7
+     - 51.9
+     - 52.8
+     - 58.3
+     - 62.4
+     - 66.9
      - dB
    * - 10 MHz
-     - 24.9
-     - 26.5
-     - 28.3
-     - 19.2
-     - 21.7
-     - 24.8
+     - 25.9
+     - 27.4
+     - 29.2
+     - 18.6
+     - 21.6
+     - 25.3
      - dB
 
-Every figure is from the datasheet run, with all four leaves extracted. The lowest low-frequency figure is at ss_cold in full mode. In LP mode the rejection at 100 kHz rises above its 10 kHz figure at tt, ss_cold and ff_hot. Above the loop's crossover the rejection falls fast, and near 100 MHz the supply reaches OUT more strongly than the input does, so supply noise there must be kept out by decoupling.
+Every figure is from the corners run on the present circuits, with all four leaves extracted, and the typ column agrees with the curves run (``make plots``). At tt, PSRR is 90.7 dB at 1 kHz in full mode and 105.8 dB in LP mode. The lowest low-frequency figure is at ss_cold in full mode. In LP mode at ss_hot the rejection reads about 20 dB above the other corners below 1 kHz (122.6 and 120.0 dB), a cancellation that we have not traced, so that maximum should not be relied on. Above the loop's crossover the rejection falls fast, and from 28 to 50 MHz upward, depending on corner and mode, the supply reaches OUT more strongly than the input does, so supply noise there must be kept out by decoupling.
 
 Error budget of the ADC sample
 ------------------------------
@@ -678,17 +681,17 @@ The function row holds the worst ADC sample to within 6 mV of 4 x input in each 
      - 2.14
      - CI, offset, tt
    * - gain error over 0.5 V
-     - 0.32
-     - 0.67
-     - CI, closed_loop, ss_hot (full) and ff_hot (LP)
+     - 0.35
+     - 0.75
+     - corners, closed_loop, ss_hot (full) and ff_hot (LP)
    * - divider ratio sigma at 1.35 V
-     - 0.79
-     - 0.78
+     - 0.85
+     - 0.85
      - gain_sigma run, closed_loop, tt
    * - settling
      - 1.00
      - 1.00
-     - CI (full) and datasheet (LP), settle, ss_hot
+     - corners, settle, ss_hot
    * - ADC switch
      - 0.52
      - 0.52
@@ -696,26 +699,26 @@ The function row holds the worst ADC sample to within 6 mV of 4 x input in each 
    * - noise, rms
      - 0.14
      - 0.13
-     - datasheet, noise_density, ff_hot
+     - corners, noise_density, ff_hot
    * - total
-     - 5.31
-     - 5.52
+     - 5.40
+     - 5.67
      -
 
 The terms are found like this:
 
 - Offset is measured with OUT at 0.85 V, where the error at the capacitor is 4 x offset because the divider's four units are equal.
 - So the gain term only counts the 0.5 V from 0.85 V to either end of the output range, as 0.5 V x (1 - G/4) with G the closed-loop gain at 1 kHz.
-- The divider's ratio mismatch is a gain error of its own, which the offset bench does not see because it reads V(INP) - V(INN). Its term is the sigma of the closed-loop gain at 1 kHz over the 30 fixed-seed mismatch samples at tt, with every leaf extracted, times the 337.5 mV input at the top of the range. That sigma is 0.00234 in full mode and 0.00230 in LP mode (``signoff sim signoff/parvane.toml closed_loop --corner tt --at lp=0,1 --samples 30``, the run of the gain_sigma row). With the earlier divider of two 1.41 um halves a unit the same run gave 0.0136, which would have been 4.6 mV here.
-- Settling is taken as the settle row's whole 1 mV band. OUT is inside it 155.1 ns after a 0.5 V step in full mode, of 500 ns of tracking, and 484.1 ns after it in LP mode, of 2.5 us.
+- The divider's ratio mismatch is a gain error of its own, which the offset bench does not see because it reads V(INP) - V(INN). Its term is the sigma of the closed-loop gain at 1 kHz over the 30 fixed-seed mismatch samples at tt, with every leaf extracted, times the 337.5 mV input at the top of the range. That sigma is 0.00251 in both modes on the present circuits (``signoff sim signoff/parvane.toml loop closed_loop settle noise_density psrr --corner tt --at lp=0,1 -j 2``, whose closed_loop bench runs the gain_sigma row's 30 samples). Before M7 and the LP units changed, the row read 0.00234 and 0.00230. With the earlier divider of two 1.41 um halves a unit the same run gave 0.0136, which would have been 4.6 mV here.
+- Settling is taken as the settle row's whole 1 mV band. OUT is inside it 202.1 ns after a 0.5 V step in full mode, of 500 ns of tracking, and 485.8 ns after it in LP mode, of 2.5 us.
 - The ADC switch's error is the held sample against OUT 5 ns before the track edge (the ``switch_mv`` figure of the function bench). The bottom switch opens 3 ns before that edge and fixes the charge, and at the edge itself the top switch's charge kicks OUT.
-- Noise adds kT/C of the 2 pF at 85 C (49.7 uV) to the amplifier's output noise from ``.noise``, integrated from 10 Hz to the closed-loop -3 dB bandwidth (126.7 uV in full mode, 121.5 uV in LP mode, both at ff_hot). Noise above the -3 dB bandwidth is left out. For a single pole it would add a quarter to the amplifier's part.
+- Noise adds kT/C of the 2 pF at 85 C (49.7 uV) to the amplifier's output noise from ``.noise``, integrated from 10 Hz to the closed-loop -3 dB bandwidth (128.2 uV in full mode, 120.4 uV in LP mode, both at ff_hot). Noise above the -3 dB bandwidth is left out. For a single pole it would add a quarter to the amplifier's part.
 
-Both totals are within 6 mV. The systematic terms alone add to 2.32 mV in full mode and 2.47 mV in LP mode, against the function row's 0.69 and 1.01 mV measured on the same circuit, so the split is conservative.
+Both totals are within 6 mV. The two offset terms and the ADC switch's term come from runs made before M7 went to the unit density and the LP units to L = 1.8, and the other terms from runs on the present circuits. The systematic terms alone add to 2.35 mV in full mode and 2.55 mV in LP mode, against the function row's 0.69 and 1.01 mV measured in CI before those changes, so the split is conservative.
 
-The random terms set the margin. Counted at three sigma, with the divider and noise at three sigma too, the totals are 11.29 mV in full mode and 11.62 mV in LP mode, over the limit. The 6 mV then holds for an offset up to 0.22 mV in full mode and 0.20 mV in LP mode (0.4 sigma). A system that needs the 6 mV on nearly every part must trim the offset or calibrate it out at system level. With the offset taken out, the rest at three sigma adds to 5.11 mV in full mode and 5.20 mV in LP mode, within 6 mV.
+The random terms set the margin. Counted at three sigma, with the divider and noise at three sigma too, the totals are 11.50 mV in full mode and 11.91 mV in LP mode, over the limit. The 6 mV then holds for an offset up to 0.17 mV in full mode and 0.13 mV in LP mode (0.3 and 0.2 sigma). A system that needs the 6 mV on nearly every part must trim the offset or calibrate it out at system level. With the offset taken out, the rest at three sigma adds to 5.32 mV in full mode and 5.49 mV in LP mode, within 6 mV.
 
-The budget takes the 30-sample sigma of CI, and a sample of 30 moves with its draws. With the core alone extracted and the other leaves from their schematics, CI gave 0.647 mV in full mode and 0.724 mV in LP mode, and with every leaf extracted before the shutdown devices were added, 0.553 and 0.587 mV. Drawing the bias and the divider's eight halves, and then the shutdown devices, changed the set of devices under mismatch, and so the draws. A run of 300 samples in the first of those states (``signoff sim signoff/parvane.toml offset --corner tt --samples 300``) gave 0.513 mV in full mode and 0.563 mV in LP mode. It has not been repeated since.
+The budget takes the 30-sample sigma of CI, and a sample of 30 moves with its draws. With the core alone extracted and the other leaves from their schematics, CI gave 0.647 mV in full mode and 0.724 mV in LP mode, and with every leaf extracted before the shutdown devices were added, 0.553 and 0.587 mV. Drawing the bias and the divider's eight halves, and then the shutdown devices, changed the set of devices under mismatch, and so the draws. A run of 300 samples on the present circuits, with every leaf extracted (``signoff sim signoff/parvane.toml offset --corner tt --samples 300 -j 2``), gives a sigma of 0.501 mV in full mode and 0.553 mV in LP mode, with means of 0.039 and 0.014 mV. With those sigmas the offset terms would be 2.00 and 2.21 mV, and the totals 5.34 and 5.74 mV, still within 6 mV. The same command with the core alone extracted had given 0.513 and 0.563 mV.
 
 Behavioural model
 -----------------
@@ -833,7 +836,7 @@ The driver itself stays at the 62 dB of a 10-bit converter up to 394.5 kHz, with
 Curves
 ------
 
-Every curve is at tt, with all four leaves extracted, in both modes (full mode in blue, LP mode in orange), and is drawn by ``make plots``.
+Every curve is at tt, with all four leaves extracted, in both modes (full mode in blue, LP mode in orange), and is drawn by ``make plots`` on the present circuits.
 
 .. figure:: loop_tt.png
 

@@ -96,7 +96,7 @@ The row on the whole macro runs the function bench on one extraction of `parvane
 
 The model bench fits the model to the extracted leaves at each corner and mode and then compares the two closed loops. `doc/model.rst` has the model, its fit and every figure.
 
-The mean of the 30 offset samples, which holds the systematic part, is 0.036 mV in full mode and 0.030 mV in LP mode. The 30-sample sigma was 0.65 and 0.72 mV with the core alone extracted, 0.55 and 0.59 mV with every leaf extracted, 0.51 and 0.54 mV with the shutdown devices drawn, and is 0.51 and 0.53 mV with the divider's 21 segments, because the draws change whenever the set of devices under mismatch changes (the drawn bias, the divider's eight halves, then the reference switch, the pull-ups, the clamp and the EN inverters, then the new divider). A run of 300 samples with the core alone extracted (`signoff sim signoff/parvane.toml offset --corner tt --samples 300`) gave 0.51 and 0.56 mV, so these moves are the spread of a 30-sample estimate. In the start-up row the late reference sets the figure at every corner, and with the reference on time OUT holds within 1 mV 0.08 to 1.03 us after the ramp.
+The mean of the 30 offset samples, which holds the systematic part, is 0.036 mV in full mode and 0.030 mV in LP mode. The 30-sample sigma was 0.65 and 0.72 mV with the core alone extracted, 0.55 and 0.59 mV with every leaf extracted, 0.51 and 0.54 mV with the shutdown devices drawn, and is 0.51 and 0.53 mV with the divider's 21 segments, because the draws change whenever the set of devices under mismatch changes (the drawn bias, the divider's eight halves, then the reference switch, the pull-ups, the clamp and the EN inverters, then the new divider). A run of 300 samples on the present circuits, with every leaf extracted (`signoff sim signoff/parvane.toml offset --corner tt --samples 300 -j 2`, about three minutes), gives a sigma of 0.501 mV in full mode and 0.553 mV in LP mode, with means of 0.039 and 0.014 mV, so these moves are the spread of a 30-sample estimate. The 30-sample figures above were made before M7 went to 48 fingers and the LP units to L = 1.8, and have not been rerun since. In the start-up row the late reference sets the figure at every corner, and with the reference on time OUT holds within 1 mV 0.08 to 1.03 us after the ramp.
 
 Each leaf's configuration and the macro's also judge the drawing: DRC in KLayout's deck and Magic's full rules (no violation), LVS against the leaf's or the top's schematic, and the extraction. The macro's configuration checks its LEF abstract against the layout too (size, seven pins on their own nets' metal, every other piece of metal under an obstruction). The macro is 200 by 180 um, of which the core takes 156 by 134. Outside the core, FB carries 27.7 fF of wiring, the divider's own included (budget 30), and OUT 13.2 fF (budget 150). `doc/layout.rst` gives the floorplan of the macro and of each leaf, and each net's wiring.
 
@@ -129,7 +129,7 @@ Where a row has two tt figures, they are full mode and then LP mode. The operati
 | park_switch, Cb park switch in LP mode | at most 1500 Ohm | 286 | 638 at ss_hot | met |
 | adc_switch, ADC switch over 0.35 to 1.35 V | at most 2000 Ohm | 633 | 1723 at ss_cold | met |
 
-The crossings (mixed process corners at both temperatures and supplies, and the passives against the transistors) were run once outside CI by `make crossings`, with every leaf extracted and, for the operating-point rows, on the schematic. Every row holds there, the shutdown and wake rows among them, tail_headroom with 52.3 mV at its least (fast NMOS, slow PMOS, 1.62 V and -20 C) and shutdown_current with 2.9 uA at its most (slow NMOS, fast PMOS, 1.98 V and 85 C). `doc/crossings.rst` has the table.
+The crossings (mixed process corners at both temperatures and supplies, and the passives against the transistors) were run once outside CI by `make crossings`, with every leaf extracted and, for the operating-point rows, on the schematic. Every row holds there, the shutdown and wake rows among them, tail_headroom with 52.3 mV at its least (fast NMOS, slow PMOS, 1.62 V and -20 C), shutdown_current with 3.97 uA at its most (slow NMOS, fast PMOS, 1.98 V and 85 C) and mode_recovery with 798 ns at its most (ff_hot with high passives, full mode). These figures are from a run on the present circuits, with M7 at the unit density. `doc/crossings.rst` has the table.
 
 The linearity through the ADC's sampling, a full-scale sine of 0.96 V pp at OUT in full mode, was also run outside CI by `make linearity`, at tt and ss_cold with every leaf extracted. At OUT, SNDR is 84.3 dB at 50.8 kHz and 69.2 dB at 394.5 kHz at tt, and 62.05 dB at 394.5 kHz at ss_cold, so the driver alone stays at 10-bit class (62 dB) up to 394.5 kHz at these two corners, at ss_cold with 0.05 dB to spare. The other three corners were not run. Before M5 had its own line the same runs read 58.8 and 54.9 dB at 394.5 kHz. The second harmonic sets every figure. `doc/linearity.rst` has the tables, the held samples' figures and the one-change runs that found the cause.
 
