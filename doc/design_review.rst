@@ -145,7 +145,7 @@ Before the core was drawn, the layout, model, testbench and corner parts of the 
    * - L8
      - Once the core is drawn, its schematic is only compared, so a circuit fault planted in ``circuits/ota.spice`` moves no figure.
      - minor
-     - The circuit faults are in blocks simulated from their schematic: the divider (``divider_unit_width``, the bottom unit drawn as the 0.69 um cell) and the bias (``bias_root_unit``, the fourth root unit left out, which moves the model's fitted slew current in LP mode). The layout fault is in ``layout/ota.tcl`` (``mirror_diode_strap``).
+     - The circuit faults are in blocks simulated from their schematic: the divider (``divider_unit_width``, the bottom unit's segments drawn on the 2.85 um cell) and the bias (``bias_root_unit``, the fourth root unit left out, which moves the model's fitted slew current in LP mode). The layout fault is in ``layout/ota.tcl`` (``mirror_diode_strap``).
      - Rows ``closed_loop_gain`` and ``slew_current_low`` in ``signoff/parvane.toml`` catch the circuit faults, LVS in ``signoff/parvane_ota.toml`` the layout fault.
    * - L9
      - The start-up bench ramped supply and reference over 10 us and read 0 us in every run, at every corner, temperature and supply.
@@ -172,8 +172,8 @@ The third reading covered the plan for the drawn macro, the shutdown pin and the
    * - M1
      - Once the bias and the divider are drawn, ``bias_root_unit.patch`` and ``divider_unit_width.patch`` still edit only their schematics. The runs simulate the extractions of the unchanged scripts, so both faults are missed, or LVS refuses the mismatch and the run is void.
      - serious
-     - Done. Each circuit fault carries the same slip in the schematic and in the leaf's script, with ``build = "make -B layout"``: the root unit r3 left out of ``circuits/bias.spice`` and drawn as a dummy in ``layout/bias.tcl``, and both halves of R4 on the 0.69 um cell in ``circuits/divider.spice`` and ``layout/divider.tcl``. Each planted copy passes LVS.
-     - The faults check of ``signoff/parvane.toml`` with every leaf extracted: slew_current_low reads 34.2 uA at ff_cold under ``bias_root_unit``, and closed_loop_gain 2.47 to 2.49 under ``divider_unit_width``. The shutdown pin's fault follows the same rule: ``shutdown_pullup_pin`` moves the pull-up xur's drain from ref to the IREF pin in ``circuits/bias.spice`` and ``layout/bias.tcl``, passes LVS, and shutdown_current reads 10.4 to 11.6 uA under it.
+     - Done. Each circuit fault carries the same slip in the schematic and in the leaf's script, with ``build = "make -B layout"``: the root unit r3 left out of ``circuits/bias.spice`` and drawn as a dummy in ``layout/bias.tcl``, and R4's twelve segments on the 2.85 um cell at the 5.73 um cell's length in ``circuits/divider.spice`` and ``layout/divider.tcl``. Each planted copy passes LVS.
+     - The faults check of ``signoff/parvane.toml`` with every leaf extracted: slew_current_low reads up to 31.5 uA (ff_cold, outside the window at three of the five corners) under ``bias_root_unit``, and closed_loop_gain 2.49 to 2.50 under ``divider_unit_width``. The shutdown pin's fault follows the same rule: ``shutdown_pullup_pin`` moves the pull-up xur's drain from ref to the IREF pin in ``circuits/bias.spice`` and ``layout/bias.tcl``, passes LVS, and shutdown_current reads 10.4 to 11.9 uA under it.
    * - M2
      - M5 needed 23 mV more at ss_cold and 46 mV more at the crossing. On VBP, which M5 shared with the root and M7, density alone needed 1.9 to 3.6 times the lvt width on VBP, which no longer fits the macro and multiplies VBP's charge. A held-out run showed the drawn core losing 8.2 dB of SNDR at 394.5 kHz through OUT's coupling into VBP.
      - serious

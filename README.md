@@ -205,7 +205,7 @@ Five faults are planted, each a patch in `tests/faults/` that a sign-off run app
 | bias_root_unit | the fourth root unit of the bias left out of `circuits/bias.spice` and drawn as a dummy in `layout/bias.tcl`, so LP mode runs at a third of the full bias instead of a quarter | row slew_current_low, on the model's fitted slew current |
 | mirror_diode_strap | the strap that makes M3 a diode left out of `layout/ota.tcl` | LVS of the drawn core |
 | bias_mode_buses | the heights of the LP and LPB buses that leave the bias written the wrong way round in `layout/parvane.tcl` | LVS of the macro |
-| shutdown_pullup_pin | the pull-up xur drawn with its drain on the IREF pin instead of ref, in `circuits/bias.spice` and `layout/bias.tcl`, so with EN low the sink's 10 uA flows from VDD | row shutdown_current, 10.4 to 11.6 uA |
+| shutdown_pullup_pin | the pull-up xur drawn with its drain on the IREF pin instead of ref, in `circuits/bias.spice` and `layout/bias.tcl`, so with EN low the sink's 10 uA flows from VDD | row shutdown_current, 10.4 to 11.9 uA |
 
 ## Documents
 
