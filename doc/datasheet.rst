@@ -765,7 +765,7 @@ The model matches the loop's crossover within 0.02% and its phase margin within 
 Linearity
 ---------
 
-A coherent full-scale sine (0.96 V pp at OUT) drives the whole circuit in full mode, with all four leaves extracted, and the ADC's bottom-plate sampling takes 256 samples at 1 MS/s. The figures come from the six runs of ``make linearity`` (``signoff sim signoff/parvane.toml linearity --corner tt,ss_cold --at lp=0 --at fin_k=13,51,101``). "OUT" is the driver read 5 ns before each sampling edge, and "held" is what the sampling capacitor keeps. The transient holds no noise, so SNDR is distortion and the simulator's floor. SNDR and SFDR are in dB, THD in dBc.
+A coherent full-scale sine (0.96 V pp at OUT) drives the whole circuit, with all four leaves extracted, and the ADC's bottom-plate sampling takes 256 samples at 1 MS/s in full mode or 200 kS/s in LP mode. The figures come from the runs of ``make linearity``: full mode at the five corners at 50.8, 199.2 and 394.5 kHz (``signoff sim signoff/parvane.toml linearity --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lp=0 --at fin_k=13,51,101``), LP mode at the five corners at 78.9 kHz (``--at lp=1 --at fin_k=101``), and full mode at 394.5 kHz at the eleven crossings (``sweeps/crossings.toml``). "OUT" is the driver read 5 ns before each sampling edge, and "held" is what the sampling capacitor keeps. The transient holds no noise, so SNDR is distortion and the simulator's floor. SNDR and SFDR are in dB, THD in dBc. Full mode:
 
 .. list-table::
    :header-rows: 1
@@ -781,54 +781,128 @@ A coherent full-scale sine (0.96 V pp at OUT) drives the whole circuit in full m
      - SFDR, held
    * - tt
      - 50.8 kHz
-     - 84.3
-     - -84.3
-     - 85.2
-     - 74.3
-     - -74.5
-     - 74.9
+     - 83.8
+     - -83.8
+     - 84.6
+     - 74.4
+     - -74.6
+     - 75.1
    * - tt
      - 199.2 kHz
-     - 75.9
-     - -75.9
+     - 76.0
+     - -76.0
      - 77.3
-     - 65.2
-     - -65.2
-     - 65.7
+     - 65.3
+     - -65.4
+     - 65.9
    * - tt
      - 394.5 kHz
-     - 69.2
-     - -69.2
+     - 69.3
+     - -69.3
      - 70.0
-     - 59.2
-     - -59.2
-     - 59.7
+     - 59.3
+     - -59.4
+     - 59.8
    * - ss_cold
      - 50.8 kHz
-     - 79.6
-     - -79.6
-     - 80.4
+     - 80.0
+     - -80.0
+     - 80.6
      - 68.1
      - -68.6
      - 71.4
    * - ss_cold
      - 199.2 kHz
-     - 68.3
-     - -68.3
-     - 69.1
+     - 69.0
+     - -69.0
+     - 69.6
      - 56.9
      - -57.4
-     - 60.8
+     - 61.0
    * - ss_cold
      - 394.5 kHz
-     - 62.0
-     - -62.1
-     - 62.6
+     - 62.7
+     - -62.7
+     - 63.1
      - 50.9
      - -51.4
-     - 54.7
+     - 54.9
+   * - ss_hot
+     - 50.8 kHz
+     - 77.7
+     - -77.7
+     - 79.9
+     - 71.1
+     - -71.2
+     - 72.5
+   * - ss_hot
+     - 199.2 kHz
+     - 69.5
+     - -69.5
+     - 72.4
+     - 61.7
+     - -61.9
+     - 63.2
+   * - ss_hot
+     - 394.5 kHz
+     - 63.5
+     - -63.5
+     - 66.4
+     - 55.7
+     - -55.9
+     - 57.1
+   * - ff_cold
+     - 50.8 kHz
+     - 87.4
+     - -87.4
+     - 87.8
+     - 76.0
+     - -77.9
+     - 79.6
+   * - ff_cold
+     - 199.2 kHz
+     - 78.7
+     - -78.7
+     - 79.3
+     - 70.4
+     - -70.8
+     - 71.7
+   * - ff_cold
+     - 394.5 kHz
+     - 71.9
+     - -71.9
+     - 72.2
+     - 65.0
+     - -65.2
+     - 65.7
+   * - ff_hot
+     - 50.8 kHz
+     - 80.0
+     - -80.0
+     - 80.9
+     - 72.2
+     - -72.4
+     - 73.9
+   * - ff_hot
+     - 199.2 kHz
+     - 74.9
+     - -75.0
+     - 77.6
+     - 69.4
+     - -69.5
+     - 71.5
+   * - ff_hot
+     - 394.5 kHz
+     - 69.3
+     - -69.3
+     - 71.6
+     - 64.9
+     - -64.9
+     - 66.8
 
-The driver itself stays at the 62 dB of a 10-bit converter up to 394.5 kHz, with 69.2 dB at tt and 62.05 dB at ss_cold. At ss_cold that is a margin of only 0.05 dB. The second harmonic sets every figure, and it grows by 15 to 18 dB from 50.8 to 394.5 kHz as the loop gain falls (about 23 dB of loop gain is left at 394.5 kHz in the CI run's loop bench). At ss_cold what remains is the tail's current changing as its drain follows the input near the top of the range. The tail M5 has a bias line of its own, so the output's pull on the load's gates does not reach it. Before that change, with the core as first drawn and alone extracted, the same runs read 58.8 dB at tt and 54.9 dB at ss_cold at 394.5 kHz. The held samples lose a further 10 to 11.5 dB, most of it in the ADC's own sampling switch: a second ADC model fed by an ideal gain of 4 reaches only 61.8 dB at tt and 51.7 dB at ss_cold for 394.5 kHz. The Linearity notes give the harmonics and the runs behind this paragraph.
+In LP mode at 78.9 kHz, SNDR at OUT is 64.7 dB at tt, 62.4 dB at ss_cold, 63.6 dB at ss_hot, 65.5 dB at ff_cold and 65.8 dB at ff_hot, and of the held samples 62.5, 59.5, 61.2, 64.4 and 64.4 dB.
+
+At 394.5 kHz in full mode, SNDR at OUT reaches 64 dB, the aim at every corner, at tt (69.3 dB), ff_cold (71.9 dB) and ff_hot (69.3 dB), and misses it at ss_cold (62.7 dB) and ss_hot (63.5 dB), which still meet the 62 dB of a 10-bit converter and the ``sndr_out`` row (CI). At the eleven crossings it reads 62.2 dB (fn_sp_cold_1v62) to 71.8 dB (sn_fp_cold_1v98), 62 dB or more at each. Cold, the second harmonic leads, from the tail's current changing as its drain follows the input. Hot at 1.62 V, the third harmonic rises to meet it, from the load M7 near its knee as OUT reaches 1.35 V (Design failures, Linearity at the hot corners). In LP mode the second harmonic sets every figure, and its cause has not been traced. In full mode the held samples lose 4.4 to 11.8 dB against OUT at 394.5 kHz, at tt and the slow corners mostly in the ADC's own sampling switch: a second ADC model fed by an ideal gain of 4 reaches 61.9 dB at tt, 51.7 dB at ss_cold and 56.7 dB at ss_hot. The Linearity notes give the harmonics, the crossings and the runs behind this section.
 
 Curves
 ------
@@ -857,7 +931,7 @@ Every curve is at tt, with all four leaves extracted, in both modes (full mode i
 
 .. figure:: sndr_full.png
 
-   SNDR against input frequency in full mode at tt (blue) and ss_cold (orange), at OUT and of the held samples, with the 62 dB of a 10-bit converter in grey (bench linearity). Generated by ``make linearity``.
+   SNDR at OUT at the sampling instant against input frequency in full mode, one line a corner: tt (blue), ss_cold (orange), ss_hot (red), ff_cold (green) and ff_hot (purple), with the 62 dB of a 10-bit converter in grey (bench linearity, all four leaves extracted). Generated by ``make linearity``.
 
 Layout
 ------

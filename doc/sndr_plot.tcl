@@ -60,5 +60,5 @@ foreach corner {tt ss_cold ss_hot ff_cold ff_hot} colour {"#1f5fbf" "#d0602a" "#
     incr y 18
 }
 plot::labels $panel $freqTicks $sndrTicks {format %g} {format %g}
-plot::titles $panel "SNDR at OUT at the sampling instant (dB), full mode, 0.96 V pp, 1 MS/s; grey line 62 dB" "input frequency (kHz)"
+plot::titles $panel "SNDR at OUT (dB), full mode, 0.96 V pp, 1 MS/s; grey line 62 dB" "input frequency (kHz)"
 plot::render $png [expr {$left + $width + 40}] $y
