@@ -11,32 +11,32 @@ module parvane_amp(VDD, VSS, INP, INN, OUT, LP, EN);
     // except cc (the drawn Cc) and cin (the pair's gate), which it keeps.
 
     // full mode
-    parameter real vos_full = -33e-6 from [-0.1:0.1];
-    parameter real a0_full = 7400 from [1:inf);
-    parameter real gm1_full = 0.736e-3 from (0:inf);
+    parameter real vos_full = -2.55e-05 from [-0.1:0.1];
+    parameter real a0_full = 6769 from [1:inf);
+    parameter real gm1_full = 0.72e-3 from (0:inf);
     parameter real cc_full = 5.5e-12 from (0:inf);
     parameter real cin_full = 0.65e-12 from [0:inf);
-    parameter real islew_full = 87.0e-6 from (0:inf);
-    parameter real p2_full = 24.0e6 from (0:inf);
+    parameter real islew_full = 91.2e-6 from (0:inf);
+    parameter real p2_full = 25.4e6 from (0:inf);
     parameter real white_full = 7.41e-9 from [0:inf);
     parameter real flicker_full = 1.33e-6 from [0:inf);
-    parameter real tau_full = 3.61e-6 from (0:inf);
-    parameter real ctail_full = 0 from [0:inf);
-    parameter real fmirror_full = 10e6 from (0:inf);
+    parameter real tau_full = 3.87e-6 from (0:inf);
+    parameter real ctail_full = 2.52e-12 from [0:inf);
+    parameter real fmirror_full = 3.66e6 from (0:inf);
 
     // LP mode
-    parameter real vos_lp = -12e-6 from [-0.1:0.1];
-    parameter real a0_lp = 3620 from [1:inf);
-    parameter real gm1_lp = 0.215e-3 from (0:inf);
+    parameter real vos_lp = -9.58e-06 from [-0.1:0.1];
+    parameter real a0_lp = 3225 from [1:inf);
+    parameter real gm1_lp = 0.194e-3 from (0:inf);
     parameter real cc_lp = 4e-12 from (0:inf);
     parameter real cin_lp = 0.56e-12 from [0:inf);
-    parameter real islew_lp = 21.3e-6 from (0:inf);
-    parameter real p2_lp = 14.8e6 from (0:inf);
-    parameter real white_lp = 15.3e-9 from [0:inf);
-    parameter real flicker_lp = 1.44e-6 from [0:inf);
-    parameter real tau_lp = 3.91e-6 from (0:inf);
-    parameter real ctail_lp = 0 from [0:inf);
-    parameter real fmirror_lp = 10e6 from (0:inf);
+    parameter real islew_lp = 19.8e-6 from (0:inf);
+    parameter real p2_lp = 13.5e6 from (0:inf);
+    parameter real white_lp = 16.1e-9 from [0:inf);
+    parameter real flicker_lp = 1.45e-6 from [0:inf);
+    parameter real tau_lp = 4e-6 from (0:inf);
+    parameter real ctail_lp = 1.04e-12 from [0:inf);
+    parameter real fmirror_lp = 2.22e6 from (0:inf);
 
     parameter real rout = 5 from (0:inf);
     parameter real lp_width = 0.05 from (0:inf);

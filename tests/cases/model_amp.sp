@@ -14,9 +14,9 @@ rin src inp 1k noisy=0
 nmod vdd 0 inp inn out lp vdd parvane_amp
 .model parvane_amp parvane_amp
 + vos_full=1m a0_full=1000 gm1_full=0.1m cc_full=1.591549p cin_full=0 islew_full=2u
-+ p2_full=100meg white_full=10n flicker_full=1u
++ p2_full=100meg white_full=10n flicker_full=1u ctail_full=0
 + vos_lp=0 a0_lp=2000 gm1_lp=0.1m cc_lp=1.591549p cin_lp=0 islew_lp=2u
-+ p2_lp=100meg white_lp=0 flicker_lp=0
++ p2_lp=100meg white_lp=0 flicker_lp=0 ctail_lp=0
 rtop out inn 15k noisy=0
 rbot inn 0 5k noisy=0
 cload out 0 2p

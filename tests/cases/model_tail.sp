@@ -1,8 +1,8 @@
 Parvane amplifier model driven in common mode, with and without the tail's term
 * Both inputs follow one source, so vid is zero and OUT moves only through
 * the tail's term. ctail 2 pF into cc 1.59 pF behind a 1 MHz mirror pole,
-* p2 at 1 GHz so that it barely counts. The second instance keeps the
-* default ctail of zero.
+* p2 at 1 GHz so that it barely counts. The second instance has ctail at
+* zero.
 .control
 set num_threads=1
 .endc
@@ -16,7 +16,7 @@ vlp lp0 0 0
 + p2_full=1g white_full=0 flicker_full=0 ctail_full=2p fmirror_full=1meg
 .model parvane_ref parvane_amp
 + vos_full=0 a0_full=1000 gm1_full=0.1m cc_full=1.591549p cin_full=0 islew_full=2u
-+ p2_full=1g white_full=0 flicker_full=0
++ p2_full=1g white_full=0 flicker_full=0 ctail_full=0
 
 .control
 ac dec 100 1k 1g

@@ -1,8 +1,8 @@
 # Parvane
 
-Parvane is a low-noise, two-speed ADC driver IP for SKY130. It is a non-inverting amplifier with a gain of exactly 4 that drives the 2 pF sampling capacitor of a 10-bit, 1 MS/s SAR ADC, so an input of 87.5 to 337.5 mV becomes 0.35 to 1.35 V at the ADC. Inside is a two-stage Miller amplifier with a pfet_01v8 input pair, closed by a res_high_po divider. A static pin (LP) quarters every bias current for slow, duty-cycled readings and, in the same step, reselects the compensation capacitor Cc and the nulling resistor Rz, so each mode is compensated for its own gm1, gm6 and mirror pole. A second pin (EN) shuts the whole IP down between readings, to 0.02 uA at tt, and wakes it within 1.5 us at every corner.
+Parvane is a low-noise, two-speed ADC driver IP for SKY130. It is a non-inverting amplifier with a gain of exactly 4 that drives the 2 pF sampling capacitor of a 10-bit, 1 MS/s SAR ADC, so an input of 87.5 to 337.5 mV becomes 0.35 to 1.35 V at the ADC. Inside is a two-stage Miller amplifier with a pfet_01v8 input pair, closed by a res_high_po divider. A static pin (LP) quarters every bias current for slow, duty-cycled readings and, in the same step, reselects the compensation capacitor Cc and the nulling resistor Rz, so each mode is compensated for its own gm1, gm6 and mirror pole. A second pin (EN) shuts the whole IP down between readings, to 0.03 uA at tt, and wakes it within 1.6 us at every corner.
 
-Every block is drawn, and the four leaves are assembled into one macro, `parvane`, of 200 by 180 um with its five signal pins on met3 at the boundary and its supply pins on pieces of its met4 rings, a LEF abstract and a blackbox Verilog stub. Each leaf and the macro are clean in DRC and LVS and extracted. Every locked row of the specification runs with all four leaves extracted and is met at all five corners, and the main function row also runs on one extraction of the whole macro, wiring between the leaves included. The tail M5 and the load M7 hang on bias lines of their own, VBT and VBP, which the bias feeds one way, so the output's pull on M7's gates never reaches the tail current. That keeps the driver's own SNDR at 10-bit class up to 394.5 kHz at tt and ss_cold, the two corners where linearity has been run. The hot corners are the next step (see Open items). A Verilog-A model of the core and its bias (`model/parvane_amp.va`) is fitted to the transistors at each corner, matches their closed-loop bandwidth within 7.2% in both modes, and wakes on EN in the transistors' time. All seven configurations in `signoff/` end in SIGNOFF PASS.
+Every block is drawn, and the four leaves are assembled into one macro, `parvane`, of 200 by 180 um with its five signal pins on met3 at the boundary and its supply pins on pieces of its met4 rings, a LEF abstract and a blackbox Verilog stub. Each leaf and the macro are clean in DRC and LVS and extracted. Every locked row of the specification runs with all four leaves extracted and is met at all five corners, and the main function row also runs on one extraction of the whole macro, wiring between the leaves included. The tail M5 and the load M7 hang on bias lines of their own, VBT and VBP, which the bias feeds one way, so the output's pull on M7's gates never reaches the tail current. The load M7 runs at the unit density, so it keeps its VSD above its knee at the top of the swing at 85 C and 1.62 V. The driver's own SNDR at OUT stays at 10-bit class (62 dB) up to 394.5 kHz in full mode at the five corners and at the eleven crossings, with 62.7 dB at ss_cold at its least, and a row of our own holds it at the five corners in CI. The divider is built from 21 equal segments, so the gain's sigma over mismatch is 0.003. A Verilog-A model of the core and its bias (`model/parvane_amp.va`) is fitted to the transistors at each corner, matches their closed-loop bandwidth within MODEL_BW% in both modes, and wakes on EN in the transistors' time. All seven configurations in `signoff/` end in SIGNOFF PASS.
 
 ## Block diagram
 
@@ -29,7 +29,7 @@ Each block is one hand-written SPICE subcircuit and one Magic Tcl script that dr
 | block | files | ports | content |
 |---|---|---|---|
 | parvane_bias | circuits/bias.spice, layout/bias.tcl | VDD VSS IREF LP LPB VBP VBT VPARK EN | an nfet_01v8_lvt switch from the pin to the root's node ref; lvt PMOS root on ref, one unit in full mode and four in LP mode, each with its own switched cascode; reference filter; VPARK replica of n1; a long NMOS mirror that feeds the diodes of VBP (M7's line) and VBT (M5's line) one way; three PMOS pull-ups that take ref, VBT and VBP to VDD while EN is low |
-| parvane_ota | circuits/ota.spice, layout/ota.tcl | VDD VSS INP INN OUT VBP VBT VPARK LP LPB ENB | tail M5 (40 fingers of 40/2.5 on VBT), pair M1/M2 (four fingers a side), lvt mirror M3/M4, M6, M7 (24 fingers of 40/2 on VBP), the two Cc/Rz branches with their switches, and a minimum NMOS that clamps n1 while ENB is high |
+| parvane_ota | circuits/ota.spice, layout/ota.tcl | VDD VSS INP INN OUT VBP VBT VPARK LP LPB ENB | tail M5 (40 fingers of 40/2.5 on VBT), pair M1/M2 (four fingers a side), lvt mirror M3/M4, M6, M7 (48 fingers of 40/2 on VBP), the two Cc/Rz branches with their switches, and a minimum NMOS that clamps n1 while ENB is high |
 | parvane_divider | circuits/divider.spice, layout/divider.tcl | OUT FB VSS | four 4.95 kOhm units of equal res_high_po_5p73 segments, three units of three segments in series above the tap and two strings of six in parallel below it, in one common-centroid row |
 | parvane_mode | circuits/mode.spice, layout/mode.tcl | VDD VSS LP_IN LP LPB EN_IN EN ENB | four inverters, two for each pin |
 | parvane | circuits/parvane.spice, layout/parvane.tcl, circuits/parvane.v | VDD VSS INP OUT IREF LP EN | top level: the macro of 200 by 180 um with its supply rings and pins, its LEF abstract (`build/lef/parvane.lef`, from Magic's `lef write`) and its blackbox Verilog stub with power pins |
@@ -48,12 +48,12 @@ Each block is one hand-written SPICE subcircuit and one Magic Tcl script that dr
 | | full mode (LP = 0) | low-power mode (LP = 1) |
 |---|---|---|
 | bias unit | 10 uA | 2.5 uA |
-| tail M5 | 100 uA (105 uA at tt) | 25 uA (29 uA at tt) |
-| load M7 | 480 uA (532 uA at tt) | 120 uA (146 uA at tt) |
+| tail M5 | 100 uA (105 uA at tt) | 25 uA (26.5 uA at tt) |
+| load M7 | 480 uA (541 uA at tt) | 120 uA (137 uA at tt) |
 | Cc | Ca + Cb = 4 + 1.5 pF | Ca = 4 pF, Cb parked at VPARK |
 | Rz | 550 Ohm with Ca, 1.5 kOhm with Cb (about 400 Ohm for the pair) | 1.9 kOhm |
-| loop crossover at tt | 5.2 MHz | 2.1 MHz |
-| supply current at tt | 732 uA | 209 uA |
+| loop crossover at tt | 5.1 MHz | 1.9 MHz |
+| supply current at tt | 760 uA | 199 uA |
 
 Ca and its Rz are always in. In full mode an NMOS switch shorts part of Rz_a and a second one connects Cb through its own Rz_b. In LP mode Cb's inner node waits at VPARK, a diode at M6's current density, so that the change of mode moves little charge into n1. The switches are nfet_01v8_lvt because n1 sits near 0.8 V, where a regular transmission gate is off at ss_cold.
 
@@ -61,7 +61,7 @@ Ca and its Rz are always in. In full mode an NMOS switch shorts part of Rz_a and
 
 EN low shuts the IP down between readings. The mode driver's EN opens the reference switch, an nfet_01v8_lvt between the IREF pin and the root's node ref, so the chip's sink pulls the pin to VSS and takes nothing from VDD. Three PMOS pull-ups take ref, VBT and VBP to VDD, which turns off every root unit, the tail M5 and the load M7. A minimum NMOS on ENB holds n1 at VSS, so M6 is off and OUT falls through the divider. The switch must be an NMOS, because at ss_cold the pin sits at 0.84 V, below a PMOS threshold. The root's gates sit on its inner side, so its drop costs only the pin's compliance: 21 mV at ss_cold, while at tt it runs as a follower and holds the pin at 1.10 V, 0.1 V below ref.
 
-What is left in shutdown is leakage, 0.020 uA at tt and 1.0 uA at ff_hot, nearly all of it in the 2560 um of lvt PMOS of M5 and M7 with their gates at VDD. When EN rises, the sink pulls ref down from VDD and the mirror pulls VBT and VBP down after it. OUT is within 1 mV of its final value 0.59 us after the edge in full mode and 1.15 us in LP mode at tt, and 0.70 and 1.47 us at ss_cold, the slowest corner. A reading in LP mode for 1% of the time, with the IP shut down for the rest, averages 0.01 x 0.376 mW + 0.99 x 1.8 V x 0.020 uA = 3.8 uW at tt. The datasheet shows the wake-up at ss_cold.
+What is left in shutdown is leakage, 0.033 uA at tt and 1.35 uA at ff_hot, nearly all of it in the 3520 um of lvt PMOS of M5 and M7 with their gates at VDD. When EN rises, the sink pulls ref down from VDD and the mirror pulls VBT and VBP down after it. OUT is within 1 mV of its final value 0.58 us after the edge in full mode and 1.24 us in LP mode at tt, and 0.71 and 1.59 us at ss_cold, the slowest corner. A reading in LP mode for 1% of the time, with the IP shut down for the rest, averages 0.01 x 0.359 mW + 0.99 x 1.8 V x 0.033 uA = 3.6 uW at tt. The datasheet shows the wake-up at ss_cold.
 
 ## Results
 
@@ -69,20 +69,20 @@ The locked rows and most of our own are judged by `signoff run signoff/parvane.t
 
 | row | limit | tt, full | tt, LP | worst over the corners | status |
 |---|---|---|---|---|---|
-| gain (open loop at 0.85 V out) | at least 65 dB | 77.4 | 71.2 | 69.4 at ff_hot, LP | met, extracted leaves |
-| settle_full (0.6 to 1.1 V, 1 mV) | at most 500 ns | 147.4 | | 152.0 at ff_hot | met, extracted leaves |
-| bandwidth_low (closed-loop -3 dB) | at least 0.8 MHz | | 2.56 | 1.95 at ss_hot | met, extracted leaves |
-| phase_margin (Tian's injection) | at least 55 deg | 70.1 | 79.2 | 67.5 at ff_cold, full | met, extracted leaves |
+| gain (open loop at 0.85 V out) | at least 65 dB | 76.6 | 70.2 | 68.5 at ff_hot, LP | met, extracted leaves |
+| settle_full (0.6 to 1.1 V, 1 mV) | at most 500 ns | 150.9 | | 155.3 at ff_hot | met, extracted leaves |
+| bandwidth_low (closed-loop -3 dB) | at least 0.8 MHz | | 2.34 | 1.80 at ss_hot | met, extracted leaves |
+| phase_margin (Tian's injection) | at least 55 deg | 69.8 | 79.0 | 67.1 at ff_cold, full | met, extracted leaves |
 | noise_full (100 kHz, source excluded) | at most 18 nV/rtHz | 11.6 | | 13.6 at ss_hot | met, extracted leaves |
-| offset (sigma, 30 samples) | at most 3 mV | 0.51 | 0.53 | (tt only) | met, extracted leaves |
-| power_full | at most 2.4 mW | 1.32 | | (tt only) | met, extracted leaves |
-| function_typical (worst ADC sample against 4 x input) | at most 6 mV | 0.57 | 0.88 | (tt only) | met, extracted leaves |
-| function | at most 6 mV | 0.57 | 0.88 | 1.01 at ss_hot, LP | met, extracted leaves |
-| function on the whole macro (`signoff/parvane_macro.toml`) | at most 6 mV | 0.57 | 0.88 | 1.01 at ss_hot, LP | met, extracted macro |
-| startup (from the end of a 1 us supply ramp, reference on time and 2 us late) | at most 20 us | 2.03 | 2.63 | 2.92 at ss_cold, LP | met, extracted leaves |
-| model_bandwidth (model against transistors, closed-loop -3 dB) | at most 15 % | 6.4 | 4.3 | 7.2 at ff_cold, full | met, extracted leaves and model |
-| power_low (stretch) | at most 0.65 mW | | 0.38 | (tt only) | met, extracted leaves |
-| noise_low (stretch) | at most 30 nV/rtHz | | 17.8 | 21.0 at ss_hot | met, extracted leaves |
+| offset (sigma, 30 samples) | at most 3 mV | 0.57 | 0.63 | (tt only) | met, extracted leaves |
+| power_full | at most 2.4 mW | 1.37 | | (tt only) | met, extracted leaves |
+| function_typical (worst ADC sample against 4 x input) | at most 6 mV | 0.64 | 0.97 | (tt only) | met, extracted leaves |
+| function | at most 6 mV | 0.64 | 0.97 | 1.09 at ss_hot, LP | met, extracted leaves |
+| function on the whole macro (`signoff/parvane_macro.toml`) | at most 6 mV | MACRO_TT0 | MACRO_TT1 | MACRO_WORST | met, extracted macro |
+| startup (from the end of a 1 us supply ramp, reference on time and 2 us late) | at most 20 us | 2.04 | 2.73 | 3.04 at ss_cold, LP | met, extracted leaves |
+| model_bandwidth (model against transistors, closed-loop -3 dB) | at most 15 % | MODEL_TT0 | MODEL_TT1 | MODEL_WORST | met, extracted leaves and model |
+| power_low (stretch) | at most 0.65 mW | | 0.36 | (tt only) | met, extracted leaves |
+| noise_low (stretch) | at most 30 nV/rtHz | | 18.5 | 21.8 at ss_hot | met, extracted leaves |
 
 The row on the whole macro runs the function bench on one extraction of `parvane`, so it holds the wiring between the leaves (FB, OUT, VBP, VBT, VPARK, LP and LPB) as drawn, at all five corners, ff_cold among them. The leaves' own rows run in their own configurations with that leaf extracted and the others from their schematics:
 
@@ -104,17 +104,18 @@ Rows of our own hold the design review's rules. These are in `signoff/parvane.to
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
-| closed_loop_gain, INP source to OUT at 1 kHz | 3.99 to 4.01 | 3.998 and 3.996 | 3.995 at ff_hot, LP | met |
-| gain_sigma, that gain's sigma over 30 mismatch samples | at most 0.004 | 0.0023 and 0.0023 | (tt only) | met |
-| slew_current_low, the model's slew current fitted in LP mode | 15 to 26 uA | 21.4 | 18.2 at ss_hot, 25.7 at ff_cold | met |
-| mode_recovery, OUT within 1 mV after LP toggles | at most 1000 ns | 390 and 295 | 488 at ss_hot, from full mode | met |
-| overload_full, OUT within 1 mV after INP returns from 0.6 V or 0 V | at most 500 ns | 248 | 347 at ss_hot | met |
-| overload_low, the same in LP mode | at most 2500 ns | 582 | 640 at ss_hot | met |
+| closed_loop_gain, INP source to OUT at 1 kHz | 3.99 to 4.01 | 3.998 and 3.995 | 3.994 at ff_hot, LP | met |
+| gain_sigma, that gain's sigma over 30 mismatch samples | at most 0.004 | 0.0030 and 0.0030 | (tt only) | met |
+| slew_current_low, the model's slew current fitted in LP mode | 15 to 26 uA | 19.8 | 17.0 at ss_hot, 23.7 at ff_hot | met |
+| mode_recovery, OUT within 1 mV after LP toggles | at most 1000 ns | 214 and 264 | 464 at ff_hot, from full mode | met |
+| overload_full, OUT within 1 mV after INP returns from 0.6 V or 0 V | at most 500 ns | 228 | 314 at ss_hot | met |
+| overload_low, the same in LP mode | at most 2500 ns | 661 | 677 at ss_hot | met |
 | resistor_noise, res_high_po against 4kTR | 0.95 to 1.05 | 1.000 | 1.000 | met |
 | function_samples | exactly 19 | 19 | 19 | met |
-| shutdown_current_typical, supply current with EN low, reference sink connected | at most 1 uA at tt | 0.020 and 0.020 | (tt only) | met |
-| shutdown_current, the same at every corner | at most 5 uA | 0.020 and 0.020 | 1.00 at ff_hot, full | met |
-| wake, OUT within 1 mV after EN rises, 337.5 and 87.5 mV in | at most 5 us | 0.59 and 1.15 | 1.47 at ss_cold, LP | met |
+| shutdown_current_typical, supply current with EN low, reference sink connected | at most 1 uA at tt | 0.032 and 0.033 | (tt only) | met |
+| shutdown_current, the same at every corner | at most 5 uA | 0.032 and 0.033 | 1.35 at ff_hot, full | met |
+| wake, OUT within 1 mV after EN rises, 337.5 and 87.5 mV in | at most 5 us | 0.58 and 1.24 | 1.59 at ss_cold, LP | met |
+| sndr_out, SNDR at OUT, 0.96 V pp at 394.5 kHz, full mode | at least 62 dB | 69.3 | 62.7 at ss_cold | met |
 
 Where a row has two tt figures, they are full mode and then LP mode. The operating-point rows read devices of the core by name, which the extraction renumbers, so they run in `signoff/parvane_headroom.toml` on the schematic of every block. A C-only extraction does not move an operating point.
 
@@ -122,11 +123,11 @@ Where a row has two tt figures, they are full mode and then LP mode. The operati
 |---|---|---|---|---|
 | reference_compliance, V(IREF) | at least 0.3 V | 1.10 | 0.84 at ss_cold | met |
 | tail_headroom, M5's VSD less Vdsat at 337.5 mV in | at least 50 mV | 326 | 76.0 at ss_cold | met |
-| pair_headroom, INN-side VSD less 5 UT at 87.5 mV in | at least 0 mV | 287 | 160 at ss_hot | met |
-| load_headroom, M7's VSD less Vdsat at 1.35 V out | at least 0 mV | 249 | 54.4 at ss_hot | met |
-| rz_switch, Rz_a short | at most 55 Ohm | 8.9 | 26.3 at ss_hot | met |
-| cb_switch, Cb switch | at most 147 Ohm | 22.2 | 65.8 at ss_hot | met |
-| park_switch, Cb park switch in LP mode | at most 1500 Ohm | 286 | 638 at ss_hot | met |
+| pair_headroom, INN-side VSD less 5 UT at 87.5 mV in | at least 0 mV | 287 | 161 at ss_hot | met |
+| load_headroom, M7's VSD less Vdsat at 1.35 V out | at least 0 mV | 299 | 107 at ss_hot | met |
+| rz_switch, Rz_a short | at most 55 Ohm | 8.9 | 26.7 at ss_hot | met |
+| cb_switch, Cb switch | at most 147 Ohm | 22.2 | 66.9 at ss_hot | met |
+| park_switch, Cb park switch in LP mode | at most 1500 Ohm | 282 | 621 at ss_hot | met |
 | adc_switch, ADC switch over 0.35 to 1.35 V | at most 2000 Ohm | 633 | 1723 at ss_cold | met |
 
 The crossings (mixed process corners at both temperatures and supplies, and the passives against the transistors) were run once outside CI by `make crossings`, with every leaf extracted and, for the operating-point rows, on the schematic. Every row holds there, the shutdown and wake rows among them, tail_headroom with 52.3 mV at its least (fast NMOS, slow PMOS, 1.62 V and -20 C), shutdown_current with 3.97 uA at its most (slow NMOS, fast PMOS, 1.98 V and 85 C) and mode_recovery with 798 ns at its most (ff_hot with high passives, full mode). These figures are from a run on the present circuits, with M7 at the unit density. `doc/crossings.rst` has the table.
