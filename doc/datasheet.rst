@@ -723,7 +723,7 @@ The budget takes the 30-sample sigma of CI, and a sample of 30 moves with its dr
 Behavioural model
 -----------------
 
-``model/parvane_amp.va`` (Verilog-A for OpenVAF) stands in for the core and its bias in system simulations. Each mode has its own two poles, a tanh slew limit, offset, and white and flicker noise at the input, and the LP pin's level chooses between the two parameter sets through a smooth function. EN reaches it through a smooth weight that follows the pin through a first-order lag, and the slew current and the output's drive scale with that weight, so a system simulation can duty-cycle the model. The model bench fits it to the transistors at each corner, with all four leaves extracted, and then compares the two closed loops. The notes titled Amplifier model give the equations, the fit and every figure. The table gives the fitted parameters at tt and the agreement over the five corners, from the model bench of the CI run.
+``model/parvane_amp.va`` (Verilog-A for OpenVAF) stands in for the core and its bias in system simulations. Each mode has its own two poles, a tanh slew limit, offset, and white and flicker noise at the input, and the LP pin's level chooses between the two parameter sets through a smooth function. EN reaches it through a smooth weight that follows the pin through a first-order lag, and the slew current and the output's drive scale with that weight, so a system simulation can duty-cycle the model. The model bench fits it to the transistors at each corner, with all four leaves extracted, and then compares the two closed loops. The notes titled Amplifier model give the equations, the fit and every figure. The table gives the fitted parameters at tt and the agreement over the five corners, from the model bench of ``signoff run signoff/parvane.toml --only spec`` on the design as it stands, with every leaf extracted.
 
 .. list-table::
    :header-rows: 1
@@ -733,37 +733,40 @@ Behavioural model
      - Full mode
      - LP mode
    * - closed-loop -3 dB bandwidth, model against transistors, worst corner
-     - 6.9% high (ff_cold)
-     - 5.1% high (ff_cold)
+     - 2.9% high (ff_cold)
+     - 1.1% high (ff_cold)
    * - open-loop gain a0 at tt
-     - 77.4 dB
-     - 71.2 dB
+     - 76.6 dB
+     - 70.2 dB
    * - gm1 at tt (cc 5.5 and 4 pF)
-     - 0.736 mS
-     - 0.215 mS
+     - 0.720 mS
+     - 0.194 mS
    * - second pole p2 at tt
-     - 24.0 MHz
-     - 14.8 MHz
+     - 25.4 MHz
+     - 13.5 MHz
+   * - tail capacitance ctail and mirror pole fmirror at tt
+     - 2.52 pF, 3.66 MHz
+     - 1.04 pF, 2.22 MHz
    * - slew current islew at tt
-     - 87.0 uA
-     - 21.3 uA
+     - 91.2 uA
+     - 19.8 uA
    * - white noise at tt, without the divider
      - 7.41 nV/rtHz
-     - 15.30 nV/rtHz
+     - 16.13 nV/rtHz
    * - EN lag's time constant tau at tt
-     - 3.61 us
-     - 3.91 us
+     - 3.87 us
+     - 4.00 us
    * - slew rate on the settle step, model against transistors, all corners
      - within 1.3%
      - within 0.7%
    * - settling time of the 0.6 to 1.1 V step, model against transistors
-     - 15% fast to 9% slow
-     - 7% to 14% slow
+     - 3% to 91% slow
+     - 18% to 27% slow
    * - wake-up time from EN's edge, model against transistors, all corners
-     - within 0.08%
-     - within 0.08%
+     - within 0.3%
+     - within 0.3%
 
-The model matches the loop's crossover within 0.02% and its phase margin within 0.15 degrees. It holds no output swing limit, no supply current and no supply dependence, so it must not be used for start-up, headroom, shutdown current or supply rejection. Its wake-up matches the transistors' time to the 1 mV band, not the shape of the waveform, and its OUT falls about twice as fast as theirs after EN falls (Amplifier model, Shutdown and wake-up).
+The model matches the loop's crossover within 0.06% and its phase margin within 0.14 degrees. Its settling to 1 mV is slower than the transistors', up to twice at ss_hot in full mode, so settling figures must come from the transistors. It holds no output swing limit, no supply current and no supply dependence, so it must not be used for start-up, headroom, shutdown current or supply rejection. Its wake-up matches the transistors' time to the 1 mV band, not the shape of the waveform, and its OUT falls about twice as fast as theirs after EN falls (Amplifier model, Shutdown and wake-up).
 
 Linearity
 ---------

@@ -165,47 +165,47 @@ Printed figures
 Results
 -------
 
-Every figure below is from the model bench of the CI run::
+Every figure below is from the model bench of the sign-off run on the design as it stands::
 
-    signoff run signoff/parvane.toml -j 4
+    signoff run signoff/parvane.toml --only spec -j 4
 
 which runs it at tt, ss_cold, ss_hot, ff_cold and ff_hot in both modes. The transistors are all four leaves as extracted from their layouts (capacitance only), wired by the top level's schematic. Units are those of the printed names (%, MHz, degrees, V/us, ns and nV/rtHz at 100 kHz).
 
 =======  ==  ============  ======  ============  ======  ============  ========  ==============  =========  ===============  =====  ===========
 corner   lp  bw_error_pct  bw_mhz  bw_model_mhz  pm_deg  pm_model_deg  slew_vus  slew_model_vus  settle_ns  settle_model_ns  en_nv  en_model_nv
 =======  ==  ============  ======  ============  ======  ============  ========  ==============  =========  ===============  =====  ===========
-tt       0   5.9           7.29    7.73          72.0    72.0          10.69     10.60           109        111              11.6   11.6
-tt       1   3.9           2.51    2.61          80.0    79.8          4.10      4.09            364        403              17.8   17.8
-ss_cold  0   5.9           6.87    7.28          73.6    73.6          10.13     10.07           126        132              10.7   10.7
-ss_cold  1   3.3           2.33    2.40          81.8    81.7          3.86      3.86            414        442              16.0   16.0
-ss_hot   0   5.1           5.40    5.67          74.3    74.3          8.51      8.45            155        169              13.5   13.5
-ss_hot   1   3.0           1.92    1.97          81.8    81.7          3.39      3.38            484        530              21.0   21.0
-ff_cold  0   6.9           10.05   10.74         69.1    69.1          13.52     13.40           120        106              9.9    9.9
-ff_cold  1   5.1           3.49    3.67          77.5    77.3          5.11      5.09            252        284              14.8   14.8
-ff_hot   0   6.0           7.46    7.91          70.6    70.6          10.92     10.79           151        128              12.6   12.6
-ff_hot   1   4.6           2.79    2.92          77.9    77.8          4.49      4.46            305        349              19.7   19.7
+tt       0   1.7           7.62    7.75          69.8    69.9          10.71     10.61           151        184              11.6   11.6
+tt       1   0.2           2.34    2.34          78.9    79.0          3.73      3.72            382        467              18.5   18.5
+ss_cold  0   0.9           7.28    7.34          70.9    71.1          10.11     10.05           139        220              10.7   10.7
+ss_cold  1   0.5           2.17    2.16          80.5    80.5          3.45      3.44            438        517              16.6   16.6
+ss_hot   0   0.8           5.67    5.72          72.0    72.1          8.56      8.49            136        259              13.6   13.6
+ss_hot   1   0.3           1.80    1.80          80.6    80.7          3.12      3.11            506        608              21.8   21.8
+ff_cold  0   2.9           10.40   10.70         67.1    67.2          13.51     13.37           121        130              9.8    9.8
+ff_cold  1   1.1           3.22    3.26          76.6    76.6          4.60      4.58            265        338              15.4   15.4
+ff_hot   0   2.5           7.69    7.88          68.9    69.0          10.95     10.81           155        159              12.6   12.6
+ff_hot   1   0.8           2.60    2.63          77.2    77.2          4.13      4.10            319        406              20.4   20.4
 =======  ==  ============  ======  ============  ======  ============  ========  ==============  =========  ===============  =====  ===========
 
-The model's closed-loop bandwidth is 3.0 to 6.9% above the transistors' in every case, against the row's 15%. Its loop matches the transistors' crossover within 0.02% and their phase margin within 0.15 degrees, and its offset run gives the transistors' offset within 1 nV. The noise agrees at 1 kHz and 100 kHz because both points are fitted. The slew rates agree within 1.3%. The settling times agree less well, from 15% fast (ff_hot, full mode) to 14% slow (ff_hot, LP mode), since two poles and a tanh cannot follow every slow tail of the transistors' last millivolt.
+The model's closed-loop bandwidth is 0.2 to 2.9% above the transistors' in every case, against the row's 15%. Before the tail's term it was 3.0 to 6.9% above (the same run on the design before M7 went to 48 fingers). Its loop matches the transistors' crossover within 0.06% and their phase margin within 0.14 degrees, and its offset run gives the transistors' offset within 1 nV. The noise agrees at 1 kHz and 100 kHz because both points are fitted. The slew rates agree within 1.3%. The settling times do not agree well: the model settles to 1 mV 3% (ff_hot, full mode) to 91% (ss_hot, full mode) slower than the transistors, and 18 to 27% slower in LP mode. The fitted mirror pole (1.6 to 5.7 MHz) is lower than the transistors' own, because the fit puts everything by which the closed loop departs from the loop gain into the tail's term, the divider's distributed capacitance on FB among it, and the pole and its zero leave a slow tail in the model's step. Fitted at three or four times the crossover instead, the bandwidth still matched within 1.5% at tt and ss_hot, but ctail grew to 2.8 to 3.4 pF, more than the tail holds, and the model still settled 36 to 51% slow at ss_hot in full mode (model bench at tt and ss_hot with the factor changed, outside CI). So the model's settling is conservative, and settling figures should come from the transistors.
 
 The fitted parameters, with divider_nv the divider's share of the 100 kHz noise:
 
-=======  ==  =====  ======  ======  ========  ======  ========  ==========  ==========
-corner   lp  a0_db  gm1_ms  p2_mhz  islew_ua  vos_mv  white_nv  flicker_uv  divider_nv
-=======  ==  =====  ======  ======  ========  ======  ========  ==========  ==========
-tt       0   77.4   0.736   24.0    87.0      -0.033  7.41      1.33        7.84
-tt       1   71.2   0.215   14.8    21.3      -0.012  15.30     1.44        7.84
-ss_cold  0   79.2   0.714   28.1    76.1      0.045   6.54      1.21        7.57
-ss_cold  1   72.7   0.206   18.7    19.0      0.067   13.44     1.33        7.57
-ss_hot   0   75.8   0.566   21.5    71.2      -0.030  8.79      1.44        9.23
-ss_hot   1   70.6   0.169   14.6    18.0      0.039   18.26     1.51        9.23
-ff_cold  0   78.4   0.975   26.9    106.2     -0.036  6.24      1.21        6.61
-ff_cold  1   71.5   0.287   15.4    25.6      -0.054  12.58     1.32        6.61
-ff_hot   0   76.1   0.740   20.6    96.6      -0.142  8.60      1.45        8.06
-ff_hot   1   69.4   0.231   12.5    25.0      -0.117  17.28     1.52        8.06
-=======  ==  =====  ======  ======  ========  ======  ========  ==========  ==========
+=======  ==  =====  ======  ======  ========  ===========  ========  ======  ========  ==========  ==========
+corner   lp  a0_db  gm1_ms  p2_mhz  ctail_pf  fmirror_mhz  islew_ua  vos_mv  white_nv  flicker_uv  divider_nv
+=======  ==  =====  ======  ======  ========  ===========  ========  ======  ========  ==========  ==========
+tt       0   76.6   0.720   25.4    2.52      3.66         91.2      -0.025  7.41      1.33        7.84
+tt       1   70.2   0.194   13.5    1.04      2.22         19.8      -0.010  16.13     1.45        7.84
+ss_cold  0   78.5   0.698   31.5    2.91      2.79         78.5      0.049   6.53      1.21        7.59
+ss_cold  1   71.6   0.185   16.9    1.08      1.86         17.1      0.069   14.18     1.34        7.59
+ss_hot   0   75.1   0.555   23.3    2.47      2.33         74.7      -0.021  8.78      1.44        9.27
+ss_hot   1   69.7   0.154   13.4    0.97      1.58         17.0      0.046   19.16     1.52        9.27
+ff_cold  0   77.7   0.953   27.9    2.56      5.75         110.9     -0.030  6.24      1.21        6.59
+ff_cold  1   70.3   0.257   14.0    1.15      3.14         23.6      -0.058  13.29     1.33        6.59
+ff_hot   0   75.1   0.725   21.1    2.21      4.43         102.5     -0.130  8.60      1.45        8.04
+ff_hot   1   68.5   0.210   11.6    1.05      2.69         23.7      -0.114  18.14     1.52        8.04
+=======  ==  =====  ======  ======  ========  ===========  ========  ======  ========  ==========  ==========
 
-gm1 comes out near the pair's own (0.74 mS at tt in full mode against 0.75 mS in the sizing budget). islew comes out below the tail current (87 against 100 uA at tt in full mode, 21 against 25 uA in LP mode), because cc is the drawn Cc alone and islew is whatever current gives the transistors' slope with it.
+gm1 comes out near the pair's own (0.72 mS at tt in full mode against 0.75 mS in the sizing budget). islew comes out below the tail current (91 against 105 uA at tt in full mode, 20 against 26.5 uA in LP mode), because cc is the drawn Cc alone and islew is whatever current gives the transistors' slope with it.
 
 Wake-up and shutdown
 ~~~~~~~~~~~~~~~~~~~~
@@ -215,21 +215,21 @@ The wake-up fit in the same CI run, in us:
 =======  ==  =======  =============  ======
 corner   lp  wake_us  wake_model_us  tau_us
 =======  ==  =======  =============  ======
-tt       0   0.569    0.569          3.61
-tt       1   1.157    1.156          3.91
-ss_cold  0   0.711    0.711          5.19
-ss_cold  1   1.486    1.485          6.57
-ss_hot   0   0.634    0.633          3.40
-ss_hot   1   1.239    1.238          3.31
-ff_cold  0   0.536    0.536          3.62
-ff_cold  1   1.053    1.053          3.79
-ff_hot   0   0.516    0.516          2.78
-ff_hot   1   0.792    0.792          1.42
+tt       0   0.583    0.582          3.87
+tt       1   1.238    1.237          4.00
+ss_cold  0   0.706    0.704          5.06
+ss_cold  1   1.590    1.589          6.55
+ss_hot   0   0.646    0.646          3.51
+ss_hot   1   1.317    1.316          3.33
+ff_cold  0   0.534    0.534          3.72
+ff_cold  1   1.131    1.131          3.87
+ff_hot   0   0.485    0.485          2.50
+ff_hot   1   0.923    0.923          1.89
 =======  ==  =======  =============  ======
 
-The search met the transistors' wake time within 0.08% in every case. tau moves far more over the corners than the wake time does (1.4 to 6.6 us), since it also takes up the model's slew current and the transistors' wait for their bias lines. The defaults of tau_full and tau_lp are the tt rows, rounded. A run on the schematic before the EN weight was added and one after it gave the same bw_error_pct to every printed digit, because w sits at 1 with EN high and the other fits never see it.
+The search met the transistors' wake time within 0.3% in every case. tau moves far more over the corners than the wake time does (1.9 to 6.5 us), since it also takes up the model's slew current and the transistors' wait for their bias lines. The defaults of tau_full and tau_lp are the tt rows, rounded. A run on the schematic before the EN weight was added and one after it gave the same bw_error_pct to every printed digit, because w sits at 1 with EN high and the other fits never see it.
 
-The fall has no fit. In the CI run's shutdown bench at tt, OUT is within 1 mV of VSS 1.07 us after EN falls in full mode and 0.91 us in LP mode (``from_us`` less the 2 us at which EN falls). The same deck built for the model as the model bench builds it, with the fit at tt, gives 0.43 us in both modes. The model draws no supply current of its own: its top level keeps the bench's reference sink in range with a 50 kOhm resistor to VDD, which alone draws the 10 uA that the deck reads.
+The fall has no fit. In the same run's shutdown bench at tt, OUT is within 1 mV of VSS 1.20 us after EN falls in full mode and 1.00 us in LP mode (``from_us`` less the 2 us at which EN falls). The same deck built for the model as the model bench builds it, with the fit at tt of the shutdown pin's state, gave 0.43 us in both modes, and was not rerun with the present fit. The model draws no supply current of its own: its top level keeps the bench's reference sink in range with a 50 kOhm resistor to VDD, which alone draws the 10 uA that the deck reads.
 
 Run time
 --------

@@ -2,7 +2,7 @@
 
 Parvane is a low-noise, two-speed ADC driver IP for SKY130. It is a non-inverting amplifier with a gain of exactly 4 that drives the 2 pF sampling capacitor of a 10-bit, 1 MS/s SAR ADC, so an input of 87.5 to 337.5 mV becomes 0.35 to 1.35 V at the ADC. Inside is a two-stage Miller amplifier with a pfet_01v8 input pair, closed by a res_high_po divider. A static pin (LP) quarters every bias current for slow, duty-cycled readings and, in the same step, reselects the compensation capacitor Cc and the nulling resistor Rz, so each mode is compensated for its own gm1, gm6 and mirror pole. A second pin (EN) shuts the whole IP down between readings, to 0.03 uA at tt, and wakes it within 1.6 us at every corner.
 
-Every block is drawn, and the four leaves are assembled into one macro, `parvane`, of 200 by 180 um with its five signal pins on met3 at the boundary and its supply pins on pieces of its met4 rings, a LEF abstract and a blackbox Verilog stub. Each leaf and the macro are clean in DRC and LVS and extracted. Every locked row of the specification runs with all four leaves extracted and is met at all five corners, and the main function row also runs on one extraction of the whole macro, wiring between the leaves included. The tail M5 and the load M7 hang on bias lines of their own, VBT and VBP, which the bias feeds one way, so the output's pull on M7's gates never reaches the tail current. The load M7 runs at the unit density, so it keeps its VSD above its knee at the top of the swing at 85 C and 1.62 V. The driver's own SNDR at OUT stays at 10-bit class (62 dB) up to 394.5 kHz in full mode at the five corners and at the eleven crossings, with 62.7 dB at ss_cold at its least, and a row of our own holds it at the five corners in CI. The divider is built from 21 equal segments, so the gain's sigma over mismatch is 0.003. A Verilog-A model of the core and its bias (`model/parvane_amp.va`) is fitted to the transistors at each corner, matches their closed-loop bandwidth within MODEL_BW% in both modes, and wakes on EN in the transistors' time. All seven configurations in `signoff/` end in SIGNOFF PASS.
+Every block is drawn, and the four leaves are assembled into one macro, `parvane`, of 200 by 180 um with its five signal pins on met3 at the boundary and its supply pins on pieces of its met4 rings, a LEF abstract and a blackbox Verilog stub. Each leaf and the macro are clean in DRC and LVS and extracted. Every locked row of the specification runs with all four leaves extracted and is met at all five corners, and the main function row also runs on one extraction of the whole macro, wiring between the leaves included. The tail M5 and the load M7 hang on bias lines of their own, VBT and VBP, which the bias feeds one way, so the output's pull on M7's gates never reaches the tail current. The load M7 runs at the unit density, so it keeps its VSD above its knee at the top of the swing at 85 C and 1.62 V. The driver's own SNDR at OUT stays at 10-bit class (62 dB) up to 394.5 kHz in full mode at the five corners and at the eleven crossings, with 62.7 dB at ss_cold at its least, and a row of our own holds it at the five corners in CI. The divider is built from 21 equal segments, so the gain's sigma over mismatch is 0.003. A Verilog-A model of the core and its bias (`model/parvane_amp.va`) is fitted to the transistors at each corner, matches their closed-loop bandwidth within 2.9% in both modes, and wakes on EN in the transistors' time. All seven configurations in `signoff/` end in SIGNOFF PASS.
 
 ## Block diagram
 
@@ -78,9 +78,9 @@ The locked rows and most of our own are judged by `signoff run signoff/parvane.t
 | power_full | at most 2.4 mW | 1.37 | | (tt only) | met, extracted leaves |
 | function_typical (worst ADC sample against 4 x input) | at most 6 mV | 0.64 | 0.97 | (tt only) | met, extracted leaves |
 | function | at most 6 mV | 0.64 | 0.97 | 1.09 at ss_hot, LP | met, extracted leaves |
-| function on the whole macro (`signoff/parvane_macro.toml`) | at most 6 mV | MACRO_TT0 | MACRO_TT1 | MACRO_WORST | met, extracted macro |
+| function on the whole macro (`signoff/parvane_macro.toml`) | at most 6 mV | 0.64 | 0.97 | 1.10 at ss_hot, LP | met, extracted macro |
 | startup (from the end of a 1 us supply ramp, reference on time and 2 us late) | at most 20 us | 2.04 | 2.73 | 3.04 at ss_cold, LP | met, extracted leaves |
-| model_bandwidth (model against transistors, closed-loop -3 dB) | at most 15 % | MODEL_TT0 | MODEL_TT1 | MODEL_WORST | met, extracted leaves and model |
+| model_bandwidth (model against transistors, closed-loop -3 dB) | at most 15 % | 1.7 | 0.2 | 2.9 at ff_cold, full | met, extracted leaves and model |
 | power_low (stretch) | at most 0.65 mW | | 0.36 | (tt only) | met, extracted leaves |
 | noise_low (stretch) | at most 30 nV/rtHz | | 18.5 | 21.8 at ss_hot | met, extracted leaves |
 
@@ -88,17 +88,17 @@ The row on the whole macro runs the function bench on one extraction of `parvane
 
 | configuration | row | worst | status |
 |---|---|---|---|
-| signoff/parvane_ota.toml | phase_margin at tt, ss_hot and ff_cold | 67.9 deg at ff_cold, full | met |
-| signoff/parvane_bias.toml | startup at tt, ss_cold and ff_hot | 2.89 us at ss_cold, LP | met |
+| signoff/parvane_ota.toml | phase_margin at tt, ss_hot and ff_cold | 67.5 deg at ff_cold, full | met |
+| signoff/parvane_bias.toml | startup at tt, ss_cold and ff_hot | 3.01 us at ss_cold, LP | met |
 | signoff/parvane_divider.toml | noise_full at tt, ss_hot and ff_cold | 13.6 nV/rtHz at ss_hot | met |
 | signoff/parvane_divider.toml | closed_loop_gain (our own), both modes | 3.995 at ss_hot, LP | met |
-| signoff/parvane_mode.toml | bandwidth_low at tt, ss_hot and ff_cold | 2.05 MHz at ss_hot | met |
+| signoff/parvane_mode.toml | bandwidth_low at tt, ss_hot and ff_cold | 1.89 MHz at ss_hot | met |
 
 The model bench fits the model to the extracted leaves at each corner and mode and then compares the two closed loops. `doc/model.rst` has the model, its fit and every figure.
 
-The mean of the 30 offset samples, which holds the systematic part, is 0.036 mV in full mode and 0.030 mV in LP mode. The 30-sample sigma was 0.65 and 0.72 mV with the core alone extracted, 0.55 and 0.59 mV with every leaf extracted, 0.51 and 0.54 mV with the shutdown devices drawn, and is 0.51 and 0.53 mV with the divider's 21 segments, because the draws change whenever the set of devices under mismatch changes (the drawn bias, the divider's eight halves, then the reference switch, the pull-ups, the clamp and the EN inverters, then the new divider). A run of 300 samples on the present circuits, with every leaf extracted (`signoff sim signoff/parvane.toml offset --corner tt --samples 300 -j 2`, about three minutes), gives a sigma of 0.501 mV in full mode and 0.553 mV in LP mode, with means of 0.039 and 0.014 mV, so these moves are the spread of a 30-sample estimate. The 30-sample figures above were made before M7 went to 48 fingers and the LP units to L = 1.8, and have not been rerun since. In the start-up row the late reference sets the figure at every corner, and with the reference on time OUT holds within 1 mV 0.08 to 1.03 us after the ramp.
+The mean of the 30 offset samples, which holds the systematic part, is -0.019 mV in full mode and -0.033 mV in LP mode. The 30-sample sigma was 0.65 and 0.72 mV with the core alone extracted, 0.55 and 0.59 mV with every leaf extracted, 0.51 and 0.54 mV with the shutdown devices drawn, and is 0.57 and 0.63 mV now, because the draws change whenever the set of devices under mismatch changes (the drawn bias, the divider's eight halves, then the reference switch, the pull-ups, the clamp and the EN inverters, then M7's and xdl's fingers and the divider's 21 segments). A run of 300 samples with every leaf extracted (`signoff sim signoff/parvane.toml offset --corner tt --samples 300 -j 2`, about three minutes), made before the VBP line's diode went to four fingers, gives a sigma of 0.501 mV in full mode and 0.553 mV in LP mode, with means of 0.039 and 0.014 mV, so these moves are the spread of a 30-sample estimate. In the start-up row the late reference sets the figure at every corner, and with the reference on time OUT holds within 1 mV 0.02 to 1.15 us after the ramp.
 
-Each leaf's configuration and the macro's also judge the drawing: DRC in KLayout's deck and Magic's full rules (no violation), LVS against the leaf's or the top's schematic, and the extraction. The macro's configuration checks its LEF abstract against the layout too (size, seven pins on their own nets' metal, every other piece of metal under an obstruction). The macro is 200 by 180 um, of which the core takes 156 by 134. Outside the core, FB carries 27.7 fF of wiring, the divider's own included (budget 30), and OUT 13.2 fF (budget 150). `doc/layout.rst` gives the floorplan of the macro and of each leaf, and each net's wiring.
+Each leaf's configuration and the macro's also judge the drawing: DRC in KLayout's deck and Magic's full rules (no violation), LVS against the leaf's or the top's schematic, and the extraction. The macro's configuration checks its LEF abstract against the layout too (size, seven pins on their own nets' metal, every other piece of metal under an obstruction). The macro is 200 by 180 um, of which the core takes 141 by 134. Outside the core, FB carries 27.7 fF of wiring, the divider's own included (budget 30), and OUT 14.7 fF (budget 150). `doc/layout.rst` gives the floorplan of the macro and of each leaf, and each net's wiring.
 
 Rows of our own hold the design review's rules. These are in `signoff/parvane.toml`, with every leaf extracted:
 
@@ -132,7 +132,7 @@ Where a row has two tt figures, they are full mode and then LP mode. The operati
 
 The crossings (mixed process corners at both temperatures and supplies, and the passives against the transistors) were run once outside CI by `make crossings`, with every leaf extracted and, for the operating-point rows, on the schematic. Every row holds there, the shutdown and wake rows among them, tail_headroom with 52.3 mV at its least (fast NMOS, slow PMOS, 1.62 V and -20 C), shutdown_current with 3.97 uA at its most (slow NMOS, fast PMOS, 1.98 V and 85 C) and mode_recovery with 798 ns at its most (ff_hot with high passives, full mode). These figures are from a run on the present circuits, with M7 at the unit density. `doc/crossings.rst` has the table.
 
-The linearity through the ADC's sampling, a full-scale sine of 0.96 V pp at OUT in full mode, was also run outside CI by `make linearity`, at tt and ss_cold with every leaf extracted. At OUT, SNDR is 84.3 dB at 50.8 kHz and 69.2 dB at 394.5 kHz at tt, and 62.05 dB at 394.5 kHz at ss_cold, so the driver alone stays at 10-bit class (62 dB) up to 394.5 kHz at these two corners, at ss_cold with 0.05 dB to spare. The other three corners were not run. Before M5 had its own line the same runs read 58.8 and 54.9 dB at 394.5 kHz. The second harmonic sets every figure. `doc/linearity.rst` has the tables, the held samples' figures and the one-change runs that found the cause.
+The linearity through the ADC's sampling, a full-scale sine of 0.96 V pp at OUT, runs in CI at 394.5 kHz in full mode at the five corners (row sndr_out): 69.3 dB at tt, 62.7 at ss_cold, 63.6 at ss_hot, 71.9 at ff_cold and 69.4 at ff_hot, with every leaf extracted. `make linearity` runs the rest outside CI, at 50.8, 199.2 and 394.5 kHz in full mode at the five corners, at 78.9 kHz in LP mode (200 kS/s) at the five corners, and at 394.5 kHz at the eleven crossings, where the least is 62.2 dB (fast NMOS, slow PMOS, 1.62 V, -20 C). Those runs were made before the VBP line's diode went to four fingers, which does not move M7's current, and their 394.5 kHz figures agree with the sndr_out row's within 0.11 dB. The driver alone stays at 10-bit class (62 dB) up to 394.5 kHz at every corner and crossing run, and in LP mode at 78.9 kHz at the five corners (62.4 dB at ss_cold at its least). The plan aims at 64 dB at every CI corner, which ss_cold and ss_hot miss (see Open items). Hot, the load M7 near its knee at the top of the swing sets h3 and h5, and cold, the tail M5's current as its drain follows the input sets h2. `doc/linearity.rst` has the tables, the held samples' figures and the one-change runs that found each cause.
 
 ## Getting started
 
@@ -161,7 +161,7 @@ make run
 make test
 ```
 
-While designing, `make sim BENCH=loop CORNER=ss_hot` runs one testbench at one corner. `signoff extract signoff/parvane_bias.toml parvane_bias` checks a drawn leaf against its schematic in seconds and writes `build/extracted/parvane_bias.spice`, and likewise for the other leaves and for the macro (`signoff extract signoff/parvane_macro.toml parvane`). `make crossings` runs the short testbenches at the crossings (`sweeps/crossings.toml` on the extracted leaves and `sweeps/crossings_headroom.toml` on the schematic, outside CI) and prints their tables, `make linearity` runs the linearity bench at tt and ss_cold (six runs of about 2.5 minutes, two at a time, outside CI), `make startup-plot` and `make wake-plot` redraw the start-up and wake-up waveforms at ss_cold in `doc/`, `make plots` runs the curve benches at tt and redraws the datasheet's curves, and `make layout-plot` redraws the pictures of the core and of the macro.
+While designing, `make sim BENCH=loop CORNER=ss_hot` runs one testbench at one corner. `signoff extract signoff/parvane_bias.toml parvane_bias` checks a drawn leaf against its schematic in seconds and writes `build/extracted/parvane_bias.spice`, and likewise for the other leaves and for the macro (`signoff extract signoff/parvane_macro.toml parvane`). `make crossings` runs the short testbenches at the crossings (`sweeps/crossings.toml` on the extracted leaves and `sweeps/crossings_headroom.toml` on the schematic, outside CI) and prints their tables, `make linearity` runs the linearity bench at the five corners in both modes and at the crossings (31 runs, four at a time, outside CI; an LP run takes about 20 minutes), `make startup-plot` and `make wake-plot` redraw the start-up and wake-up waveforms at ss_cold in `doc/`, `make plots` runs the curve benches at tt and redraws the datasheet's curves, and `make layout-plot` redraws the pictures of the core and of the macro.
 
 ## Testbenches
 
@@ -194,9 +194,9 @@ The measurements that decks share are includes: Tian's loop-gain injection (`tia
 
 ## Open items
 
-What is not met or not built is listed in `signoff/pending`, which CI prints. Every row of the seven configurations in `signoff/` is met. What stands there are the next two parts of the plan, not built yet: linearity at every corner and its sndr_out row (key `linearity`), and the chopped mode (key `chopped`).
+What is not met or not built is listed in `signoff/pending`, which CI prints. Every row of the seven configurations in `signoff/` is met. Two items stand there. The plan's 64 dB of SNDR at OUT at 394.5 kHz at every CI corner is missed at ss_hot (63.6 dB) and ss_cold (62.7 dB) after three recorded attempts at each (key `linearity_target`, with the attempts in `doc/failures.rst`), and the chopped mode is not built yet (key `chopped`).
 
-Some margins are thin, and they are written down here rather than hidden. The driver's SNDR at ss_cold and 394.5 kHz meets the 62 dB target by 0.05 dB (no row of the specification bounds it, and the hot corners were not run), slew_current_low reads 25.7 uA at ff_cold against its 26 uA bound, and tail_headroom keeps 52.3 mV against 50 at the fast-NMOS, slow-PMOS crossing. M7 now runs at twice the unit density to leave room for M5, which took load_headroom from 109 to 54 mV at ss_hot.
+Some margins are thin, and they are written down here rather than hidden. SNDR at OUT at 394.5 kHz meets the sndr_out row's 62 dB by 0.7 dB at ss_cold and by 0.2 dB at the fast-NMOS, slow-PMOS crossing at -20 C, which CI does not run. tail_headroom keeps 52.3 mV against 50 at that crossing. FB's wiring outside the core is 27.7 fF against its budget of 30. gain_sigma reads 0.0030 against 0.004, and 30 samples estimate a sigma to about 13%. The larger divider's bodies put the tap's pole near 0.22 GHz and took the full-mode phase margin at ff_cold from 69.1 to 67.1 degrees. In LP mode at 78.9 kHz SNDR at OUT is set by h2 and reads 62.4 dB at ss_cold, a cause not yet run down (see Linearity in `doc/linearity.rst`).
 
 Five faults are planted, each a patch in `tests/faults/` that a sign-off run applies to a copy of the project. Each redraws the layout in its copy, so a slip in a circuit is carried in the leaf's schematic and its script alike, LVS still matches, and the extraction holds the slip.
 
