@@ -517,9 +517,9 @@ EN shuts the IP down between readings. With EN at VDD the IP works as described 
    * - core
      - The tail M5 and the load M7 are off, and a minimum NMOS holds n1 at VSS, so M6 is off too.
    * - OUT
-     - Falls through the divider to VSS, within 1 mV of its final level 0.66 to 1.41 us after EN falls. At ff_hot, the leakage of M7 holds it at 5.5 mV.
+     - Falls through the divider to VSS, within 1 mV of its final level 0.72 to 1.60 us after EN falls. At ff_hot, the leakage of M7 holds it at 11.0 mV.
 
-LP may be at either level in shutdown. The supply current is then leakage, nearly all of it in the 2560 um of lvt PMOS of M5 and M7, whose gates sit at VDD. The figure is the supply current averaged over a transient from the time OUT has fallen to 28 us after EN falls, with the testbench's reference sink connected (bench ``shutdown``, CI, extracted). It includes the junction leakage of the ADC's switch, which shares the supply in the testbench.
+LP may be at either level in shutdown. The supply current is then leakage, nearly all of it in the 3520 um of lvt PMOS of M5 and M7, whose gates sit at VDD. The figure is the supply current averaged over a transient from the time OUT has fallen to 28 us after EN falls, with the testbench's reference sink connected (bench ``shutdown``, CI, extracted). It includes the junction leakage of the ADC's switch, which shares the supply in the testbench.
 
 .. list-table::
    :header-rows: 1
@@ -532,17 +532,17 @@ LP may be at either level in shutdown. The supply current is then leakage, nearl
      - ff_cold
      - ff_hot
    * - full (uA)
-     - 0.020
-     - 0.015
-     - 0.034
-     - 0.019
-     - 1.00
+     - 0.032
+     - 0.024
+     - 0.052
+     - 0.030
+     - 1.35
    * - LP (uA)
-     - 0.020
-     - 0.016
-     - 0.034
-     - 0.019
-     - 0.98
+     - 0.033
+     - 0.026
+     - 0.051
+     - 0.032
+     - 1.32
 
 The project's own rows hold it to 1 uA at tt and 5 uA at every corner. At the crossings, which were run outside CI on the present circuits (``make crossings``, extracted), it is largest with slow NMOS and fast PMOS at 85 C and 1.98 V, 3.97 uA. With M7 at half its present width, M7 and M5 leaked about 1.1 and 1.3 uA of 2.9 uA there on the schematic, and that split has not been rerun (see Crossings).
 
@@ -560,36 +560,36 @@ When EN rises, the sink pulls the root's node down from VDD and the bias mirror 
      - ff_hot
    * - full, 337.5 mV (us)
      - 0.56
-     - 0.71
+     - 0.70
      - 0.63
-     - 0.54
-     - 0.52
+     - 0.53
+     - 0.44
    * - full, 87.5 mV (us)
-     - 0.57
+     - 0.58
      - 0.71
-     - 0.62
-     - 0.51
-     - 0.43
+     - 0.65
+     - 0.52
+     - 0.49
    * - LP, 337.5 mV (us)
-     - 1.16
-     - 1.49
      - 1.24
-     - 1.05
-     - 0.78
+     - 1.59
+     - 1.32
+     - 1.13
+     - 0.87
    * - LP, 87.5 mV (us)
-     - 1.11
-     - 1.40
-     - 1.14
-     - 1.04
-     - 0.79
+     - 1.19
+     - 1.50
+     - 1.23
+     - 1.13
+     - 0.92
 
-So a reading may start 0.75 us after EN rises in full mode and 1.5 us after it in LP mode at every corner. If the reference itself starts with EN, the start-up figures apply instead (2.2 and 2.9 us at ss_cold with the reference 2 us late). The row ``wake`` holds the worse input to 5 us at every corner in both modes.
+So a reading may start 0.75 us after EN rises in full mode and 1.6 us after it in LP mode at every corner. If the reference itself starts with EN, the start-up figures apply instead (2.2 and 3.0 us at ss_cold with the reference 2 us late). The row ``wake`` holds the worse input to 5 us at every corner in both modes.
 
 .. figure:: wake_ss_cold.png
 
-   Wake-up at ss_cold in full mode (left) and LP mode (right), from ``make wake-plot`` (CI's wake bench, extracted). EN rises at 1 us.
+   Wake-up at ss_cold in full mode (left) and LP mode (right), from ``make wake-plot`` (the wake bench, extracted). EN rises at 1 us.
 
-A duty-cycled reading draws on average d P_on + (1 - d) VDD I_off, where d is the share of time with EN high, the wake-up included. For LP mode with d = 1%, that is 0.01 x 0.376 mW + 0.99 x 1.8 V x 0.020 uA = 3.8 uW at tt, and 0.01 x 0.433 mW + 0.99 x 1.98 V x 0.98 uA = 6.3 uW at ff_hot (power from the datasheet run, shutdown current from CI).
+A duty-cycled reading draws on average d P_on + (1 - d) VDD I_off, where d is the share of time with EN high, the wake-up included. For LP mode with d = 1%, that is 0.01 x 0.359 mW + 0.99 x 1.8 V x 0.033 uA = 3.6 uW at tt, and 0.01 x PFF mW + 0.99 x 1.98 V x 1.32 uA = UWFF uW at ff_hot (power from the datasheet run, shutdown current from the sign-off run).
 
 Supply rejection
 ----------------
