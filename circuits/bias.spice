@@ -63,14 +63,15 @@ xbc VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.5
 
 * line currents
 * A root unit with a cascode like the root's gives exactly the root's
-* current. The long NMOS mirror doubles it for VBP and gives VBT 2.85 times,
-* which keeps the tail near the 105 uA it had on VBP at tt. L = 4 because
-* both lines sit 0.3 to 0.8 V above the diode.
+* current. The long NMOS mirror gives VBT 2.85 times that, which keeps the
+* tail near the 105 uA it had on VBP at tt, and VBP four times, so that
+* VBP keeps pace with VBT (see below). L = 4 because both lines sit 0.3 to
+* 0.8 V above the diode.
 xb2 t0 VBR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xct nt VBPC t0 t0 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnr nt nt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnt VBT nt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11.4 l=4 ad=3.3 as=3.3 pd=23.38 ps=23.38
-xnl VBP nt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnl VBP nt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * tail line VBT
 * Twelve fingers of M5's own size at M5's 2.5 uA a finger. The 30 uA brings
@@ -78,11 +79,13 @@ xnl VBP nt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 xdt VBT VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=2.5 nf=12 ad=69.6 as=81.2 pd=492 ps=574
 
 * load line VBP
-* Two units at M7's density of 10 uA a unit. M7's drains couple OUT into
+* Four units at M7's density of 10 uA a unit. M7's drains couple OUT into
 * VBP, and this diode takes it, because the mirror above feeds VBP one way
-* only and keeps it off VBR and VBT. VBP and VBT settle in 20 to 35 ns, so
-* M5 and M7 move together when LP toggles.
-xdl VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=2 ad=17.4 as=23.2 pd=120.9 ps=161.2
+* only and keeps it off VBR and VBT. VBP carries M7's 33 pF of gate, and
+* four units at the same density halve its time constant against two, so
+* VBP settles about as fast as VBT and M5 and M7 move together when LP
+* toggles.
+xdl VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=4 ad=34.8 as=40.6 pd=241.2 ps=282
 
 * shutdown pull-ups, on while EN is low
 * With the switch open, ref, VBT and VBP go to VDD, so every unit, the tail

@@ -163,8 +163,8 @@ The leaves
      - Placement and wiring
      - Why
    * - bias
-     - The eight 40/2 lvt units, two of them the VBP diode xdl, form one row of single fingers at a 2.9 um pitch in one VDD well, vertical as M5's and M7's are: dummy, xb1, xr1, xr0, xb2, xr2, xr3, xdl, xdl, dummy. Both fingers of xdl feed VBP's met2 line at y 80 um. Each unit's drain runs straight down on metal1 into its cascode, and the five cascodes stand below their units, each in its own well on its source. The VBPC diode xbc shares the row's well. The nine unit switches form one row at the lower right, the three NMOS first and then the six PMOS in their own well, over four met2 gate lines. A VSS ring at the bottom holds xnm1 and xnp and then the mirror xnr, xnt and xnl, all in one orientation with their diffusion tops level. The VBT diode xdt is two rows of six 40/2.5 fingers level with the load's rows, and the filter resistor xrf stands in the left column. The two MIM units lie over xdt with their bottom plates on VDD.
-     - The root centroid sits on the line unit xb2, so the root, the replica and the line unit see the same gradient. xdt matches M5's finger, orientation and rows, and xdl runs at M7's 10 uA a finger.
+     - The ten 40/2 lvt units, four of them the VBP diode xdl, form one row of single fingers at a 2.9 um pitch in one VDD well, vertical as M5's and M7's are: xdl, xb1, xr1, xr0, xb2, xr2, xr3, xdl, xdl, xdl. All four fingers of xdl feed VBP's met2 line at y 80 um, which runs the row's length to VBP's met3 riser at the right edge. Each unit's drain runs straight down on metal1 into its cascode, and the five cascodes stand below their units, each in its own well on its source. The VBPC diode xbc shares the row's well. The nine unit switches form one row at the lower right, the three NMOS first and then the six PMOS in their own well, over four met2 gate lines. A VSS ring at the bottom holds xnm1 and xnp and then the mirror xnr, xnt and xnl, all in one orientation with their diffusion tops level. xnl is two 8/4 fingers round a drain in the middle, and the ring reaches x 34.5 um to hold them. The VBT diode xdt is two rows of six 40/2.5 fingers level with the load's rows, and the filter resistor xrf stands in the left column. The two MIM units lie over xdt with their bottom plates on VDD.
+     - The root centroid sits on the line unit xb2, so the root, the replica and the line unit see the same gradient. xdl's end fingers give the replica and the root units a neighbour of their own size on both sides, so the row needs no dummies and kept its width when xdl grew from two fingers to four. xdt matches M5's finger, orientation and rows, and xdl runs at M7's 10 uA a finger. Four fingers at 40 uA have twice the gm of two at the same density, which halves VBP's time constant on M7's 33 pF of gate, and mode_recovery at ss_hot reads 326 ns against 799 ns with two (``signoff sim signoff/parvane.toml mode_change --corner ss_hot``, extracted leaves). A single 16 um finger of xnl would not fit the ring's height.
    * - divider
      - 23 vertical res_high_po_5p73 segments, 27.79 um long, in one row at the generator's 6.21 um pitch inside a VSS ring, with a dummy at each end tied to the ring. Columns -4 to 4 hold R1 to R3, nine segments in series from OUT at the top of column 4 to the tap at the bottom of column -4. R4 is two strings of six in parallel, string d on columns -5 to -10 and string e on columns 5 to 10, each from the tap out to VSS at the row's end. Neighbours join on metal1 at alternate ends, and a 1 um met2 jumper below the ring takes the tap to string e. String d's VSS runs on met3 along the bottom edge to x 82 um before it meets the ring, and string e's meets it below its own column.
      - Every segment is the same, so the ratio holds at every corner. R4 has four times a top unit's area because the gain is three times as sensitive to it, which makes the gain's sigma 0.0024 on the kit's cards. Both legs centre on the row's middle, so a linear gradient leaves the ratio alone. No metal crosses a working segment, and the core's VSS current stays off string d's strap. The jumper adds 1.8 Ohm to R4, 0.04%, which the capacitance-only extraction does not show.
@@ -325,7 +325,7 @@ Each leaf has a configuration of its own that lists it alone, with its layout an
      - 36,000
      - function at all five corners in both modes, on one extraction of the whole macro through the harness (97 devices and 7 ports in LVS). It also checks the LEF abstract against the layout.
 
-With every leaf extracted, the supply current with EN low reads 0.020 uA at tt in both modes (``signoff sim signoff/parvane.toml shutdown --corner tt``, 0.018 uA on the schematic), and OUT settles within 1 mV 0.71 us after EN rises in full mode and 1.49 us after it in LP mode at ss_cold (``signoff sim signoff/parvane.toml wake --corner ss_cold``).
+With every leaf extracted, the supply current with EN low reads 0.032 uA at tt in full mode and 0.033 uA in LP mode (``signoff sim signoff/parvane.toml shutdown --corner tt``, 0.030 and 0.031 uA on the schematic with ``--schematic``), against 0.020 uA before xdl and xnl doubled. OUT settles within 1 mV 0.71 us after EN rises in full mode and 1.59 us after it in LP mode at ss_cold (``signoff sim signoff/parvane.toml wake --corner ss_cold``).
 
 The whole circuit's configuration, ``signoff/parvane.toml``, gives every leaf its layout, so every locked row of the specification is simulated with all four leaves extracted at all five corners. The loop bench opens the loop between the leaves and never places the top, so the wiring between the leaves reaches the phase margin only through the budgets above. The figures are in the README.
 
@@ -354,5 +354,5 @@ Each fault is a patch that signoff applies to a copy of the project, which then 
      - The heights of the LP and LPB buses that leave the bias are written the wrong way round in ``layout/parvane.tcl``, so the bias selects its units for the wrong mode.
      - LVS of ``signoff/parvane_macro.toml``
    * - ``shutdown_pullup_pin``
-     - The pull-up xur has its drain on the IREF pin instead of ref, in ``circuits/bias.spice`` and ``layout/bias.tcl`` alike, so with EN low the reference sink draws its 10 uA from VDD through xur. In a patched copy the shutdown bench at tt reads 10.7 uA in full mode and 10.6 uA in LP mode, against 0.020 uA as drawn.
+     - The pull-up xur has its drain on the IREF pin instead of ref, in ``circuits/bias.spice`` and ``layout/bias.tcl`` alike, so with EN low the reference sink draws its 10 uA from VDD through xur. In the patched copy of ``signoff run signoff/parvane.toml --only faults`` the shutdown bench at tt reads 10.8 uA in full mode and 10.6 uA in LP mode, against 0.032 and 0.033 uA as drawn.
      - shutdown_current in ``signoff/parvane.toml``

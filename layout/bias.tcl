@@ -29,9 +29,11 @@ proc stack {x y} {
 # Ten 40 um lvt fingers at a 2.9 um pitch in one VDD well, each on its own
 # diffusion, gate contact on top, source on the left and drain on the right.
 # The drains of the four root units and of the line unit run straight down
-# in metal1 into their cascodes below.
+# in metal1 into their cascodes below. The VBP diode takes both ends of the
+# row in place of dummies, so the replica and the root units have a finger
+# of their own size on either side.
 set pitch 2.9
-set order {D xb1 xr1 xr0 xb2 xr2 xr3 xdl xdl D}
+set order {xdl xb1 xr1 xr0 xb2 xr2 xr3 xdl xdl xdl}
 set cascoded {xr0 xr1 xr2 xr3 xb2}
 for {set k 0} {$k < [llength $order]} {incr k} {
     set column($k) [expr {8.0 + $pitch * $k}]
@@ -57,9 +59,6 @@ foreach k [lsort -integer [array names column]] {
     }
     set drain($kind) $right
     switch $kind {
-        D {
-            rect metal1 [expr {$x - 1.26}] 87.8 [expr {$x - 0.9}] $pad_top
-        }
         xdl {
             rect metal1 [expr {$x + 0.9}] 87.8 [expr {$x + 1.26}] $pad_top
             lappend diode_drains $right
@@ -73,14 +72,8 @@ foreach k [lsort -integer [array names column]] {
             via_at via1 $x 89.65
         }
     }
-    set supply [list $left]
-    if {$kind eq "D"} {
-        lappend supply $right
-    }
-    foreach center $supply {
-        foreach {low high} {49.05 52.95 83.05 86.95} {
-            via via1 [expr {$center - 0.13}] $low [expr {$center + 0.13}] $high
-        }
+    foreach {low high} {49.05 52.95 83.05 86.95} {
+        via via1 [expr {$left - 0.13}] $low [expr {$left + 0.13}] $high
     }
     if {$kind in $cascoded} {
         rect metal1 [expr {$x + 1.03}] 43.0 [expr {$x + 1.26}] $root_bottom
@@ -209,39 +202,45 @@ rect metal2 [expr {$gate_of(5) - 0.2}] 19.95 34.2 20.35
 rect metal2 [expr {$gate_of(6) - 0.2}] 19.15 36.2 19.55
 
 # NMOS ring
-# The line mirror xnr, xnt and xnl (4, 11.4 and 8 um at L = 4) share one
-# orientation, their diffusions level at the top so one gate bar joins them.
-# Beside them the VPARK diode xnp and xnm1, which mirrors it into VBPC.
+# The line mirror xnr, xnt and xnl (4, 11.4 and two fingers of 8 um, all at
+# L = 4) share one orientation, their diffusions level at the top so one
+# gate bar joins them. xnl's drain is its middle column. Beside them the
+# VPARK diode xnp and xnm1, which mirrors it into VBPC.
 set ring_top 18.6
 set mirror_top 17.77
 set bar_bottom [expr {$mirror_top + 0.16}]
 set bar_top [expr {$mirror_top + 0.39}]
-foreach {name w l x} {
-    xnm1 1.3 1 9.0
-    xnp 1.3 1 11.4
-    xnr 4 4 16.0
-    xnt 11.4 4 21.5
-    xnl 8 4 27.0
+foreach {name w l fingers x} {
+    xnm1 1.3 1 1 9.0
+    xnp 1.3 1 1 11.4
+    xnr 4 4 1 16.0
+    xnt 11.4 4 1 21.5
+    xnl 8 4 2 29.145
 } {
-    set cell [device sky130_fd_pr__nfet_01v8_lvt w $w l $l nf 1 guard 0 topc 1 botc 0]
+    set cell [device sky130_fd_pr__nfet_01v8_lvt w $w l $l nf $fingers guard 0 topc 1 botc 0]
     finger $cell $name $x [expr {$mirror_top - $w / 2.0}] top n
-    set inner [expr {$l / 2.0 + 0.03}]
-    set outer [expr {$l / 2.0 + 0.26}]
+    set step [expr {$l + 0.29}]
+    set contacts {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend contacts [expr {$x + ($k - $fingers / 2.0) * $step}]
+    }
     set bottom [expr {$mirror_top - $w}]
-    set west($name) [expr {$x - ($inner + $outer) / 2.0}]
-    set east($name) [expr {$x + ($inner + $outer) / 2.0}]
+    set west($name) [lindex $contacts 0]
+    set east($name) [lindex $contacts end]
     set middle($name) [expr {$mirror_top - $w / 2.0}]
 
     # sources to the ring's bottom strip
-    if {$name eq "xnm1"} {
-        set source [expr {$x + $inner}]
-    } else {
-        set source [expr {$x - $outer}]
+    switch $name {
+        xnm1 {set sources [list $east($name)]}
+        xnl {set sources [list $west($name) $east($name)]}
+        default {set sources [list $west($name)]}
     }
-    rect metal1 $source 5.9 [expr {$source + 0.23}] $bottom
+    foreach source $sources {
+        rect metal1 [expr {$source - 0.115}] 5.9 [expr {$source + 0.115}] $bottom
+    }
 }
 rect metal1 [expr {9.0 - 0.48}] $bar_bottom [expr {$east(xnp) + 0.115}] $bar_top
-rect metal1 [expr {16.0 - 1.98}] $bar_bottom [expr {27.0 + 1.98}] $bar_top
+rect metal1 [expr {16.0 - 1.98}] $bar_bottom [expr {$east(xnl) - 0.165}] $bar_top
 rect metal1 [expr {$east(xnr) - 0.23}] [expr {$mirror_top - 0.2}] [expr {$east(xnr) + 0.115}] $bar_top
 
 # VPARK comes down from the replica unit into the diode's drain
@@ -261,12 +260,13 @@ rect metal3 [expr {$nt_x - 0.25}] 18.2 [expr {$nt_x + 0.25}] 24.05
 
 # VBT and VBP leave the mirror on met3
 stack $east(xnt) 12.0
-via_at via1 $east(xnl) 12.0
-rect metal2 [expr {$east(xnl) - 0.15}] 11.8 34.6 12.2
+set line_drain [expr {($west(xnl) + $east(xnl)) / 2.0}]
+via_at via1 $line_drain 12.0
+rect metal2 [expr {$line_drain - 0.15}] 11.8 34.6 12.2
 via_at via2 34.4 12.0
 
 set ring_left 6.0
-set ring_right 30.0
+set ring_right 34.3
 tap_strip p [expr {$ring_left + 0.17}] 5.8 $ring_right 5.97
 tap_strip p $ring_left 5.8 [expr {$ring_left + 0.17}] 18.77
 tap_strip p $ring_right 5.8 [expr {$ring_right + 0.17}] 18.77
@@ -341,11 +341,11 @@ via via2 31.5 93.5 32.1 97.5
 rect metal3 18.6 84.5 19.6 93.5
 via via2 18.7 84.7 19.5 86.7
 
-# VBP from the diode's two fingers and the mirror up to its port
+# VBP from the diode's four fingers and the mirror up to its port
 foreach x $diode_drains {
     via_at via1 $x 80.0
 }
-rect metal2 [expr {[lindex $diode_drains 0] - 0.2}] 79.8 34.6 80.2
+rect metal2 [expr {[lindex $diode_drains 0] - 0.2}] 79.8 [expr {[lindex $diode_drains end] + 0.2}] 80.2
 via_at via2 34.4 80.0
 rect metal3 34.0 11.75 34.8 162.0
 
