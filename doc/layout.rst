@@ -325,7 +325,7 @@ Each leaf has a configuration of its own that lists it alone, with its layout an
      - 36,000
      - function at all five corners in both modes, on one extraction of the whole macro through the harness (97 devices and 7 ports in LVS). It also checks the LEF abstract against the layout.
 
-With every leaf extracted, the supply current with EN low reads 0.020 uA at tt in both modes (``signoff sim signoff/parvane.toml shutdown --corner tt``, 0.018 uA on the schematic), and OUT settles within 1 mV 0.71 us after EN rises in full mode and 1.49 us after it in LP mode at ss_cold (``signoff sim signoff/parvane.toml wake --corner ss_cold``).
+With every leaf extracted, the supply current with EN low reads 0.032 uA at tt in full mode and 0.033 uA in LP mode (``signoff sim signoff/parvane.toml shutdown --corner tt``, 0.030 and 0.031 uA on the schematic with ``--schematic``), against 0.020 uA before xdl and xnl doubled. OUT settles within 1 mV 0.71 us after EN rises in full mode and 1.59 us after it in LP mode at ss_cold (``signoff sim signoff/parvane.toml wake --corner ss_cold``).
 
 The whole circuit's configuration, ``signoff/parvane.toml``, gives every leaf its layout, so every locked row of the specification is simulated with all four leaves extracted at all five corners. The loop bench opens the loop between the leaves and never places the top, so the wiring between the leaves reaches the phase margin only through the budgets above. The figures are in the README.
 
@@ -354,5 +354,5 @@ Each fault is a patch that signoff applies to a copy of the project, which then 
      - The heights of the LP and LPB buses that leave the bias are written the wrong way round in ``layout/parvane.tcl``, so the bias selects its units for the wrong mode.
      - LVS of ``signoff/parvane_macro.toml``
    * - ``shutdown_pullup_pin``
-     - The pull-up xur has its drain on the IREF pin instead of ref, in ``circuits/bias.spice`` and ``layout/bias.tcl`` alike, so with EN low the reference sink draws its 10 uA from VDD through xur. In a patched copy the shutdown bench at tt reads 10.7 uA in full mode and 10.6 uA in LP mode, against 0.020 uA as drawn.
+     - The pull-up xur has its drain on the IREF pin instead of ref, in ``circuits/bias.spice`` and ``layout/bias.tcl`` alike, so with EN low the reference sink draws its 10 uA from VDD through xur. In the patched copy of ``signoff run signoff/parvane.toml --only faults`` the shutdown bench at tt reads 10.8 uA in full mode and 10.6 uA in LP mode, against 0.032 and 0.033 uA as drawn.
      - shutdown_current in ``signoff/parvane.toml``
