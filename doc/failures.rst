@@ -130,7 +130,7 @@ Three side effects were met on the way and mended:
 
 - The first version took M5's line current from VPARK's short NMOS diode. VBT then sat 0.7 V above that diode and the tail carried 116 uA at tt instead of 106, which cost 1.6 degrees of phase margin at ff_cold. An extra root unit with a cascode like the root's and a mirror at L = 4 put the current back.
 - With M5's line fed from VBP through the mirror, VBP's movement still reached the tail (VBT followed OUT by 0.11% against VBP's 0.14%, AC at 394.5 kHz, schematic), and SNDR at tt fell to 64.6 dB. M7 now has a diode of its own too, fed from the same mirror, and the filtered reference line VBR carries only the bias's units. VBT then follows OUT by 0.012%, from M5's own gate-drain capacitance.
-- With both lines fed at 10 uA, LP toggles recovered in up to 1.1 us (mode_recovery, limit 1000 ns), because M5 and M7 settled at different rates, and the LP start-up took 4.4 us. The line currents are now 30 uA for VBT and 20 uA for VBP, which settle both lines in 20 to 35 ns. mode_recovery reads 488 ns at worst and the start-up 2.91 us, against 831 ns and 2.93 us before the change.
+- With both lines fed at 10 uA, LP toggles recovered in up to 1.1 us (mode_recovery, limit 1000 ns), because M5 and M7 settled at different rates, and the LP start-up took 4.4 us. The line currents became 30 uA for VBT and 20 uA for VBP, which in that state settled both lines in 20 to 35 ns. VBP's has since gone to 40 uA (see Mode recovery with M7 at the unit density). mode_recovery reads 488 ns at worst and the start-up 2.91 us, against 831 ns and 2.93 us before the change.
 
 Linearity at ss_cold
 --------------------
@@ -218,3 +218,8 @@ The model's bandwidth since VBT
 -------------------------------
 
 Once M5 had its line of its own, the model's closed-loop bandwidth came out 3 to 6.9% above the transistors' while its crossover and phase margin still matched within 0.02% and 0.15 degrees. The transistors' closed loop fell below what their own loop gain gives: at tt in full mode it was 0.29 dB lower at 10 MHz with 1.9 degrees of lead. The tail follows the inputs' common mode, and its 1.5 pF (M5's forty drains and their wiring) takes a current from both halves of the pair. The INP half's share reaches n1 at once and the INN half's only through the mirror, so n1 keeps a part that grows as the square of frequency. The model now carries that term, with the tail capacitance and the mirror pole fitted from the transistors' closed loop against their loop gain an octave above the crossover, and its bandwidth is within 3.4% at every corner in both modes. Fitted at the crossover itself, in the state before M7's change, the mirror pole came out near 5 MHz and the model settled to 1 mV 23% slower than the transistors at tt in full mode, against 12% with the fit an octave higher.
+
+Mode recovery with M7 at the unit density
+-----------------------------------------
+
+With M7 at 48 fingers, its 33 pF of gate doubled VBP's load while VBP's diode kept its 20 uA, and mode_recovery read 799 ns at ss_hot from full mode against its 1000 ns (488 ns before), because VBP took that long to follow the LP step of its line current (``signoff run signoff/parvane.toml``, extracted leaves). The VBP line now carries 40 uA in full mode, with xnl twice as wide and the diode xdl as four fingers at M7's density, so M7's current is unchanged and VBP's time constant halves (about 140 to 73 ns at ss_hot, from a hand-run copy of the mode_change deck). mode_recovery now reads 464 ns at its worst (ff_hot, from full mode), for 20 uA more from the supply (1.37 mW at tt in full mode against 1.33).
