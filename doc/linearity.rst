@@ -35,7 +35,7 @@ The tables below come from the three simulation commands of ``make linearity``, 
 
 In full mode fin_k = 13, 51 and 101 give 50.8, 199.2 and 394.5 kHz, and in LP mode fin_k = 101 gives 78.9 kHz. The last line draws ``doc/sndr_full.png``, SNDR at OUT in full mode with one line a corner. All 31 runs ended without error. A full-mode run took 4.5 to 5.4 minutes on one thread and an LP run, whose record is five times longer, 21.8 to 22.9 minutes (22.5 at tt), on a machine shared with other jobs, each from the writing of its deck to the end of ``post.tcl``. The three commands took 25, 45 and 20 minutes.
 
-The project's row ``sndr_out`` (``signoff/parvane.toml``) runs the same bench in CI at 394.5 kHz in full mode at the five corners and bounds SNDR at OUT at 62 dB. ``make linearity`` adds the other frequencies, LP mode and the crossings, and is part of neither ``make all`` nor ``make test``.
+The project's row ``sndr_out`` (``signoff/parvane.toml``) runs the same bench in CI at 394.5 kHz in full mode at the five corners and bounds SNDR at OUT at 62 dB. ``make linearity`` adds the other frequencies, LP mode and the crossings, and is part of neither ``make all`` nor ``make test``. These runs were made on the design before the VBP line's current went from 20 to 40 uA (xdl as four fingers), which leaves M7's current as it was. On the design as it stands the row reads 69.3 dB at tt, 62.7 at ss_cold, 63.6 at ss_hot, 71.9 at ff_cold and 69.4 at ff_hot (``signoff run signoff/parvane.toml --only spec``, extracted leaves), within 0.11 dB of the tables below.
 
 Results
 -------
@@ -159,7 +159,7 @@ SNDR at OUT is in dB and the harmonics in dBc. What the cases show:
 - The extracted OUT-VBP capacitor was only part of the coupling. Removing it (case 3) recovers half of case 1's gain, and the schematic core (case 6) is 4.4 dB below case 1 at tt, so VBP follows OUT in the schematic too. A later AC run showed that path to be M7 itself: with M7's gate held apart, VBP stops moving.
 - At ss_cold a second cause remains, M5 as a current source near its knee. An ideal tail (case 5) gains 12.6 dB over case 1, and 180 mV more headroom for M5 alone (case 7) takes h3 nearly to the ideal tail's figure. The rest is M5's current changing with its VSD as the tail follows the input, which also sets the schematic core's figures.
 
-The repair gives M5 a line of its own, VBT, at a third of the unit density and L = 2.5, and feeds VBP and VBT one way through a long NMOS mirror, so that OUT's pull on VBP stays on VBP (see Design failures, Distortion through VBP). The same cases on the repaired core, still in the earlier state, from ``signoff sim signoff/parvane.toml linearity_diagnosis --corner tt,ss_cold --at lp=0 --at fin_k=101 --at case=0,1,5,8 -j 2 --out build/signoff/diagnosis_repaired``. Case 0 there agrees with the tables of Results, made with every leaf extracted, within 0.1 dB:
+The repair gives M5 a line of its own, VBT, at a third of the unit density and L = 2.5, and feeds VBP and VBT one way through a long NMOS mirror, so that OUT's pull on VBP stays on VBP (see Design failures, Distortion through VBP). The same cases on the repaired core, still in the earlier state, from ``signoff sim signoff/parvane.toml linearity_diagnosis --corner tt,ss_cold --at lp=0 --at fin_k=101 --at case=0,1,5,8 -j 2 --out build/signoff/diagnosis_repaired``. Case 0 there agreed within 0.1 dB with the linearity runs of the same state made with every leaf extracted:
 
 ====  =====================================================  ========  ======  ======  ========  ======  ======
 case  change to the repaired core                            tt SNDR   tt h2   tt h3   ss_cold   ss h2   ss h3
