@@ -177,7 +177,7 @@ The third reading covered the plan for the drawn macro, the shutdown pin and the
    * - M2
      - M5 needed 23 mV more at ss_cold and 46 mV more at the crossing. On VBP, which M5 shared with the root and M7, density alone needed 1.9 to 3.6 times the lvt width on VBP, which no longer fits the macro and multiplies VBP's charge. A held-out run showed the drawn core losing 8.2 dB of SNDR at 394.5 kHz through OUT's coupling into VBP.
      - serious
-     - Done before any other leaf is drawn. M5 has its own line VBT at a third of the unit density and L = 2.5, fed from the root through a long NMOS mirror, and M7 has its own diode on VBP, fed one way by the same mirror. M7 runs at twice the unit density to leave room for M5 in the core, which grows from 139 to 156 um wide. VBP's gate capacitance falls from 16.7 to 8.6 pF at tt (model operating point), and VBT's 14.6 pF are charged by 30 uA.
+     - Done before any other leaf is drawn. M5 has its own line VBT at a third of the unit density and L = 2.5, fed from the root through a long NMOS mirror, and M7 has its own diode on VBP, fed one way by the same mirror. M7 ran at twice the unit density to leave room for M5 in the core, which grew from 139 to 156 um wide. M7 has since gone back to the unit density under the MIM array (see N7). VBP's gate capacitance falls from 16.7 to 8.6 pF at tt (model operating point), and VBT's 14.6 pF are charged by 30 uA.
      - Row ``tail_headroom`` (met at the five corners), ``make crossings`` (52.3 mV at the fast-NMOS, slow-PMOS crossing), ``make linearity`` with every leaf extracted (69.3 dB at tt and 62.1 dB at ss_cold at 394.5 kHz), the phase margin at ff_cold and the core's ``parvane_ota.area_um2`` in CI.
    * - M3
      - With the divider's bottom unit second or third in one row, a linear gradient leaves two thirds of a unit's gradient in the 3R:R ratio.
