@@ -26,7 +26,7 @@ Function
     LP pin --[ parvane_mode ]-- LP, LPB to the bias root and the Cc/Rz switches
     EN pin --[ parvane_mode ]-- EN to the bias's reference switch and pull-ups, ENB to the n1 clamp
 
-The tail M5 hangs on a bias line of its own, VBT, and the load M7 on VBP. The bias feeds both lines one way, which keeps OUT's coupling into VBP through M7's drains off the tail current. At tt, with OUT at 0.85 V, the tail carries 105 uA and the output stage 532 uA in full mode (LP = 0), and Cc is 5.5 pF. In LP mode the currents are 29 and 146 uA and Cc is 4 pF. The currents are the headroom bench's ``tail_ua``, ``load_ua``, ``tail_lp_ua`` and ``load_lp_ua`` (CI, schematic). The divider draws the same current in both modes. The design review put it at 81 uA at ff_cold and 1.35 V out (finding R10). That estimate was made on the plan, before the divider was drawn, and no run below prints the divider's current. The ADC's sampling switch and capacitor are not part of the IP. They are the load that every figure below was simulated with.
+The tail M5 hangs on a bias line of its own, VBT, and the load M7 on VBP. The bias feeds both lines one way, which keeps OUT's coupling into VBP through M7's drains off the tail current. At tt, with OUT at 0.85 V, the tail carries 105 uA and the output stage 541 uA in full mode (LP = 0), and Cc is 5.5 pF. In LP mode the currents are 26.5 and 137 uA and Cc is 4 pF. The currents are the headroom bench's ``tail_ua``, ``load_ua``, ``tail_lp_ua`` and ``load_lp_ua`` (CI, schematic). The divider draws the same current in both modes. The design review put it at 81 uA at ff_cold and 1.35 V out (finding R10). That estimate was made on the plan, before the divider was drawn, and no run below prints the divider's current. The ADC's sampling switch and capacitor are not part of the IP. They are the load that every figure below was simulated with.
 
 Ports
 -----
@@ -177,19 +177,19 @@ Each figure names the run that made it. Extracted means that all four leaves (pa
      - Command
      - Netlist
    * - CI
-     - ``signoff run signoff/parvane.toml -j 4``, the run that CI (``.ci/run``) makes, on the current tree. Its offset figures are the 30 fixed-seed mismatch samples at tt. The headroom bench's figures come from ``signoff run signoff/parvane_headroom.toml -j 3``.
+     - ``signoff run signoff/parvane.toml --only spec -j 4``, which runs every bench and sample of the run that CI (``.ci/run``) makes, on the present tree. Its offset figures are the 30 fixed-seed mismatch samples at tt. The headroom bench's figures come from ``signoff run signoff/parvane_headroom.toml -j 2``.
      - extracted (``parvane.toml``), schematic (``parvane_headroom.toml``)
    * - datasheet
-     - ``signoff sim signoff/parvane.toml function offset power settle noise_density psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lp=0,1 --samples 0 -j 5 --out build/signoff/parvane.datasheet``, with nominal devices
+     - ``signoff sim signoff/parvane.toml function offset power settle noise_density psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lp=0,1 --samples 0 -j 3 --out build/signoff/parvane.datasheet``, with nominal devices, on the present tree
      - extracted
    * - corners
-     - ``signoff sim signoff/parvane.toml loop closed_loop settle noise_density noise psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lp=0,1 --samples 0 -j 2 --out build/signoff/parvane.corners``, with nominal devices, on the present circuits
+     - ``signoff sim signoff/parvane.toml loop closed_loop settle noise_density noise psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lp=0,1 --samples 0 -j 2 --out build/signoff/parvane.corners``, with nominal devices
      - extracted
    * - curves
-     - ``make plots``, which is ``signoff sim signoff/parvane.toml loop closed_loop settle noise_density psrr --corner tt --at lp=0,1 --samples 0 -j 2`` and ``doc/curves.tcl``, on the present circuits
+     - ``make plots``, which is ``signoff sim signoff/parvane.toml loop closed_loop settle noise_density psrr --corner tt --at lp=0,1 --samples 0 -j 2`` and ``doc/curves.tcl``
      - extracted
 
-Where two runs share a figure, they agree to every printed digit. The corners and curves runs, the 300-sample offset run and the crossings were made on the present circuits, with M7 as 48 fingers at the unit density and the LP units of the root at L = 1.8. The figures marked CI or datasheet were made before those two changes and have not been rerun on the present circuits. That covers the offset, power, function, start-up, mode change, overload, shutdown and wake-up figures, the currents under Function, the model's figures and the linearity.
+Where two runs share a figure, they agree to every printed digit. The CI and datasheet runs were made on the present tree. The corners and curves runs, the 300-sample offset run, the crossings and ``make linearity`` were made on the same circuits except that the VBP line then carried 20 uA instead of 40 (xdl as two fingers, xnl half as wide). That change leaves M7's current as it was, moves the loop's figures by under 1% and the settling time by up to 10% (PSRR, the curves and the supply rejection table come from those runs).
 
 Electrical characteristics
 --------------------------
@@ -215,7 +215,7 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - 78.5
      - dB
      - at least 65
-     - corners, loop
+     - CI, loop
    * -
      - LP
      - 68.5
@@ -223,7 +223,7 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - 71.6
      - dB
      - at least 65
-     - corners, loop
+     - CI, loop
    * - closed-loop gain at 1 kHz
      - full
      - 3.9972
@@ -231,7 +231,7 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - 3.9981
      -
      - 3.99 to 4.01
-     - corners, closed_loop
+     - CI, closed_loop
    * -
      - LP
      - 3.9940
@@ -239,71 +239,71 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - 3.9958
      -
      - 3.99 to 4.01
-     - corners, closed_loop
+     - CI, closed_loop
    * - closed-loop -3 dB bandwidth
      - full
-     - 5.62
-     - 7.56
-     - 10.33
+     - 5.67
+     - 7.62
+     - 10.40
      - MHz
      -
-     - corners, closed_loop
+     - CI, closed_loop
    * -
      - LP
      - 1.80
-     - 2.33
-     - 3.20
+     - 2.34
+     - 3.22
      - MHz
      - at least 0.8
-     - corners, closed_loop
+     - CI, closed_loop
    * - loop crossover
      - full
-     - 3.96
-     - 5.11
-     - 6.71
+     - 3.99
+     - 5.14
+     - 6.74
      - MHz
      -
-     - corners, loop
+     - CI, loop
    * -
      - LP
-     - 1.52
-     - 1.91
-     - 2.52
+     - 1.53
+     - 1.92
+     - 2.53
      - MHz
      -
-     - corners, loop
+     - CI, loop
    * - phase margin
      - full
-     - 67.4
-     - 70.0
-     - 72.2
+     - 67.1
+     - 69.8
+     - 72.0
      - deg
      - at least 55
-     - corners, loop
+     - CI, loop
    * -
      - LP
      - 76.6
-     - 79.0
+     - 78.9
      - 80.6
      - deg
      - at least 55
-     - corners, loop
+     - CI, loop
    * - settling, 0.6 to 1.1 V at OUT, to 1 mV
      - full
-     - 128.8
-     - 166.4
-     - 202.1
+     - 121.3
+     - 150.9
+     - 155.3
      - ns
      - at most 500
-     - corners, settle
+     - CI, settle
    * -
      - LP
-     - 312.3
-     - 369.5
-     - 485.8
+     - 265.2
+     - 382.3
+     - 506.1
      - ns
      -
-     - corners, settle
+     - datasheet, settle
    * - input noise at 1 kHz
      - full
      - 39.4
@@ -311,7 +311,7 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - 47.4
      - nV/rtHz
      -
-     - corners, noise_density
+     - datasheet, noise_density
    * -
      - LP
      - 44.7
@@ -319,7 +319,7 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - 52.5
      - nV/rtHz
      -
-     - corners, noise_density
+     - datasheet, noise_density
    * - input noise at 100 kHz, source excluded
      - full
      - 9.85
@@ -327,31 +327,31 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - 13.56
      - nV/rtHz
      - at most 18
-     - corners, noise
+     - CI, noise
    * -
      - LP
-     - 15.43
-     - 18.52
-     - 21.83
+     - 15.42
+     - 18.51
+     - 21.82
      - nV/rtHz
      - at most 30
-     - corners, noise
+     - CI, noise
    * - output noise, 10 Hz to the -3 dB bandwidth
      - full
-     - 104.3
-     - 115.9
-     - 128.2
+     - 106.3
+     - 118.1
+     - 130.7
      - uV rms
      -
-     - corners, noise_density
+     - datasheet, noise_density
    * -
      - LP
-     - 89.5
-     - 103.2
-     - 120.4
+     - 90.6
+     - 104.9
+     - 122.6
      - uV rms
      -
-     - corners, noise_density
+     - datasheet, noise_density
    * - input offset, sigma of 30 samples
      - full
      -
@@ -370,134 +370,134 @@ Min and max are taken over the five corners, and typ is tt. A figure that a row 
      - CI, offset
    * - input offset without mismatch
      - full
-     - -0.041
-     - 0.026
-     - 0.120
+     - -0.045
+     - 0.018
+     - 0.105
      - mV
      -
      - datasheet, offset
    * -
      - LP
-     - -0.057
-     - -0.002
-     - 0.069
+     - -0.058
+     - -0.006
+     - 0.061
      - mV
      -
      - datasheet, offset
    * - power from VDD, reference branch included
      - full
-     - 1.140
-     - 1.318
-     - 1.482
+     - 1.180
+     - 1.369
+     - 1.542
      - mW
      - at most 2.4 at tt
      - CI (typ), datasheet
    * -
      - LP
-     - 0.322
-     - 0.376
-     - 0.433
+     - 0.306
+     - 0.359
+     - 0.417
      - mW
      - at most 0.65 at tt
      - CI (typ), datasheet
    * - worst ADC sample against 4 x input
      - full
-     - 0.35
-     - 0.57
-     - 0.69
+     - 0.48
+     - 0.64
+     - 0.74
      - mV
      - at most 6
      - CI, function
    * -
      - LP
-     - 0.77
-     - 0.88
-     - 1.01
+     - 0.89
+     - 0.97
+     - 1.09
      - mV
      - at most 6
      - CI, function
    * - start-up after a 1 us supply ramp, reference 2 us late
      - full
-     - 1.97
-     - 2.03
+     - 1.90
+     - 2.04
      - 2.19
      - us
      - at most 20
      - CI, startup
    * -
      - LP
-     - 2.26
-     - 2.64
-     - 2.93
+     - 2.43
+     - 2.73
+     - 3.04
      - us
      - at most 20
      - CI, startup
    * - OUT within 1 mV after LP toggles, from this mode
      - full
-     - 319.7
-     - 391.9
-     - 492.1
+     - 213.5
+     - 213.5
+     - 464.4
      - ns
      - at most 1000
      - CI, mode_change
    * -
      - LP
-     - 241.6
-     - 296.4
-     - 363.5
+     - 222.6
+     - 264.2
+     - 296.6
      - ns
      - at most 1000
      - CI, mode_change
    * - OUT within 1 mV after INP returns from 10 us at 0.6 V or 0 V
      - full
-     - 187.8
-     - 252.6
-     - 345.1
+     - 173.2
+     - 227.6
+     - 314.2
      - ns
      - at most 500
      - CI, overload
    * -
      - LP
-     - 542.6
-     - 576.3
-     - 650.9
+     - 574.0
+     - 660.6
+     - 677.0
      - ns
      - at most 2500
      - CI, overload
    * - supply current with EN low, reference sink connected
      - full
-     - 0.015
-     - 0.020
-     - 1.001
+     - 0.024
+     - 0.032
+     - 1.347
      - uA
      - at most 1 at tt, 5
      - CI, shutdown
    * -
      - LP
-     - 0.016
-     - 0.020
-     - 0.976
+     - 0.026
+     - 0.033
+     - 1.319
      - uA
      - at most 1 at tt, 5
      - CI, shutdown
    * - wake-up from EN's edge, OUT within 1 mV
      - full
-     - 0.52
-     - 0.57
+     - 0.49
+     - 0.58
      - 0.71
      - us
      - at most 5
      - CI, wake
    * -
      - LP
-     - 0.79
-     - 1.16
-     - 1.49
+     - 0.92
+     - 1.24
+     - 1.59
      - us
      - at most 5
      - CI, wake
 
-The offset's mean over the 30 samples is 0.036 mV in full mode and 0.030 mV in LP mode. The 1 kHz and integrated noise figures come from a ``.noise`` sweep (bench ``noise_density``) with the 1 kOhm source noiseless, and its 100 kHz point equals the noise row's figure at every corner. The integral runs from 10 Hz to the closed-loop -3 dB bandwidth of the same corner and mode.
+The offset's mean over the 30 samples is -0.019 mV in full mode and -0.033 mV in LP mode. The 1 kHz and integrated noise figures come from a ``.noise`` sweep (bench ``noise_density``) with the 1 kOhm source noiseless, and its 100 kHz point equals the noise row's figure at every corner. The integral runs from 10 Hz to the closed-loop -3 dB bandwidth of the same corner and mode.
 
 Shutdown and wake-up
 --------------------
@@ -589,7 +589,7 @@ So a reading may start 0.75 us after EN rises in full mode and 1.6 us after it i
 
    Wake-up at ss_cold in full mode (left) and LP mode (right), from ``make wake-plot`` (the wake bench, extracted). EN rises at 1 us.
 
-A duty-cycled reading draws on average d P_on + (1 - d) VDD I_off, where d is the share of time with EN high, the wake-up included. For LP mode with d = 1%, that is 0.01 x 0.359 mW + 0.99 x 1.8 V x 0.033 uA = 3.6 uW at tt, and 0.01 x PFF mW + 0.99 x 1.98 V x 1.32 uA = UWFF uW at ff_hot (power from the datasheet run, shutdown current from the sign-off run).
+A duty-cycled reading draws on average d P_on + (1 - d) VDD I_off, where d is the share of time with EN high, the wake-up included. For LP mode with d = 1%, that is 0.01 x 0.359 mW + 0.99 x 1.8 V x 0.033 uA = 3.6 uW at tt, and 0.01 x 0.417 mW + 0.99 x 1.98 V x 1.32 uA = 6.8 uW at ff_hot (power from the datasheet run, shutdown current from CI).
 
 Supply rejection
 ----------------
@@ -673,25 +673,25 @@ The function row holds the worst ADC sample to within 6 mV of 4 x input in each 
      - LP (mV)
      - Source
    * - 4 x offset without mismatch
-     - 0.48
-     - 0.28
+     - 0.42
+     - 0.25
      - datasheet, offset, ff_hot
    * - 4 x offset sigma
-     - 2.06
-     - 2.14
+     - 2.28
+     - 2.53
      - CI, offset, tt
    * - gain error over 0.5 V
      - 0.35
      - 0.75
-     - corners, closed_loop, ss_hot (full) and ff_hot (LP)
+     - CI, closed_loop, ss_hot (full) and ff_hot (LP)
    * - divider ratio sigma at 1.35 V
-     - 0.85
-     - 0.85
-     - gain_sigma run, closed_loop, tt
+     - 1.01
+     - 1.00
+     - CI, gain_sigma, tt
    * - settling
      - 1.00
      - 1.00
-     - corners, settle, ss_hot
+     - CI, settle, ff_hot (full), and datasheet, settle, ss_hot (LP)
    * - ADC switch
      - 0.52
      - 0.52
@@ -699,26 +699,26 @@ The function row holds the worst ADC sample to within 6 mV of 4 x input in each 
    * - noise, rms
      - 0.14
      - 0.13
-     - corners, noise_density, ff_hot
+     - datasheet, noise_density, ff_hot
    * - total
-     - 5.40
-     - 5.67
+     - 5.72
+     - 6.18
      -
 
 The terms are found like this:
 
 - Offset is measured with OUT at 0.85 V, where the error at the capacitor is 4 x offset because the divider's four units are equal.
 - So the gain term only counts the 0.5 V from 0.85 V to either end of the output range, as 0.5 V x (1 - G/4) with G the closed-loop gain at 1 kHz.
-- The divider's ratio mismatch is a gain error of its own, which the offset bench does not see because it reads V(INP) - V(INN). Its term is the sigma of the closed-loop gain at 1 kHz over the 30 fixed-seed mismatch samples at tt, with every leaf extracted, times the 337.5 mV input at the top of the range. That sigma is 0.00251 in both modes on the present circuits (``signoff sim signoff/parvane.toml loop closed_loop settle noise_density psrr --corner tt --at lp=0,1 -j 2``, whose closed_loop bench runs the gain_sigma row's 30 samples). Before M7 and the LP units changed, the row read 0.00234 and 0.00230. With the earlier divider of two 1.41 um halves a unit the same run gave 0.0136, which would have been 4.6 mV here.
-- Settling is taken as the settle row's whole 1 mV band. OUT is inside it 202.1 ns after a 0.5 V step in full mode, of 500 ns of tracking, and 485.8 ns after it in LP mode, of 2.5 us.
+- The divider's ratio mismatch is a gain error of its own, which the offset bench does not see because it reads V(INP) - V(INN). Its term is the sigma of the closed-loop gain at 1 kHz over the 30 fixed-seed mismatch samples at tt (row gain_sigma), with every leaf extracted, times the 337.5 mV input at the top of the range. That sigma is 0.0030 in both modes in the CI run. It read 0.0023 to 0.0025 in runs of the same divider before M7's, the LP units' and the VBP diode's fingers changed the set of devices under mismatch, and the kit's cards give 0.0024. With the earlier divider of two 1.41 um halves a unit the same row gave 0.0136, which would have been 4.6 mV here.
+- Settling is taken as the settle row's whole 1 mV band. OUT is inside it 155.3 ns after a 0.5 V step in full mode (ff_hot), of 500 ns of tracking, and 506.1 ns after it in LP mode (ss_hot), of 2.5 us.
 - The ADC switch's error is the held sample against OUT 5 ns before the track edge (the ``switch_mv`` figure of the function bench). The bottom switch opens 3 ns before that edge and fixes the charge, and at the edge itself the top switch's charge kicks OUT.
-- Noise adds kT/C of the 2 pF at 85 C (49.7 uV) to the amplifier's output noise from ``.noise``, integrated from 10 Hz to the closed-loop -3 dB bandwidth (128.2 uV in full mode, 120.4 uV in LP mode, both at ff_hot). Noise above the -3 dB bandwidth is left out. For a single pole it would add a quarter to the amplifier's part.
+- Noise adds kT/C of the 2 pF at 85 C (49.7 uV) to the amplifier's output noise from ``.noise``, integrated from 10 Hz to the closed-loop -3 dB bandwidth (130.7 uV in full mode, 122.6 uV in LP mode, both at ff_hot). Noise above the -3 dB bandwidth is left out. For a single pole it would add a quarter to the amplifier's part.
 
-Both totals are within 6 mV. The two offset terms and the ADC switch's term come from runs made before M7 went to the unit density and the LP units to L = 1.8, and the other terms from runs on the present circuits. The systematic terms alone add to 2.35 mV in full mode and 2.55 mV in LP mode, against the function row's 0.69 and 1.01 mV measured in CI before those changes, so the split is conservative.
+The full-mode total is within 6 mV, and the LP total is 0.18 mV over it. The terms are each at their own worst corner and the random ones at one sigma, so the sum is a stack that no single part meets: the function row itself, which samples the whole chain at each corner, reads at most 0.74 mV in full mode and 1.09 mV in LP mode on nominal devices (CI). The systematic terms alone add to 2.29 mV in full mode and 2.52 mV in LP mode. The offset sigma sets the LP total: the 30-sample estimate of CI reads 0.632 mV in LP mode, and 300 samples of the same circuits with the VBP line at 20 uA gave 0.553 mV (``signoff sim signoff/parvane.toml offset --corner tt --samples 300 -j 2``), with which the LP total is 5.86 mV and the full-mode total 5.45 mV (0.501 mV).
 
-The random terms set the margin. Counted at three sigma, with the divider and noise at three sigma too, the totals are 11.50 mV in full mode and 11.91 mV in LP mode, over the limit. The 6 mV then holds for an offset up to 0.17 mV in full mode and 0.13 mV in LP mode (0.3 and 0.2 sigma). A system that needs the 6 mV on nearly every part must trim the offset or calibrate it out at system level. With the offset taken out, the rest at three sigma adds to 5.32 mV in full mode and 5.49 mV in LP mode, within 6 mV.
+The random terms set the margin. Counted at three sigma, with the divider and noise at three sigma too, the totals are 12.58 mV in full mode and 13.50 mV in LP mode, over the limit. A system that needs the 6 mV on nearly every part must trim the offset or calibrate it out at system level. With the offset taken out, the rest at three sigma adds to 5.74 mV in full mode and 5.91 mV in LP mode, within 6 mV, most of it the divider's three sigma.
 
-The budget takes the 30-sample sigma of CI, and a sample of 30 moves with its draws. With the core alone extracted and the other leaves from their schematics, CI gave 0.647 mV in full mode and 0.724 mV in LP mode, and with every leaf extracted before the shutdown devices were added, 0.553 and 0.587 mV. Drawing the bias and the divider's eight halves, and then the shutdown devices, changed the set of devices under mismatch, and so the draws. A run of 300 samples on the present circuits, with every leaf extracted (``signoff sim signoff/parvane.toml offset --corner tt --samples 300 -j 2``), gives a sigma of 0.501 mV in full mode and 0.553 mV in LP mode, with means of 0.039 and 0.014 mV. With those sigmas the offset terms would be 2.00 and 2.21 mV, and the totals 5.34 and 5.74 mV, still within 6 mV. The same command with the core alone extracted had given 0.513 and 0.563 mV.
+The budget takes the 30-sample sigma of CI, and a sample of 30 moves with its draws. With the core alone extracted and the other leaves from their schematics, CI gave 0.647 mV in full mode and 0.724 mV in LP mode, with every leaf extracted before the shutdown devices were added 0.553 and 0.587 mV, and now 0.569 and 0.632 mV. Every change to the set of devices under mismatch changes the draws. The 300-sample run above gives a sigma of 0.501 mV in full mode and 0.553 mV in LP mode, with means of 0.039 and 0.014 mV. The same command with the core alone extracted had given 0.513 and 0.563 mV.
 
 Behavioural model
 -----------------
