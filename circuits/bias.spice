@@ -10,9 +10,9 @@ xen ref EN IREF VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 * root units, gate at the switch
 * Unit: lvt W/L 20 at 10 uA keeps VSG near 0.75 V at ss_cold, so the pin
 * stays above 0.8 V. Units 1 to 3 join the root only in LP mode. At L = 2
-* they left LP currents at 27.5% of full mode, because the lines' mirrors
-* run at a quarter of their current, so they are 11% stronger and LP mode
-* gets 25% within 1% from ss_cold to ff_cold (headroom bench, schematic).
+* they left LP currents at 27.5% of full mode's, because the lines' mirrors
+* run at a quarter of their current. At L = 1.8 they are 11% stronger, and
+* LP mode carries 24.9 to 25.5% from ss_cold to ff_cold and 26.7% at ff_hot.
 xr0 r0 ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xr1 r1 ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1.8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xr2 r2 ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1.8 ad=11.6 as=11.6 pd=80.58 ps=80.58
