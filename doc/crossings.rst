@@ -40,40 +40,40 @@ ff_hot_1v62 keeps ff_hot's low passives, so only the supply differs from the CI 
 Results
 -------
 
-Units are those of the rows: dB, ns, MHz, degrees and us in the first table, ns in the second, and V, mV and Ohm in the third. Every row is met at every crossing, and both runs ended in SIGNOFF PASS. A miss would be in bold. The tables are from one run of ``make crossings`` on the present circuits: M7 as 48 fingers of 40/2 at the unit density of 10 uA a finger with its VBP diode of two fingers, the LP units of the root at 40/1.8, so that LP mode carries a quarter of full mode's currents, and the divider of 21 res_high_po_5p73 segments. The first two tables come from all four leaves extracted and the third from the schematic. EN is tied to VDD through its 1 kOhm in every bench but shutdown and wake.
+Units are those of the rows: dB, ns, MHz, degrees and us in the first table, ns in the second, and V, mV and Ohm in the third. Every row is met at every crossing, and both runs ended in SIGNOFF PASS. A miss would be in bold. The tables are from one run of ``make crossings`` on the present circuits: M7 as 48 fingers of 40/2 at the unit density of 10 uA a finger with its VBP diode of four fingers on a 40 uA line, the LP units of the root at 40/1.8, so that LP mode carries a quarter of full mode's currents, and the divider of 21 res_high_po_5p73 segments. The first two tables come from all four leaves extracted, rerun on the present tree with ``signoff run sweeps/crossings.toml -j 2`` after the VBP line went to 40 uA, and the third from the schematic, from the run before that change, which moves no operating point of the core. EN is tied to VDD through its 1 kOhm in every bench but shutdown and wake.
 
 ===============  =========  =========  ================  ==================  =================  =================  ============  ============
 crossing         gain lp=0  gain lp=1  settle_full lp=0  bandwidth_low lp=1  phase_margin lp=0  phase_margin lp=1  startup lp=0  startup lp=1
 ===============  =========  =========  ================  ==================  =================  =================  ============  ============
 limit            >=65       >=65       <=500             >=0.8               >=55               >=55               <=20          <=20
-fn_sp_cold_1v62  78.85      70.52      160.3             2.371               69.8               78.66              2.311         3.359
-fn_sp_cold_1v98  78.21      71.37      149.3             2.639               69.09              78.61              2.284         3.264
-fn_sp_hot_1v62   75.57      69.02      193.5             1.999               70.94              79.03              2.291         3.171
-fn_sp_hot_1v98   75.73      69.61      185               2.15                70.44              79                 2.271         3.096
-sn_fp_cold_1v62  77.64      70.85      148.5             2.618               69.47              78.68              2.173         2.822
-sn_fp_cold_1v98  77.52      71.56      139.9             2.876               68.66              78.62              2.152         2.745
-sn_fp_hot_1v62   74.25      68.9       194.4             2.2                 71.31              79.01              2.257         2.679
-sn_fp_hot_1v98   74.61      69.4       187               2.354               70.77              78.96              2.244         2.631
-ff_hot_1v62      74.87      67.84      174.7             2.414               69.64              77.28              2.209         2.769
-ss_cold_rc_low   77.45      69.24      142.6             2.846               68.17              76.59              2.249         3.205
-ff_hot_rc_high   76.18      70.58      192.8             1.97                71.94              80.79              2.252         2.754
+fn_sp_cold_1v62  78.85      70.52      142.8             2.385               69.61              78.68              2.19          3.163
+fn_sp_cold_1v98  78.21      71.37      134.8             2.656               68.87              78.62              2.159         3.062
+fn_sp_hot_1v62   75.57      69.02      170.6             2.008               70.74              79.02              2.11          2.889
+fn_sp_hot_1v98   75.73      69.61      165.6             2.16                70.22              78.99              2.083         2.817
+sn_fp_cold_1v62  77.64      70.85      137.7             2.631               69.24              78.69              1.988         2.61
+sn_fp_cold_1v98  77.52      71.56      131.1             2.889               68.43              78.63              1.961         2.533
+sn_fp_hot_1v62   74.25      68.9       175.6             2.211               71.09              79.12              2.075         2.133
+sn_fp_hot_1v98   74.61      69.4       171.4             2.366               70.55              79.07              2.07          2.128
+ff_hot_1v62      74.87      67.84      161.9             2.427               69.4               77.28              1.92          2.463
+ss_cold_rc_low   77.45      69.24      131               2.865               67.91              76.56              2.115         2.976
+ff_hot_rc_high   76.18      70.58      128.8             1.977               71.74              80.86              2.082         2.459
 ===============  =========  =========  ================  ==================  =================  =================  ============  ============
 
 ===============  ==================  ==================  ==================  =================  =====================  =====================  =========  =========
 crossing         mode_recovery lp=0  mode_recovery lp=1  overload_full lp=0  overload_low lp=1  shutdown_current lp=0  shutdown_current lp=1  wake lp=0  wake lp=1
 ===============  ==================  ==================  ==================  =================  =====================  =====================  =========  =========
 limit            <=1000              <=1000              <=500               <=2500             <=5                    <=5                    <=5        <=5
-fn_sp_cold_1v62  568.8               320.5               269.4               514.4              0.01534                0.01597                0.8412     1.996
-fn_sp_cold_1v98  532                 311.5               222.5               757.2              0.0159                 0.01654                0.8152     1.873
-fn_sp_hot_1v62   754                 431.2               345.4               572                0.02756                0.02487                0.8126     1.772
-fn_sp_hot_1v98   723                 422.6               296.1               858.9              0.03217                0.02939                0.7948     1.699
-sn_fp_cold_1v62  616                 365.5               282.2               491.6              0.01919                0.01995                0.6818     1.441
-sn_fp_cold_1v98  585.3               357.9               243.7               799.5              0.02025                0.02105                0.665      1.349
-sn_fp_hot_1v62   787.4               491.5               392                 552.7              3.728                  3.678                  0.7033     1.323
-sn_fp_hot_1v98   759                 482.4               338.9               895.6              3.969                  3.915                  0.6897     1.276
-ff_hot_1v62      757.3               446.7               339.4               658.9              1.152                  1.13                   0.685      1.397
-ss_cold_rc_low   545.1               308.6               247.3               628.1              0.01704                0.01783                0.7749     1.866
-ff_hot_rc_high   797.6               487.6               341.1               966.6              1.31                   1.286                  0.7258     1.37
+fn_sp_cold_1v62  407                 241.4               239.4               519.5              0.02575                0.02715                0.7362     1.688
+fn_sp_cold_1v98  391.4               232.5               195.1               620.8              0.02704                0.02845                0.7136     1.594
+fn_sp_hot_1v62   512                 308.4               286                 579.5              0.03939                0.03524                0.6489     1.403
+fn_sp_hot_1v98   500.4               300.4               235.7               702.7              0.04464                0.04029                0.6334     1.339
+sn_fp_cold_1v62  227.4               227.5               239.1               495.8              0.02984                0.0314                 0.5254     1.121
+sn_fp_cold_1v98  194.4               220.9               195.4               627.6              0.0316                 0.03325                0.5089     1.059
+sn_fp_hot_1v62   255.3               289.9               317.3               561.5              3.838                  3.785                  0.4928     0.856
+sn_fp_hot_1v98   223.3               285.5               258.3               705.4              4.083                  4.026                  0.482      0.8429
+ff_hot_1v62      472.2               304.5               274.2               486.4              1.185                  1.16                   0.4954     0.9529
+ss_cold_rc_low   394.3               229.2               219.6               594.9              0.02877                0.0304                 0.6645     1.478
+ff_hot_rc_high   310.5               235.7               265.8               767.7              1.344                  1.316                  0.5322     0.9983
 ===============  ==================  ==================  ==================  =================  =====================  =====================  =========  =========
 
 ===============  ====================  =============  =============  =============  =========  =========  ===========  ==========
@@ -93,22 +93,22 @@ ss_cold_rc_low   0.8392                75.99          383.7          144.7      
 ff_hot_rc_high   1.318                 597.1          171.4          451.4          6.703      16.75      213.7        438.9
 ===============  ====================  =============  =============  =============  =========  =========  ===========  ==========
 
-Against the run before, with M7 at twice the unit density, LP mode at about 27.5% of full mode's currents and the earlier divider, every time row rose and so did the leakage at the hot crossings:
+Against the run before this step, with M7 at twice the unit density, LP mode at about 27.5% of full mode's currents and the earlier divider, most time rows rose, and so did the leakage at the hot crossings:
 
-- settle_full rose by 10 to 56%, to 194.4 ns at most (sn_fp_hot_1v62).
-- mode_recovery rose by 51 to 94% in full mode, to 797.6 ns at ff_hot_rc_high, and by 25 to 136% in LP mode, to 491.5 ns at sn_fp_hot_1v62.
-- overload_full rose by 5 to 15%, to 392 ns, and overload_low by 3 to 48%, to 966.6 ns at ff_hot_rc_high.
-- wake rose by 17 to 34% in full mode and by 26 to 79% in LP mode, to 0.84 and 2.00 us at fn_sp_cold_1v62.
-- startup rose by 5 to 20%, to 3.36 us in LP mode at fn_sp_cold_1v62.
-- shutdown_current rose by 31 to 39% at the hot crossings with fast PMOS, to 3.97 uA at sn_fp_hot_1v98.
-- bandwidth_low fell by 6 to 8%, the gain by 0.7 to 1.3 dB and the phase margin by 1.4 to 2.2 degrees in full mode and 0.8 to 1.2 degrees in LP mode.
+- settle_full rose to 175.6 ns at most (sn_fp_hot_1v62).
+- wake rose to 0.74 us in full mode and 1.69 us in LP mode at fn_sp_cold_1v62.
+- overload_low rose to 767.7 ns at ff_hot_rc_high.
+- shutdown_current rose at the hot crossings with fast PMOS, to 4.08 uA at sn_fp_hot_1v98, with M7's leaking width doubled.
+- the phase margin fell to 67.9 degrees at ss_cold_rc_low in full mode, mostly from the divider's larger bodies on FB.
 - load_headroom rose at every crossing, from 31.3 to 89.6 mV at its least (sn_fp_hot_1v62).
+
+A first run of the same tables, with the VBP line still at 20 uA, read mode_recovery up to 797.6 ns at ff_hot_rc_high, because M7's doubled gate held VBP back when LP toggled. With the line at 40 uA (Design failures, Mode recovery with M7 at the unit density) it reads 512 ns at its most (fn_sp_hot_1v62), against 509 ns before this step.
 
 In the schematic table nothing else moved by more than 5%. reference_compliance, tail_headroom, pair_headroom and the ADC switch held to 0.1%, and the park switch, which is on in LP mode only, fell by up to 4%. The three changes went in together and this run cannot split the moves between them. M7's gate capacitance on VBP and its drain capacitance on OUT both doubled, which fits the slower large-signal rows, but we did not test that.
 
-The smallest margins are the LP gain of 67.8 dB at ff_hot_1v62, the full-mode phase margin of 68.2 degrees at ss_cold_rc_low, the LP bandwidth of 1.97 MHz at ff_hot_rc_high, the full-mode mode recovery of 798 ns at ff_hot_rc_high against its 1000 ns, the full-mode overload recovery of 392 ns at sn_fp_hot_1v62 against its 500 ns, and the shutdown current of 3.97 uA at sn_fp_hot_1v98 against its 5 uA.
+The smallest margins are the LP gain of 67.8 dB at ff_hot_1v62, the full-mode phase margin of 67.9 degrees at ss_cold_rc_low, the LP bandwidth of 1.98 MHz at ff_hot_rc_high, the full-mode overload recovery of 317 ns at sn_fp_hot_1v62 against its 500 ns, and the shutdown current of 4.08 uA at sn_fp_hot_1v98 against its 5 uA.
 
-The shutdown current is largest with slow NMOS and fast PMOS at 85 C, 3.97 uA at 1.98 V and 3.73 uA at 1.62 V, against 1.3 uA at ff_hot_rc_high, because the fast lvt PMOS of M5 and M7 leak most there with their gates at VDD. M5 and M7 now hold 3520 um of it, M7 1920 um. With M7 at half that width, a schematic run at sn_fp_hot_1v98 (``signoff sim sweeps/crossings.toml shutdown --corner sn_fp_hot_1v98 --schematic``, devices read by ``@m`` from the transient) put 1.1 uA of the 2.9 uA in M7, 1.3 uA in M5 and 0.14 uA in the pull-up on VBT, which leaks through the line mirror while its gate node nt drifts down only slowly with slow NMOS. That split was not rerun at the present width. The rise of 1.1 uA is what doubling M7's width would give. The row's 5 uA holds. The slowest wake-up is 2.00 us in LP mode at fn_sp_cold_1v62, where the slow PMOS root needs the longest to pull its lines down.
+The shutdown current is largest with slow NMOS and fast PMOS at 85 C, 4.08 uA at 1.98 V and 3.84 uA at 1.62 V, against 1.34 uA at ff_hot_rc_high, because the fast lvt PMOS of M5 and M7 leak most there with their gates at VDD. M5 and M7 now hold 3520 um of it, M7 1920 um. With M7 at half that width, a schematic run at sn_fp_hot_1v98 (``signoff sim sweeps/crossings.toml shutdown --corner sn_fp_hot_1v98 --schematic``, devices read by ``@m`` from the transient) put 1.1 uA of the 2.9 uA in M7, 1.3 uA in M5 and 0.14 uA in the pull-up on VBT, which leaks through the line mirror while its gate node nt drifts down only slowly with slow NMOS. That split was not rerun at the present width. The rise of 1.1 uA is what doubling M7's width would give. The row's 5 uA holds. The slowest wake-up is 1.69 us in LP mode at fn_sp_cold_1v62, where the slow PMOS root needs the longest to pull its lines down.
 
 The tail's headroom
 -------------------

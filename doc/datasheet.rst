@@ -544,7 +544,7 @@ LP may be at either level in shutdown. The supply current is then leakage, nearl
      - 0.032
      - 1.32
 
-The project's own rows hold it to 1 uA at tt and 5 uA at every corner. At the crossings, which were run outside CI on the present circuits (``make crossings``, extracted), it is largest with slow NMOS and fast PMOS at 85 C and 1.98 V, 3.97 uA. With M7 at half its present width, M7 and M5 leaked about 1.1 and 1.3 uA of 2.9 uA there on the schematic, and that split has not been rerun (see Crossings).
+The project's own rows hold it to 1 uA at tt and 5 uA at every corner. At the crossings, which were run outside CI on the present tree (``signoff run sweeps/crossings.toml``, extracted), it is largest with slow NMOS and fast PMOS at 85 C and 1.98 V, 4.08 uA. With M7 at half its present width, M7 and M5 leaked about 1.1 and 1.3 uA of 2.9 uA there on the schematic, and that split has not been rerun (see Crossings).
 
 When EN rises, the sink pulls the root's node down from VDD and the bias mirror pulls VBT and VBP after it. OUT first rises to about half the supply as M7 turns on ahead of the tail, and then settles to its final value. The wake-up time runs from the middle of EN's edge until OUT stays within 1 mV of its final value, after a shutdown long enough for every node to reach its leakage level, with the reference on throughout (bench ``wake``, CI, extracted):
 
