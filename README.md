@@ -65,7 +65,7 @@ What is left in shutdown is leakage, 0.033 uA at tt and 1.35 uA at ff_hot, nearl
 
 ## Results
 
-The locked rows and most of our own are judged by `signoff run signoff/parvane.toml`, the run that CI makes. It simulates all four leaves as extracted from their layouts (capacitance only), each from its own configuration's layout key, with the top level and the benches wiring them. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ss_hot (1.62 V, 85 C) with high resistance and capacitance, and ff_cold and ff_hot (1.98 V, -20 and 85 C) with low resistance and capacitance. Offset is the sigma of 30 fixed-seed mismatch samples at tt. Noise comes from `.noise`. signoff's tables mark these figures "configured", which means the layouts that the configuration lists. Every figure below is from one run of each configuration in `signoff/` on these circuits, testbenches and layouts, the runs that CI makes (`signoff run signoff/parvane.toml -j 2` and likewise for the others).
+The locked rows and most of our own are judged by `signoff run signoff/parvane.toml`, the run that CI makes. It simulates all four leaves as extracted from their layouts (capacitance only), each from its own configuration's layout key, with the top level and the benches wiring them. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ss_hot (1.62 V, 85 C) with high resistance and capacitance, and ff_cold and ff_hot (1.98 V, -20 and 85 C) with low resistance and capacitance. Offset is the sigma of 30 fixed-seed mismatch samples at tt. Noise comes from `.noise`. signoff's tables mark these figures "configured", which means the layouts that the configuration lists. Every figure below is from one run of each configuration in `signoff/` on these circuits, testbenches and layouts, the runs that CI makes. A clean clone's `.ci/run` reports 216 passed, 0 failed, with every configuration SIGNOFF PASS, in 16 min 4 s on 8 cores, which is over the 15 minutes aimed at (see Open items).
 
 | row | limit | tt, full | tt, LP | worst over the corners | status |
 |---|---|---|---|---|---|
@@ -194,7 +194,7 @@ The measurements that decks share are includes: Tian's loop-gain injection (`tia
 
 ## Open items
 
-What is not met or not built is listed in `signoff/pending`, which CI prints. Every row of the seven configurations in `signoff/` is met. Two items stand there. The plan's 64 dB of SNDR at OUT at 394.5 kHz at every CI corner is missed at ss_hot (63.6 dB) and ss_cold (62.7 dB) after three recorded attempts at each (key `linearity_target`, with the attempts in `doc/failures.rst`), and the chopped mode is not built yet (key `chopped`).
+What is not met or not built is listed in `signoff/pending`, which CI prints. Every row of the seven configurations in `signoff/` is met. Three items stand there. The plan's 64 dB of SNDR at OUT at 394.5 kHz at every CI corner is missed at ss_hot (63.6 dB) and ss_cold (62.7 dB) after three recorded attempts at each (key `linearity_target`, with the attempts in `doc/failures.rst`), the chopped mode is not built yet (key `chopped`), and `.ci/run` takes 16 min on 8 cores, a minute over its aim, with the sndr_out row's five transients as the long pole (key `ci_time`).
 
 Some margins are thin, and they are written down here rather than hidden. SNDR at OUT at 394.5 kHz meets the sndr_out row's 62 dB by 0.7 dB at ss_cold and by 0.2 dB at the fast-NMOS, slow-PMOS crossing at -20 C, which CI does not run. tail_headroom keeps 52.3 mV against 50 at that crossing. FB's wiring outside the core is 27.7 fF against its budget of 30. gain_sigma reads 0.0030 against 0.004, and 30 samples estimate a sigma to about 13%. The larger divider's bodies put the tap's pole near 0.22 GHz and took the full-mode phase margin at ff_cold from 69.1 to 67.1 degrees. In LP mode at 78.9 kHz SNDR at OUT is set by h2 and reads 62.4 dB at ss_cold, a cause not yet run down (see Linearity in `doc/linearity.rst`).
 
