@@ -211,8 +211,8 @@ proc fit_model {} {
 
     # The model's own loop holds the divider, its tap and the load, so we
     # correct the aim by what the last run missed, up to three times. The
-    # tail's term, fitted after the first pass, moves the loop too, so the
-    # second pass starts again from the measured aim.
+    # tail's term, fitted after the first pass, moves the loop too, so a
+    # second pass fits the loop again from the aim the first one left.
     foreach pass {two_pole tail} {
         for {set attempt 0} {$attempt < 4} {incr attempt} {
             lassign [fit::two_pole $loop_gain $aim_fc $aim_pm] p1 p2
@@ -233,9 +233,9 @@ proc fit_model {} {
         }
 
         # Tail capacitance and mirror pole, from the transistors' closed
-        # loop against their loop gain an octave above the crossover. At the
-        # crossover itself the fitted mirror pole came out near 5 MHz, and
-        # the model's step then settled 23% slower than the transistors'.
+        # loop against their loop gain an octave above the crossover. Fitted
+        # at the crossover itself, the mirror pole came out lower and the
+        # model's step settled slower still.
         set loop_run [dict get $loop run]
         set lowest [lindex [column $closed_run closed.dat frequency] 0]
         set low [list [response_at $closed_run closed.dat h $lowest] [response_at $loop_run loop.dat t $lowest]]

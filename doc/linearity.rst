@@ -222,6 +222,8 @@ The swing confirms where it happens. Cutting the amplitude by 1.6 dB (0.96 to 0.
 
 M7 at the unit density (case 9) is worth 2.5 dB at ss_hot and 3.2 dB at the crossing, which is less than half of case 10. It lowers M7's Vdsat by about 60 mV (``load_headroom`` at sn_fp_hot_1v62 was 93.5 mV at the unit density against 31.3 mV now, see Crossings) and takes the crossing to 63.6 dB, above 62 dB. At ss_hot, however, it stops at 63.5 dB, below the 64 dB we aim for at every CI corner, and h3 stays 7 to 8 dB above the ideal M7's. The density alone is therefore not the whole repair. The margin that M7 needs at 1.35 V out lies between the 60 mV that the density gives and the 180 mV of case 12. The repaired design, with M7 drawn as 48 fingers of 40/2 at the unit density, now reads 63.5 dB at ss_hot in the linearity bench (Results), where case 9 read 63.5.
 
+With M7 now drawn at the unit density, the same two cases ran once more at ss_hot (``signoff sim signoff/parvane.toml linearity_diagnosis --corner ss_hot --at lp=0 --at fin_k=101 --at case=9,10 -j 2``, extracted leaves). Case 9, which now halves M7's density again, reads 64.5 dB, and case 10, the ideal M7 current, 68.0 dB, against 63.6 dB for the design. So what is left at ss_hot is still M7's drain characteristic, and each further halving of its density is worth under 1 dB.
+
 The cold loss is M5, as at ss_cold. An ideal tail current (case 5) gains 11.8 dB at fn_sp_cold_1v62, to 73.5 dB, and takes h2 down by 16.7 dB. M5 at twice its length at the same density (case 13, the VBT diode scaled alike) gains 3.2 dB, to 64.9 dB, and takes h2 down by only 3.5 dB, where twice the output resistance from channel-length modulation alone would give about 6 dB. At the top of the input range M5 keeps only 52.3 mV above its Vdsat at this crossing (``tail_headroom``, see Crossings), and close to the knee a longer channel helps less. M5's length is therefore a lever worth about 3 dB at the cold crossing, and the rest of the ideal tail's gain needs more headroom for M5 or a tail current that does not follow its VSD.
 
 The held samples read 52.6 to 60.9 dB over these runs and gain less than OUT in every case, because the ADC's sampling network limits them. The reference ADC behind an ideal gain of 4 reads 56.7 dB at ss_hot, 61.5 dB at sn_fp_hot_1v62 and 54.9 dB at fn_sp_cold_1v62 at the full swing and the corner's own supply.

@@ -444,7 +444,7 @@ proc top {} {
         }
     }
 
-    # na2 on met3 under the trunk and nb2's riser to the Ca bar, nb2 up into
+    # na2 on met3 under the trunk and up to the Ca bar, and nb2 up into
     # the Cb column
     via via2 80.9 33.7 82.1 34.5
     rect metal3 45.965 33.6 82.2 34.6

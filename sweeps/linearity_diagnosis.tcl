@@ -138,23 +138,26 @@ proc find_devices {lines cell model gate sides} {
     return $found
 }
 
-proc expect_count {found count what} {
-    if {[llength $found] != $count} {
-        error "expected $count $what, found [llength $found]"
+# counts is the list of counts allowed
+proc expect_count {found counts what} {
+    if {[llength $found] ni $counts} {
+        error "expected [join $counts " or "] $what, found [llength $found]"
     }
     return $found
 }
 
-# M7, 24 extracted fingers with one side on OUT
+# M7's extracted fingers with one side on OUT, 24 at twice the unit density
+# before the repair and 48 after it
 proc load_fingers {lines} {
     return [expect_count [find_devices $lines parvane_ota sky130_fd_pr__pfet_01v8_lvt VBP OUT] \
-        24 "fingers of M7 (lvt PMOS on VBP with a side on OUT)"]
+        {24 48} "fingers of M7 (lvt PMOS on VBP with a side on OUT)"]
 }
 
-# the bias's diodes for VBP (one device) and VBT (12 fingers)
+# the bias's diodes for VBP (one finger before the repair, four after it)
+# and VBT (12 fingers)
 proc load_diode {lines} {
     return [expect_count [find_devices $lines parvane_bias sky130_fd_pr__pfet_01v8_lvt VBP {VBP VDD}] \
-        1 "VBP diodes (lvt PMOS between VBP and VDD, gate VBP)"]
+        {1 4} "VBP diode fingers (lvt PMOS between VBP and VDD, gate VBP)"]
 }
 
 proc tail_diode {lines} {
