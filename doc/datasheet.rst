@@ -54,7 +54,7 @@ Ports
    * - IREF
      - input
      - 10 uA sunk from the pin
-     - the pin sits at 0.84 V or more, so the sink needs no more headroom than that
+     - the pin sits at 0.84 V or more at the five corners and at 0.80 V at the fast-NMOS, slow-PMOS crossing at 1.62 V and -20 C (see Crossings), so the sink must hold its 10 uA down to 0.80 V at the pin
    * - LP
      - input
      - 0 or VDD, static
@@ -64,7 +64,7 @@ Ports
      - 0 or VDD
      - 0 shuts the IP down (see Shutdown and wake-up). Tie it to VDD where it is not used
 
-The macro is 200 by 180 um, with its origin at its lower-left corner. Two supply rings of met4, each 2 um wide, run round it, VSS on the outside and VDD 0.5 um inside it, so a chip can strap onto them. Every pin lies at the top or bottom edge:
+The macro is 200 by 180 um, with its origin at its lower-left corner. Two supply rings of met4, each 2 um wide, run round it, VSS on the outside and VDD 0.5 um inside it, so a chip can strap onto them. VDD and VSS are pieces of these rings, and the signal pins lie at the top or bottom edge:
 
 .. list-table::
    :header-rows: 1
@@ -73,15 +73,15 @@ The macro is 200 by 180 um, with its origin at its lower-left corner. Two supply
    * - Pin
      - Layer and shape
      - Edge
-     - x at the edge (um)
+     - x (um)
    * - VDD
-     - met3, 4 um wide
-     - top
-     - 10 to 14
+     - met4, a piece of the top side of the inner ring
+     - 2.5 um inside the top edge, y 175.5 to 177.5
+     - 90.9 to 104.1
    * - VSS
-     - met4, a 10 um piece of the outer ring
-     - bottom
-     - 95 to 105
+     - met4, a piece of the bottom side of the outer ring
+     - bottom, y 0 to 2.0
+     - 81.9 to 171.2
    * - INP
      - met3, 1 um wide
      - bottom
@@ -103,7 +103,7 @@ The macro is 200 by 180 um, with its origin at its lower-left corner. Two supply
      - bottom
      - 164.25 to 165.25
 
-These are the labelled shapes that ``layout/parvane.tcl`` draws, and the LEF abstract gives each pin's whole shape. The IP comes in these views:
+A chip's power grid reaches VDD, on the inner ring, from met5. The VDD and VSS rows give the extents of the LEF abstract, which end at the rings' via3s on either side. The signal pins' rows give the labelled shapes that ``layout/parvane.tcl`` draws, and the LEF abstract gives each pin's whole shape. The IP comes in these views:
 
 .. list-table::
    :header-rows: 1
@@ -153,8 +153,8 @@ Operating conditions
      - 10 uA
      - a kit NMOS mirror in every testbench
    * - V(IREF)
-     - 0.84 V (ss_cold) to 1.32 V
-     - schematic, CI, headroom bench
+     - 0.84 V (ss_cold) to 1.32 V at the five corners, 0.80 V at fn_sp_cold_1v62
+     - schematic, full mode, headroom bench: CI at the five corners, ``make crossings`` at the crossing
    * - sample rate
      - 1 MS/s full mode, 200 kS/s LP mode
      - tracking for half of each period
@@ -908,7 +908,7 @@ A coherent full-scale sine (0.96 V pp at OUT) drives the whole circuit, with all
 
 In LP mode at 78.9 kHz, SNDR at OUT is 64.7 dB at tt, 62.4 dB at ss_cold, 63.6 dB at ss_hot, 65.5 dB at ff_cold and 65.8 dB at ff_hot, and of the held samples 62.5, 59.5, 61.2, 64.4 and 64.4 dB.
 
-At 394.5 kHz in full mode, SNDR at OUT reaches 64 dB, the aim at every corner, at tt (69.3 dB), ff_cold (71.9 dB) and ff_hot (69.3 dB), and misses it at ss_cold (62.7 dB) and ss_hot (63.5 dB), which still meet the 62 dB of a 10-bit converter and the ``sndr_out`` row (CI). At the eleven crossings it reads 62.2 dB (fn_sp_cold_1v62) to 71.8 dB (sn_fp_cold_1v98), 62 dB or more at each. Cold, the second harmonic leads, from the tail's current changing as its drain follows the input. Hot at 1.62 V, the third harmonic rises to meet it, from the load M7 near its knee as OUT reaches 1.35 V (Design failures, Linearity at the hot corners). In LP mode the second harmonic sets every figure, and its cause has not been traced. In full mode the held samples lose 4.4 to 11.8 dB against OUT at 394.5 kHz, at tt and the slow corners mostly in the ADC's own sampling switch: a second ADC model fed by an ideal gain of 4 reaches 61.9 dB at tt, 51.7 dB at ss_cold and 56.7 dB at ss_hot. The Linearity notes give the harmonics, the crossings and the runs behind this section.
+At 394.5 kHz in full mode, SNDR at OUT reaches 64 dB, the aim at every corner, at tt (69.3 dB), ff_cold (71.9 dB) and ff_hot (69.3 dB), and misses it at ss_cold (62.7 dB) and ss_hot (63.5 dB), which still meet the 62 dB of the ``sndr_out`` row (CI). At the eleven crossings it reads 62.2 dB (fn_sp_cold_1v62) to 71.8 dB (sn_fp_cold_1v98). With the driver's own noise counted, SNDR at OUT falls below 62 dB at ss_cold, ss_hot and fn_sp_cold_1v62 in full mode, and at ss_cold and ss_hot in LP mode, so at those corners the driver alone does not hold the 62 dB of a 10-bit converter. No bench of the project makes that count. Cold, the second harmonic leads, from the tail's current changing as its drain follows the input. Hot at 1.62 V, the third harmonic rises to meet it, from the load M7 near its knee as OUT reaches 1.35 V (Design failures, Linearity at the hot corners). In LP mode the second harmonic sets every figure, and its cause has not been traced. In full mode the held samples lose 4.4 to 11.8 dB against OUT at 394.5 kHz, at tt and the slow corners mostly in the ADC's own sampling switch: a second ADC model fed by an ideal gain of 4 reaches 61.9 dB at tt, 51.7 dB at ss_cold and 56.7 dB at ss_hot. The Linearity notes give the harmonics, the crossings and the runs behind this section.
 
 Curves
 ------
@@ -937,7 +937,7 @@ Every curve is at tt, with all four leaves extracted, in both modes (full mode i
 
 .. figure:: sndr_full.png
 
-   SNDR at OUT at the sampling instant against input frequency in full mode, one line a corner: tt (blue), ss_cold (orange), ss_hot (red), ff_cold (green) and ff_hot (purple), with the 62 dB of a 10-bit converter in grey (bench linearity, all four leaves extracted). Generated by ``make linearity``.
+   SNDR at OUT at the sampling instant from a noiseless transient, so distortion only, against input frequency in full mode, one line a corner: tt (blue), ss_cold (orange), ss_hot (red), ff_cold (green) and ff_hot (purple), with the ``sndr_out`` row's 62 dB in grey (bench linearity, all four leaves extracted). Generated by ``make linearity``.
 
 Layout
 ------

@@ -129,7 +129,7 @@ The held samples are below OUT at every corner, by 4.4 dB (ff_hot) to 11.8 dB (s
 
 In LP mode at 78.9 kHz OUT reads 62.4 dB at ss_cold, 63.6 at ss_hot, 64.7 at tt, 65.5 at ff_cold and 65.8 at ff_hot, above 62 dB at all five but 4.6 dB below full mode at 394.5 kHz at tt. The second harmonic sets every figure, with h3 15 to 18 dB below it. LP mode runs a quarter of full mode's currents and its loop crosses over about 2.5 times lower (loop crossover, datasheet, Electrical characteristics), while its test frequency is five times lower, so it has about twice the loop gain at 78.9 kHz that full mode has at 394.5 kHz, and its own second-order distortion must be the larger. It is not the sampling kick: OUT read from the same records 1 us after each falling edge of TRACK, with the capacitor off OUT, gives the same SNDR within 0.05 dB at tt, ss_cold and ff_hot (``measure::edge_samples`` on each run's ``linearity.dat``), and so does OUT in full mode at tt and ss_hot 200 ns after the edge. No one-change run has been made in LP mode, so the cause is not known. Two suspects are the output stage, whose current is a quarter of full mode's while the divider's load current on OUT, about 18 to 68 uA over the swing at tt, is the same in both modes, and the switches that reselect Cc and Rz in LP mode. At 200 kS/s the reference ADC reads 65.4 to 76.8 dB, so in LP mode the held samples, 59.5 to 64.4 dB and 1.1 to 2.9 dB below OUT, follow the driver. They reach 62 dB at tt, ff_cold and ff_hot, and not at ss_cold (59.5 dB) or ss_hot (61.2 dB).
 
-In short, the driver alone reaches 10-bit class (62 dB) at OUT up to 394.5 kHz in full mode at the five corners and the eleven crossings, and at 78.9 kHz in LP mode at the five corners. At 394.5 kHz in full mode it reaches the 64 dB aimed at only at tt, ff_cold and ff_hot. With this ADC the held samples reach it at 50.8 kHz at every corner, and at 394.5 kHz at ff_cold and ff_hot only among the CI corners.
+In short, the driver's distortion alone leaves SNDR at OUT at 62 dB or more up to 394.5 kHz in full mode at the five corners and the eleven crossings, and at 78.9 kHz in LP mode at the five corners. At 394.5 kHz in full mode it reaches the 64 dB aimed at only at tt, ff_cold and ff_hot. With this ADC the held samples reach it at 50.8 kHz at every corner, and at 394.5 kHz at ff_cold and ff_hot only among the CI corners. Counted with the driver's own noise as the ADC samples it (OUT's ``.noise`` density with the 1 kOhm source noiseless, shaped by the sampling switch and the 2 pF and integrated from 10 Hz to 1 GHz), SNDR at OUT falls below 62 dB at ss_cold, ss_hot and fn_sp_cold_1v62 in full mode at 394.5 kHz, and at ss_cold and ss_hot in LP mode at 78.9 kHz. No bench of the project makes that count.
 
 Where the second harmonic came from
 -----------------------------------

@@ -2,7 +2,7 @@
 
 Parvane is a low-noise, two-speed ADC driver IP for SKY130. It is a non-inverting amplifier with a gain of exactly 4 that drives the 2 pF sampling capacitor of a 10-bit, 1 MS/s SAR ADC, so an input of 87.5 to 337.5 mV becomes 0.35 to 1.35 V at the ADC. Inside is a two-stage Miller amplifier with a pfet_01v8 input pair, closed by a res_high_po divider. A static pin (LP) quarters every bias current for slow, duty-cycled readings and, in the same step, reselects the compensation capacitor Cc and the nulling resistor Rz, so each mode is compensated for its own gm1, gm6 and mirror pole. A second pin (EN) shuts the whole IP down between readings, to 0.03 uA at tt, and wakes it within 1.6 us at every corner.
 
-Every block is drawn, and the four leaves are assembled into one macro, `parvane`, of 200 by 180 um with its five signal pins on met3 at the boundary and its supply pins on pieces of its met4 rings, a LEF abstract and a blackbox Verilog stub. Each leaf and the macro are clean in DRC and LVS and extracted. Every locked row of the specification runs with all four leaves extracted and is met at all five corners, and the main function row also runs on one extraction of the whole macro, wiring between the leaves included. The tail M5 and the load M7 hang on bias lines of their own, VBT and VBP, which the bias feeds one way, so the output's pull on M7's gates never reaches the tail current. The load M7 runs at the unit density, so it keeps its VSD above its knee at the top of the swing at 85 C and 1.62 V. The driver's own SNDR at OUT stays at 10-bit class (62 dB) up to 394.5 kHz in full mode at the five corners and at the eleven crossings, with 62.7 dB at ss_cold at its least, and a row of our own holds it at the five corners in CI. The divider is built from 21 equal segments, so the gain's sigma over mismatch is 0.003. A Verilog-A model of the core and its bias (`model/parvane_amp.va`) is fitted to the transistors at each corner, matches their closed-loop bandwidth within 2.9% in both modes, and wakes on EN in the transistors' time. All seven configurations in `signoff/` end in SIGNOFF PASS.
+Every block is drawn, and the four leaves are assembled into one macro, `parvane`, of 200 by 180 um with its five signal pins on met3 at the boundary and its supply pins on pieces of its met4 rings, a LEF abstract and a blackbox Verilog stub. Each leaf and the macro are clean in DRC and LVS and extracted. Every locked row of the specification runs with all four leaves extracted and is met at all five corners, and the main function row also runs on one extraction of the whole macro, wiring between the leaves included. The tail M5 and the load M7 hang on bias lines of their own, VBT and VBP, which the bias feeds one way, so the output's pull on M7's gates never reaches the tail current. The load M7 runs at the unit density, so it keeps its VSD above its knee at the top of the swing at 85 C and 1.62 V. The driver's distortion at OUT, read from a noiseless transient in full mode up to 394.5 kHz, gives an SNDR of 62 dB or more at the five corners and at the eleven crossings (62.7 dB at ss_cold, 62.2 dB at the fast-NMOS, slow-PMOS crossing at -20 C and 1.62 V), and a row of our own holds it at the five corners in CI. That figure leaves out the driver's noise. With the noise counted, SNDR at OUT falls below 62 dB at ss_cold, ss_hot and that crossing in full mode, and at ss_cold and ss_hot in LP mode. The divider is built from 21 equal segments, so the gain's sigma over mismatch is 0.003. A Verilog-A model of the core and its bias (`model/parvane_amp.va`) is fitted to the transistors at each corner, matches their closed-loop bandwidth within 2.9% in both modes, and wakes on EN in the transistors' time. All seven configurations in `signoff/` end in SIGNOFF PASS.
 
 ## Block diagram
 
@@ -39,7 +39,7 @@ Each block is one hand-written SPICE subcircuit and one Magic Tcl script that dr
 | VDD, VSS | 1.62 to 1.98 V | one supply |
 | INP | 87.5 to 337.5 mV | driven through 1 kOhm in every testbench |
 | OUT | 0.35 to 1.35 V | loads: the ADC's lvt sampling switch and 2 pF of cap_mim_m3_1 |
-| IREF | 10 uA sunk from the pin, which stays at 0.84 V or more | testbenches sink it with a kit NMOS mirror fed by an ideal 10 uA |
+| IREF | 10 uA sunk from the pin, which stays at 0.84 V or more at the five corners and at 0.80 V at the fast-NMOS, slow-PMOS crossing at 1.62 V and -20 C (headroom bench, full mode, schematic) | testbenches sink it with a kit NMOS mirror fed by an ideal 10 uA |
 | LP | 0 or VDD, static | 1 selects the low-power mode |
 | EN | 0 or VDD | 0 shuts the IP down; testbenches tie it to VDD through 1 kOhm where they do not toggle it |
 
@@ -115,7 +115,7 @@ Rows of our own hold the design review's rules. These are in `signoff/parvane.to
 | shutdown_current_typical, supply current with EN low, reference sink connected | at most 1 uA at tt | 0.032 and 0.033 | (tt only) | met |
 | shutdown_current, the same at every corner | at most 5 uA | 0.032 and 0.033 | 1.35 at ff_hot, full | met |
 | wake, OUT within 1 mV after EN rises, 337.5 and 87.5 mV in | at most 5 us | 0.58 and 1.24 | 1.59 at ss_cold, LP | met |
-| sndr_out, SNDR at OUT, 0.96 V pp at 394.5 kHz, full mode | at least 62 dB | 69.3 | 62.7 at ss_cold | met |
+| sndr_out, SNDR at OUT from a noiseless transient (distortion only), 0.96 V pp at 394.5 kHz, full mode | at least 62 dB | 69.3 | 62.7 at ss_cold | met |
 
 Where a row has two tt figures, they are full mode and then LP mode. The operating-point rows read devices of the core by name, which the extraction renumbers, so they run in `signoff/parvane_headroom.toml` on the schematic of every block. A C-only extraction does not move an operating point.
 
@@ -132,7 +132,7 @@ Where a row has two tt figures, they are full mode and then LP mode. The operati
 
 The crossings (mixed process corners at both temperatures and supplies, and the passives against the transistors) were run outside CI by `make crossings`, with every leaf extracted and, for the operating-point rows, on the schematic. Every row holds there, the shutdown and wake rows among them, tail_headroom with 52.3 mV at its least (fast NMOS, slow PMOS, 1.62 V and -20 C), shutdown_current with 4.08 uA at its most (slow NMOS, fast PMOS, 1.98 V and 85 C) and mode_recovery with 512 ns at its most (fast NMOS, slow PMOS, 1.62 V and 85 C, full mode). The extracted table is from `signoff run sweeps/crossings.toml -j 2` on the present tree, and the schematic one from the run before the VBP line went to 40 uA, which moves no operating point of the core. `doc/crossings.rst` has the tables.
 
-The linearity through the ADC's sampling, a full-scale sine of 0.96 V pp at OUT, runs in CI at 394.5 kHz in full mode at the five corners (row sndr_out): 69.3 dB at tt, 62.7 at ss_cold, 63.6 at ss_hot, 71.9 at ff_cold and 69.4 at ff_hot, with every leaf extracted. `make linearity` runs the rest outside CI, at 50.8, 199.2 and 394.5 kHz in full mode at the five corners, at 78.9 kHz in LP mode (200 kS/s) at the five corners, and at 394.5 kHz at the eleven crossings, where the least is 62.2 dB (fast NMOS, slow PMOS, 1.62 V, -20 C). Those runs were made before the VBP line's diode went to four fingers, which does not move M7's current, and their 394.5 kHz figures agree with the sndr_out row's within 0.11 dB. The driver alone stays at 10-bit class (62 dB) up to 394.5 kHz at every corner and crossing run, and in LP mode at 78.9 kHz at the five corners (62.4 dB at ss_cold at its least). The plan aims at 64 dB at every CI corner, which ss_cold and ss_hot miss (see Open items). Hot, the load M7 near its knee at the top of the swing sets h3 and h5, and cold, the tail M5's current as its drain follows the input sets h2. `doc/linearity.rst` has the tables, the held samples' figures and the one-change runs that found each cause.
+The linearity through the ADC's sampling, a full-scale sine of 0.96 V pp at OUT, runs in CI at 394.5 kHz in full mode at the five corners (row sndr_out): 69.3 dB at tt, 62.7 at ss_cold, 63.6 at ss_hot, 71.9 at ff_cold and 69.4 at ff_hot, with every leaf extracted. ngspice's devices are silent in a transient, so every SNDR figure of the linearity bench is distortion and the simulator's floor, with no noise. `make linearity` runs the rest outside CI, at 50.8, 199.2 and 394.5 kHz in full mode at the five corners, at 78.9 kHz in LP mode (200 kS/s) at the five corners, and at 394.5 kHz at the eleven crossings, where the least is 62.2 dB (fast NMOS, slow PMOS, 1.62 V, -20 C). Those runs were made before the VBP line's diode went to four fingers, which does not move M7's current, and their 394.5 kHz figures agree with the sndr_out row's within 0.11 dB. These noiseless figures are 62 dB or more up to 394.5 kHz at every corner and crossing run, and in LP mode at 78.9 kHz at the five corners (62.4 dB at ss_cold at its least). Counted with the driver's own noise as the ADC samples it (OUT's `.noise` density with the 1 kOhm source noiseless, shaped by the sampling switch and the 2 pF and integrated from 10 Hz to 1 GHz), SNDR at OUT falls below 62 dB at ss_cold, ss_hot and the fast-NMOS, slow-PMOS crossing at -20 C and 1.62 V in full mode at 394.5 kHz, and at ss_cold and ss_hot in LP mode at 78.9 kHz. No bench of the project makes that count, so no figure of it is given here. The plan aims at 64 dB at every CI corner, which ss_cold and ss_hot miss (see Open items). Hot, the load M7 near its knee at the top of the swing sets h3 and h5, and cold, the tail M5's current as its drain follows the input sets h2. `doc/linearity.rst` has the tables, the held samples' figures and the one-change runs that found each cause.
 
 ## Getting started
 
@@ -196,7 +196,7 @@ The measurements that decks share are includes: Tian's loop-gain injection (`tia
 
 What is not met or not built is listed in `signoff/pending`, which CI prints. Every row of the seven configurations in `signoff/` is met. Three items stand there. The plan's 64 dB of SNDR at OUT at 394.5 kHz at every CI corner is missed at ss_hot (63.6 dB) and ss_cold (62.7 dB) after three recorded attempts at each (key `linearity_target`, with the attempts in `doc/failures.rst`), the chopped mode is not built yet (key `chopped`), and `.ci/run` takes 16 min on 8 cores, a minute over its aim, with the sndr_out row's five transients as the long pole (key `ci_time`).
 
-Some margins are thin, and they are written down here rather than hidden. SNDR at OUT at 394.5 kHz meets the sndr_out row's 62 dB by 0.7 dB at ss_cold and by 0.2 dB at the fast-NMOS, slow-PMOS crossing at -20 C, which CI does not run. tail_headroom keeps 52.3 mV against 50 at that crossing. FB's wiring outside the core is 27.7 fF against its budget of 30. gain_sigma reads 0.0030 against 0.004, and 30 samples estimate a sigma to about 13%. The larger divider's bodies put the tap's pole near 0.22 GHz and took the full-mode phase margin at ff_cold from 69.1 to 67.1 degrees. In LP mode at 78.9 kHz SNDR at OUT is set by h2 and reads 62.4 dB at ss_cold, a cause not yet run down (see Linearity in `doc/linearity.rst`).
+Some margins are thin, and they are written down here rather than hidden. The noiseless SNDR at OUT at 394.5 kHz meets the sndr_out row's 62 dB by 0.7 dB at ss_cold and by 0.2 dB at the fast-NMOS, slow-PMOS crossing at -20 C, which CI does not run, and with the driver's noise counted both fall below 62 dB, as does ss_hot (see Results). tail_headroom keeps 52.3 mV against 50 at that crossing. FB's wiring outside the core is 27.7 fF against its budget of 30. gain_sigma reads 0.0030 against 0.004, and 30 samples estimate a sigma to about 13%. The larger divider's bodies put the tap's pole near 0.22 GHz and took the full-mode phase margin at ff_cold from 69.1 to 67.1 degrees. In LP mode at 78.9 kHz the noiseless SNDR at OUT reads 62.4 dB at ss_cold, and with the noise counted it falls below 62 dB there and at ss_hot. h2 sets it, and its cause has not been run down (see Linearity in `doc/linearity.rst`).
 
 Five faults are planted, each a patch in `tests/faults/` that a sign-off run applies to a copy of the project. Each redraws the layout in its copy, so a slip in a circuit is carried in the leaf's schematic and its script alike, LVS still matches, and the extraction holds the slip.
 
