@@ -132,7 +132,7 @@ Where a row has two tt figures, they are full mode and then LP mode. The operati
 
 The crossings (mixed process corners at both temperatures and supplies, and the passives against the transistors) were run outside CI by `make crossings`, with every leaf extracted and, for the operating-point rows, on the schematic. Every row holds there, the shutdown and wake rows among them, tail_headroom with 52.3 mV at its least (fast NMOS, slow PMOS, 1.62 V and -20 C), shutdown_current with 4.08 uA at its most (slow NMOS, fast PMOS, 1.98 V and 85 C) and mode_recovery with 512 ns at its most (fast NMOS, slow PMOS, 1.62 V and 85 C, full mode). The extracted table is from `signoff run sweeps/crossings.toml -j 2` on the present tree, and the schematic one from the run before the VBP line went to 40 uA, which moves no operating point of the core. `doc/crossings.rst` has the tables.
 
-The linearity through the ADC's sampling, a full-scale sine of 0.96 V pp at OUT, runs in CI at 394.5 kHz in full mode at the five corners (row sndr_out): 69.3 dB at tt, 62.7 at ss_cold, 63.6 at ss_hot, 71.9 at ff_cold and 69.4 at ff_hot, with every leaf extracted. ngspice's devices are silent in a transient, so every SNDR figure of the linearity bench is distortion and the simulator's floor, with no noise. `make linearity` runs the rest outside CI, at 50.8, 199.2 and 394.5 kHz in full mode at the five corners, at 78.9 kHz in LP mode (200 kS/s) at the five corners, and at 394.5 kHz at the eleven crossings, where the least is 62.2 dB (fast NMOS, slow PMOS, 1.62 V, -20 C). Those runs were made before the VBP line's diode went to four fingers, which does not move M7's current, and their 394.5 kHz figures agree with the sndr_out row's within 0.11 dB. These noiseless figures are 62 dB or more up to 394.5 kHz at every corner and crossing run, and in LP mode at 78.9 kHz at the five corners (62.4 dB at ss_cold at its least). Counted with the driver's own noise as the ADC samples it (OUT's `.noise` density with the 1 kOhm source noiseless, shaped by the sampling switch and the 2 pF and integrated from 10 Hz to 1 GHz), SNDR at OUT falls below 62 dB at ss_cold, ss_hot and the fast-NMOS, slow-PMOS crossing at -20 C and 1.62 V in full mode at 394.5 kHz, and at ss_cold and ss_hot in LP mode at 78.9 kHz. No bench of the project makes that count, so no figure of it is given here. The plan aims at 64 dB at every CI corner, which ss_cold and ss_hot miss (see Open items). Hot, the load M7 near its knee at the top of the swing sets h3 and h5, and cold, the tail M5's current as its drain follows the input sets h2. `doc/linearity.rst` has the tables, the held samples' figures and the one-change runs that found each cause.
+The linearity through the ADC's sampling, a full-scale sine of 0.96 V pp at OUT, runs in CI at 394.5 kHz in full mode at the five corners (row sndr_out): 69.3 dB at tt, 62.7 at ss_cold, 63.6 at ss_hot, 71.9 at ff_cold and 69.4 at ff_hot, with every leaf extracted. ngspice's devices are silent in a transient, so every SNDR figure of the linearity bench is distortion and the simulator's floor, with no noise. `make linearity` runs the rest outside CI, at 50.8, 199.2 and 394.5 kHz in full mode at the five corners, at 78.9 kHz in LP mode (200 kS/s) at the five corners, and at 394.5 kHz at the eleven crossings, where the least is 62.2 dB (fast NMOS, slow PMOS, 1.62 V, -20 C). Those runs were made before the VBP line's diode went to four fingers, which does not move M7's current, and their 394.5 kHz figures agree with the sndr_out row's within 0.11 dB. These noiseless figures are 62 dB or more up to 394.5 kHz at every corner and crossing run, and in LP mode at 78.9 kHz at the five corners (62.4 dB at ss_cold at its least). Counted with the driver's own noise as the ADC samples it, SNDR at OUT falls below 62 dB at ss_cold, ss_hot and the fast-NMOS, slow-PMOS crossing at -20 C and 1.62 V in full mode at 394.5 kHz, and at ss_cold and ss_hot in LP mode at 78.9 kHz (how that noise is counted is in `doc/linearity.rst`). No bench of the project makes that count. The plan aims at 64 dB at every CI corner, which ss_cold and ss_hot miss (see Open items). Hot, the load M7 near its knee at the top of the swing sets h3 and h5, and cold, the tail M5's current as its drain follows the input sets h2. `doc/linearity.rst` has the tables, the held samples' figures and the one-change runs that found each cause.
 
 ## Getting started
 
